@@ -1,0 +1,62 @@
+# ---------------------------------------------------------------------------
+# Makefile  build, tests and sign-off of incdelay-aligner
+# ---------------------------------------------------------------------------
+
+SHELL        := /bin/bash
+PDK_ROOT     ?= /opt/pdk
+XSCHEMRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON       := $(CURDIR)/.venv/bin/python
+BUILD        := build
+CELLS        := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS     := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
+RTL          := $(wildcard rtl/*.sv)
+
+export PDK := ihp-sg13g2
+
+.PHONY: all netlists rtl venv test signoff main clean
+
+all: netlists rtl
+
+# ---- leaf cells ------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+# xschem exits 0 with no netlist when HOME lacks .xschem, so the folder is
+# made first and the result is checked for its .subckt line.
+$(BUILD)/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(BUILD)/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(BUILD)/xschem --netlist_filename $*.spice $< > $(BUILD)/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "no netlist for $*"; cat $(BUILD)/xschem/$*.log; rm -f $@; exit 1; }
+
+# ---- decoder for d_cosim ---------------------------------------------------
+
+rtl: $(BUILD)/rtl/ctrl.vvp
+
+$(BUILD)/rtl/ctrl.vvp: $(RTL)
+	@mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -o $@ -s ctrl_cosim $(RTL)
+
+# ---- python ----------------------------------------------------------------
+
+venv: .venv/.done
+
+.venv/.done: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install -q -r requirements.txt
+	touch $@
+
+# ---- checks ----------------------------------------------------------------
+
+test: venv all
+	$(PYTHON) -m pytest -q tests
+
+main: venv all
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim signoff/aligner.toml chain_sp --corner tt
+
+signoff: venv all
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run signoff/aligner.toml
+
+clean:
+	rm -rf $(BUILD)

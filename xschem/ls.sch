@@ -1,0 +1,69 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {ls.sch  VDDL to VDD level shifter} 0 -200 0 0 0.5 0.5 {}
+C {iopin.sym} -300 -100 0 0 {name=p1 lab=IN}
+C {lab_pin.sym} -300 -100 0 0 {name=l2 sig_type=std_logic lab=IN}
+C {iopin.sym} -300 -130 0 0 {name=p3 lab=OUT}
+C {lab_pin.sym} -300 -130 0 0 {name=l4 sig_type=std_logic lab=OUT}
+C {iopin.sym} -300 -160 0 0 {name=p5 lab=OUTB}
+C {lab_pin.sym} -300 -160 0 0 {name=l6 sig_type=std_logic lab=OUTB}
+C {iopin.sym} -300 -190 0 0 {name=p7 lab=VDD}
+C {lab_pin.sym} -300 -190 0 0 {name=l8 sig_type=std_logic lab=VDD}
+C {iopin.sym} -300 -220 0 0 {name=p9 lab=VDDL}
+C {lab_pin.sym} -300 -220 0 0 {name=l10 sig_type=std_logic lab=VDDL}
+C {iopin.sym} -300 -250 0 0 {name=p11 lab=VSS}
+C {lab_pin.sym} -300 -250 0 0 {name=l12 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNI l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 20 -30 0 0 {name=l13 sig_type=std_logic lab=INB}
+C {lab_pin.sym} 20 30 0 0 {name=l14 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 0 0 0 {name=l15 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 20 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
+T {thin-oxide input inverter at VDDL} -40 50 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MPI l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 220 30 0 0 {name=l17 sig_type=std_logic lab=INB}
+C {lab_pin.sym} 220 -30 0 0 {name=l18 sig_type=std_logic lab=VDDL}
+C {lab_pin.sym} 180 0 0 0 {name=l19 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 220 0 0 0 {name=l20 sig_type=std_logic lab=VDDL}
+T {input inverter pull-up} 160 50 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MN1 l=0.6u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X ad=1.14p as=2.04p pd=6.76u ps=13.36u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 420 -30 0 0 {name=l21 sig_type=std_logic lab=OUTB}
+C {lab_pin.sym} 420 30 0 0 {name=l22 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 380 0 0 0 {name=l23 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 420 0 0 0 {name=l24 sig_type=std_logic lab=VSS}
+T {pull-down 6 um: gate only VDDL, sized at sf -40C 1.08/3.6 V} 360 50 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MN2 l=0.6u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X ad=1.14p as=2.04p pd=6.76u ps=13.36u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 620 -30 0 0 {name=l25 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 620 30 0 0 {name=l26 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 580 0 0 0 {name=l27 sig_type=std_logic lab=INB}
+C {lab_pin.sym} 620 0 0 0 {name=l28 sig_type=std_logic lab=VSS}
+T {pull-down of OUT} 560 50 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MP1 l=2.0u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 820 30 0 0 {name=l29 sig_type=std_logic lab=OUTB}
+C {lab_pin.sym} 820 -30 0 0 {name=l30 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 780 0 0 0 {name=l31 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 820 0 0 0 {name=l32 sig_type=std_logic lab=VDD}
+T {weak cross pmos 0.5/2 so the latch flips} 760 50 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=MP2 l=2.0u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 1020 30 0 0 {name=l33 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1020 -30 0 0 {name=l34 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 980 0 0 0 {name=l35 sig_type=std_logic lab=OUTB}
+C {lab_pin.sym} 1020 0 0 0 {name=l36 sig_type=std_logic lab=VDD}
+T {weak cross pmos} 960 50 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=COUT model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1200 -30 0 0 {name=l37 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1200 30 0 0 {name=l38 sig_type=std_logic lab=VSS}
+T {wire load estimate} 1160 50 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1400 0 0 0 {name=COUTB model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1400 -30 0 0 {name=l39 sig_type=std_logic lab=OUTB}
+C {lab_pin.sym} 1400 30 0 0 {name=l40 sig_type=std_logic lab=VSS}
+T {wire load estimate} 1360 50 0 0 0.25 0.25 {}
