@@ -1,0 +1,61 @@
+# ---------------------------------------------------------------------------
+# rf.py  mixed-mode S-parameters, group delay, match and loss
+# ---------------------------------------------------------------------------
+
+import numpy as np
+import skrf
+
+from .errors import MeasurementError
+
+
+def differential(network):
+    """Two-port of the differential mode from a four-port ordered INP, OUTP, INN, OUTN.
+
+    skrf pairs port k with port k + p, so this order makes (INP, INN) and (OUTP, OUTN) the pairs.
+    """
+    if network.nports != 4:
+        raise MeasurementError(f"a differential two-port needs four single-ended ports, not {network.nports}")
+    mixed = network.copy()
+    mixed.se2gmm(p=2)
+    return mixed.subnetwork([0, 1])
+
+
+def _index(frequency_hz, f):
+    index = int(np.argmin(np.abs(frequency_hz - f)))
+    if abs(frequency_hz[index] - f) > 1e-6 * f:
+        raise MeasurementError(f"no point at {f / 1e9:g} GHz in the sweep")
+    return index
+
+
+def group_delay(network, f0=2e9, half_span=50e6, port_out=1, port_in=0):
+    """Group delay -d(phase)/d(omega) of S(out, in) at f0 by central difference over +-half_span, in s."""
+    f = network.f
+    low, high = _index(f, f0 - half_span), _index(f, f0 + half_span)
+    s = network.s[:, port_out, port_in]
+    turn = np.angle(s[high] / s[low])
+    return -turn / (2 * np.pi * (f[high] - f[low]))
+
+
+def s_db(network, port_out, port_in):
+    return 20 * np.log10(np.abs(network.s[:, port_out, port_in]))
+
+
+def worst_s11_db(networks, f_low=1e9, f_high=3e9):
+    """Worst input match in dB over a band and over a set of sweeps."""
+    if not networks:
+        raise MeasurementError("no sweep to judge S11 on")
+    worst = -np.inf
+    for network in networks:
+        band = (network.f >= f_low * (1 - 1e-9)) & (network.f <= f_high * (1 + 1e-9))
+        if not band.any():
+            raise MeasurementError("no point of the sweep lies in the band")
+        worst = max(worst, float(np.max(s_db(network, 0, 0)[band])))
+    return worst
+
+
+def insertion_loss_db(network, f0=2e9):
+    return -float(s_db(network, 1, 0)[_index(network.f, f0)])
+
+
+def two_port(frequency_hz, s):
+    return skrf.Network(frequency=skrf.Frequency.from_f(np.asarray(frequency_hz), unit="hz"), s=s, z0=50)

@@ -1,0 +1,8 @@
+# ---------------------------------------------------------------------------
+# conftest.py  puts the measurement package on the path
+# ---------------------------------------------------------------------------
+
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "python"))
