@@ -10,10 +10,11 @@ BUILD        := build
 CELLS        := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS     := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
 RTL          := $(wildcard rtl/*.sv)
+CONFIGS      := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists rtl venv test signoff main clean
+.PHONY: all netlists rtl venv test main clean
 
 all: netlists rtl
 
@@ -49,14 +50,17 @@ venv: .venv/.done
 
 # ---- checks ----------------------------------------------------------------
 
+# The test command: unit tests, then every sign-off configuration.
 test: venv all
 	$(PYTHON) -m pytest -q tests
+	set -o pipefail; for config in $(CONFIGS); do \
+	  PATH=$(CURDIR)/.venv/bin:$$PATH signoff run $$config | tee $(BUILD)/$$(basename $$config .toml).signoff.log || exit 1; \
+	done
 
+# The main job: the chain at the typical corner, with its results table.
 main: venv all
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim signoff/aligner.toml chain_sp --corner tt
-
-signoff: venv all
-	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run signoff/aligner.toml
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim signoff/aligner.toml main --corner tt
 
 clean:
 	rm -rf $(BUILD)

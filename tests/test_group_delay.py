@@ -25,7 +25,7 @@ def ladder_s21(frequency_hz, sections, inductance, capacitance, z0):
 def as_network(frequency_hz, s21):
     s = np.zeros((len(frequency_hz), 2, 2), complex)
     s[:, 1, 0] = s[:, 0, 1] = s21
-    return rf.two_port(frequency_hz, s)
+    return rf.network(frequency_hz, s)
 
 
 def test_ideal_ladder_well_below_cutoff():

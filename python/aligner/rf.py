@@ -57,5 +57,5 @@ def insertion_loss_db(network, f0=2e9):
     return -float(s_db(network, 1, 0)[_index(network.f, f0)])
 
 
-def two_port(frequency_hz, s):
+def network(frequency_hz, s):
     return skrf.Network(frequency=skrf.Frequency.from_f(np.asarray(frequency_hz), unit="hz"), s=s, z0=50)

@@ -1,0 +1,75 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# chain_sp.py  trim search, delay codes and match of the chain
+# ---------------------------------------------------------------------------
+
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "python"))
+
+from aligner import chain, rf, trim  # noqa: E402
+from aligner.worst import worst  # noqa: E402
+
+REFERENCE_ATTEN = 0
+
+
+def main():
+    corner = chain.Corner()
+    core = chain.Core(corner, chain.core_deck(corner), "chain_sp.log")
+
+    # ---- trim search at the production condition --------------------------
+    # The code is searched once for the process, at 27 C and 3.3 V, and then
+    # held at the corner's temperature and supply, as a shipped part is.
+    core.at_production()
+    chosen, ranges, trim_misses = trim.search(lambda t, code: core.delay_ps(code, REFERENCE_ATTEN, t)[0])
+    trim.report(ranges, chosen, trim_misses, print)
+
+    # ---- seventeen codes at the corner ------------------------------------
+    core.at_corner()
+    delays, sweeps = [], {}
+    for code in trim.DELAY_CODES:
+        delay, network = core.delay_ps(code, REFERENCE_ATTEN, chosen,
+                                       name=f"code{code:02d}.s4p" if code in (0, 16) else None)
+        delays.append(delay)
+        sweeps[("delay", code)] = network
+    steps, misses = trim.check(delays, chosen)
+    print("delays (ps): " + " ".join(f"{value:.2f}" for value in delays))
+    print("steps (ps): " + " ".join(f"{value:.2f}" for value in steps))
+    print("code misses: " + ("none" if not misses else str(len(misses))))
+    for miss in misses:
+        print(f"  miss: {miss}")
+
+    # ---- attenuation states at codes 0 and 16 ------------------------------
+    for code in (0, 16):
+        for atten in range(1, 32):
+            core.set_codes(code, atten, chosen)
+            sweeps[("atten", code, atten)] = core.sweep()
+
+    # ---- figures ------------------------------------------------------------
+    s11 = {key: rf.worst_s11_db([network]) for key, network in sweeps.items()}
+    worst_key, worst_s11 = worst(s11, "max")
+    print(f"worst S11 in state {worst_key}")
+    figures = {
+        "trim_code": chosen,
+        "untrimmed_range_ps": ranges[trim.RESET_TRIM],
+        "code0_delay_ps": delays[0],
+        "delay_range_ps": delays[16] - delays[0],
+        "delay_step_max_ps": max(steps),
+        "delay_step_min_ps": min(steps),
+        "delay_steps_not_rising": sum(step <= 0 for step in steps),
+        "s11_max_db": worst_s11,
+        "il_db": rf.insertion_loss_db(sweeps[("delay", 16)]),
+        "il_code0_db": rf.insertion_loss_db(sweeps[("delay", 0)]),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    core.session.close()
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:
+        print(f"chain_sp failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,271 @@
+# ---------------------------------------------------------------------------
+# chain.py  chain testbench: deck, control states and sweeps
+# ---------------------------------------------------------------------------
+
+import os
+import pathlib
+
+import numpy as np
+
+from . import rf, touchstone
+from .errors import MeasurementError
+from .session import Session
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+LEVELS = ["spice/coil_pair.spice", "spice/dl_cell.spice", "spice/dl.spice", "spice/at.spice",
+          "spice/trim_top.spice", "spice/chain.spice"]
+CONTROL = ["spice/ctrl.spice"]
+
+# Bench fixtures: 50 ohm a line behind 50 pF coupling capacitors, as the neighbouring
+# blocks are AC-coupled; VREF through 1 kohm.
+COUPLING = "50p"
+SWEEP = "sp lin 41 1e9 3e9"
+PRODUCTION = {"temp": 27.0, "vdd": 3.3, "vddl": 1.2}
+
+
+class Corner:
+    """The corner a command bench runs at, from the sign-off tool's environment."""
+
+    def __init__(self):
+        try:
+            self.name = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+            self.vddl = float(os.environ["SIGNOFF_VDDL"])
+            self.vref = float(os.environ["SIGNOFF_VREF"])
+            self.header = os.environ["SIGNOFF_HEADER"]
+            self.netlist = os.environ["SIGNOFF_NETLIST"]
+            self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        except KeyError as missing:
+            raise MeasurementError(f"not run by the sign-off tool: {missing} is not set") from missing
+        self.seed = os.environ.get("SIGNOFF_SEED") or ""
+
+
+def includes(corner, control=False):
+    files = [corner.header, corner.netlist] + [str(ROOT / name) for name in LEVELS + (CONTROL if control else [])]
+    for name in files:
+        if not os.path.isfile(name):
+            raise MeasurementError(f"missing netlist {name}")
+    return "\n".join(f".include {name}" for name in files)
+
+
+def core_deck(corner, ports=True, extra=""):
+    """The analog core with every control held by a DC source at VDDL or VSS."""
+    controls = [f"vth{k} th{k} 0 dc 0" for k in range(16)] + [f"vat{k} at{k} 0 dc 0" for k in range(5)] + \
+               [f"vts{k} ts{k} 0 dc 0" for k in range(3)]
+    nodes = " ".join([f"th{k}" for k in range(16)] + [f"at{k}" for k in range(5)] + [f"ts{k}" for k in range(3)])
+    lines = [
+        "* aligner core testbench",
+        includes(corner),
+        f".param vdd={corner.vdd} vddl={corner.vddl} vref={corner.vref}",
+        "",
+        "* supplies",
+        "vdd vdd 0 dc {vdd}",
+        "vddl vddl 0 dc {vddl}",
+        "vrefs vrefs 0 dc {vref}",
+        "rref vrefs vref 1k",
+        "",
+        "* controls",
+        *controls,
+        "",
+        f"xdut inp inn outp outn {nodes} vdd vddl 0 vref aligner_core",
+    ]
+    if ports:
+        lines += [
+            "",
+            "* ports: INP, OUTP, INN, OUTN",
+            "vp1 p1 0 dc 0 ac 1 portnum 1 z0 50",
+            "vp2 p2 0 dc 0 ac 1 portnum 2 z0 50",
+            "vp3 p3 0 dc 0 ac 1 portnum 3 z0 50",
+            "vp4 p4 0 dc 0 ac 1 portnum 4 z0 50",
+            f"cc1 p1 inp {COUPLING}",
+            f"cc2 p2 outp {COUPLING}",
+            f"cc3 p3 inn {COUPLING}",
+            f"cc4 p4 outn {COUPLING}",
+        ]
+    lines += [extra, ".option method=gear reltol=1e-4", ".end"]
+    return "\n".join(lines)
+
+
+class Core:
+    """A loaded core testbench with its controls, supplies and temperature under program control."""
+
+    def __init__(self, corner, deck, log_name):
+        self.corner = corner
+        self.session = Session(str(corner.folder / log_name))
+        self.session.load(deck)
+        self.state = None
+        self.condition = None
+
+    def set_condition(self, temp, vdd, vddl):
+        if self.condition == (temp, vdd, vddl):
+            return
+        self.session.command(f"option temp={temp}")
+        self.session.command(f"alter vdd dc={vdd}")
+        self.session.command(f"alter vddl dc={vddl}")
+        self.condition = (temp, vdd, vddl)
+        self.state = None
+
+    def at_corner(self):
+        self.set_condition(self.corner.temp, self.corner.vdd, self.corner.vddl)
+
+    def at_production(self):
+        self.set_condition(PRODUCTION["temp"], PRODUCTION["vdd"], PRODUCTION["vddl"])
+
+    def set_codes(self, delay, atten, trim):
+        if not 0 <= delay <= 16 or not 0 <= atten <= 31 or not 0 <= trim <= 7:
+            raise MeasurementError(f"codes out of range: delay {delay}, attenuation {atten}, trim {trim}")
+        high = self.condition[2]
+        for k in range(16):
+            self.session.command(f"alter vth{k} dc={high if k < delay else 0}")
+        for k in range(5):
+            self.session.command(f"alter vat{k} dc={high if atten >> k & 1 else 0}")
+        for k in range(3):
+            self.session.command(f"alter vts{k} dc={high if trim >> k & 1 else 0}")
+        self.state = (delay, atten, trim)
+
+    def sweep(self, name=None):
+        """Four-port sweep of the present state, returned as the differential two-port."""
+        self.session.run(SWEEP)
+        frequency = self.session.vector("frequency").real
+        s = np.zeros((len(frequency), 4, 4), complex)
+        for i in range(4):
+            for j in range(4):
+                s[:, i, j] = self.session.vector(f"s_{i + 1}_{j + 1}")
+        self.session.command("destroy all")
+        if not np.all(np.isfinite(s)):
+            raise MeasurementError(f"non-finite S-parameters in state {self.state}")
+        if name:
+            touchstone.write(str(self.corner.folder / name), frequency, s)
+        return rf.differential(rf.network(frequency, s))
+
+    def delay_ps(self, delay, atten, trim, name=None):
+        self.set_codes(delay, atten, trim)
+        network = self.sweep(name)
+        return rf.group_delay(network) * 1e12, network
+
+    def node(self, name):
+        """DC voltage of a node from an operating point."""
+        self.session.run("op")
+        value = float(self.session.vector(name).real[0])
+        self.session.command("destroy all")
+        return value
+
+
+# ===========================================================================
+# whole macro with the decoder acting
+# ===========================================================================
+
+CLOCK_NS = 20.0
+EDGE_NS = 0.1
+
+
+class Schedule:
+    """Piecewise-linear logic inputs at VDDL, with 100 ps edges, built event by event."""
+
+    def __init__(self, vddl):
+        self.vddl = vddl
+        self.points = {}
+
+    def set(self, pin, time_ns, level):
+        points = self.points.setdefault(pin, [(0.0, 0)])
+        if points[-1][1] != level:
+            if time_ns <= points[-1][0] + EDGE_NS:
+                raise MeasurementError(f"{pin}: events at {points[-1][0]} and {time_ns} ns are too close")
+            points += [(time_ns, points[-1][1]), (time_ns + EDGE_NS, level)]
+
+    def code(self, pins, time_ns, value):
+        for k, pin in enumerate(pins):
+            self.set(pin, time_ns, value >> k & 1)
+
+    def source(self, pin):
+        pairs = " ".join(f"{time:.4f}n {level * self.vddl:g}" for time, level in self.points.get(pin, [(0.0, 0)]))
+        # 50 ohm source resistance into the pin
+        return f"v{pin.lower()} {pin.lower()}_s 0 pwl({pairs})\nr{pin.lower()} {pin.lower()}_s {pin.lower()} 50"
+
+
+DCODE = [f"DCODE{k}" for k in range(5)]
+ACODE = [f"ACODE{k}" for k in range(5)]
+TCODE = [f"TCODE{k}" for k in range(3)]
+INPUTS = ["CLK", "RST_N", "UPD"] + DCODE + ACODE + TCODE
+
+
+def clock_edge(n):
+    """Time of the n-th rising clock edge in ns (the first at 10 ns)."""
+    return CLOCK_NS * (n + 0.5)
+
+
+def clock(schedule, stop_ns):
+    n = 0
+    while clock_edge(n) + CLOCK_NS / 2 < stop_ns:
+        schedule.set("CLK", clock_edge(n), 1)
+        schedule.set("CLK", clock_edge(n) + CLOCK_NS / 2, 0)
+        n += 1
+
+
+def macro_deck(corner, schedule, rf_start_ns, amplitude, preset, extra=""):
+    """The macro with its decoder, two tones at 1.95 and 2.05 GHz on both lines from rf_start_ns.
+
+    amplitude is each tone's open-circuit amplitude a line; preset maps nodes to .ic values.
+    """
+    pins = " ".join(pin.lower() for pin in INPUTS[:3] + DCODE + ACODE + TCODE)
+    rf = []
+    for side, sign in (("p", 1), ("n", -1)):
+        rf += [f"vt1{side} s{side}1 s{side}0 sin(0 {sign * amplitude:g} 1.95e9 {rf_start_ns}n)",
+               f"vt2{side} s{side}0 0 sin(0 {sign * amplitude:g} 2.05e9 {rf_start_ns}n)",
+               f"rs{side} s{side}1 in{side}_port 50",
+               f"cs{side} in{side}_port in{side} {COUPLING}",
+               f"co{side} out{side} out{side}_port {COUPLING}",
+               f"rl{side} out{side}_port 0 50"]
+    lines = [
+        "* aligner macro testbench with the decoder acting",
+        includes(corner, control=True),
+        f".param vdd={corner.vdd} vddl={corner.vddl} vref={corner.vref}",
+        "",
+        "* supplies",
+        "vdd vdd 0 dc {vdd}",
+        "vddl vddl 0 dc {vddl}",
+        "vrefs vrefs 0 dc {vref}",
+        "rref vrefs vref 1k",
+        "",
+        "* logic inputs",
+        *[schedule.source(pin) for pin in INPUTS],
+        "",
+        "* RF ports",
+        *rf,
+        "",
+        f"xdut inp inn outp outn vdd vddl 0 vref {pins} code_err aligner",
+        "cerr code_err 0 10f",
+        "",
+        *[f".ic v({node})={value:.5g}" for node, value in preset.items()],
+        extra,
+        ".option method=gear reltol=1e-4",
+        ".end",
+    ]
+    return "\n".join(lines)
+
+
+def window_delay_ps(time, v_in, v_out, end_ns):
+    from . import twotone
+    return twotone.group_delay(time, v_in, v_out, start=end_ns * 1e-9 - 20e-9, length=20e-9) * 1e12
+
+
+def settling_ns(time, signal, event_ns, end_ns, tolerance):
+    """Time from an event until the signal stays within tolerance of its mean over the last 10 ns."""
+    t = np.asarray(time) * 1e9
+    after = (t >= event_ns) & (t <= end_ns)
+    if after.sum() < 10:
+        raise MeasurementError(f"no samples between {event_ns} and {end_ns} ns")
+    final = np.mean(np.asarray(signal)[(t >= end_ns - 10) & (t <= end_ns)])
+    outside = np.nonzero(after & (np.abs(np.asarray(signal) - final) > tolerance))[0]
+    return 0.0 if outside.size == 0 else float(t[outside[-1]] - event_ns)
+
+
+def common_mode(time, p, n, period_ns=1.0):
+    """(p + n) / 2 averaged over a sliding 1 ns window, about two periods of either tone."""
+    t = np.asarray(time) * 1e9
+    grid = np.arange(t[0], t[-1], 0.05)
+    cm = np.interp(grid, t, (np.asarray(p) + np.asarray(n)) / 2)
+    width = int(round(period_ns / 0.05))
+    kernel = np.ones(width) / width
+    return grid * 1e-9, np.convolve(cm, kernel, mode="same")

@@ -1,0 +1,65 @@
+* ---------------------------------------------------------------------------
+* chain.spice  aligner top: attenuator, delay line, trim, drivers
+* ---------------------------------------------------------------------------
+
+* ===========================================================================
+* analog core, controls at VDDL
+* ===========================================================================
+
+.subckt aligner_core INP INN OUTP OUTN TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TH10 TH11 TH12 TH13 TH14 TH15
++ AT0 AT1 AT2 AT3 AT4 TS0 TS1 TS2 VDD VDDL VSS VREF
+
+* delay unit level shifters, fill order
+xlsd0  TH0  U0  U0B  VDD VDDL VSS ls
+xlsd1  TH1  U1  U1B  VDD VDDL VSS ls
+xlsd2  TH2  U2  U2B  VDD VDDL VSS ls
+xlsd3  TH3  U3  U3B  VDD VDDL VSS ls
+xlsd4  TH4  U4  U4B  VDD VDDL VSS ls
+xlsd5  TH5  U5  U5B  VDD VDDL VSS ls
+xlsd6  TH6  U6  U6B  VDD VDDL VSS ls
+xlsd7  TH7  U7  U7B  VDD VDDL VSS ls
+xlsd8  TH8  U8  U8B  VDD VDDL VSS ls
+xlsd9  TH9  U9  U9B  VDD VDDL VSS ls
+xlsd10 TH10 U10 U10B VDD VDDL VSS ls
+xlsd11 TH11 U11 U11B VDD VDDL VSS ls
+xlsd12 TH12 U12 U12B VDD VDDL VSS ls
+xlsd13 TH13 U13 U13B VDD VDDL VSS ls
+xlsd14 TH14 U14 U14B VDD VDDL VSS ls
+xlsd15 TH15 U15 U15B VDD VDDL VSS ls
+
+* attenuator level shifters
+xlsa0  AT0  A0  A0B  VDD VDDL VSS ls
+xlsa1  AT1  A1  A1B  VDD VDDL VSS ls
+xlsa2  AT2  A2  A2B  VDD VDDL VSS ls
+xlsa3  AT3  A3  A3B  VDD VDDL VSS ls
+xlsa4  AT4  A4  A4B  VDD VDDL VSS ls
+
+* trim level shifters
+xlst0  TS0  T0  T0B  VDD VDDL VSS ls
+xlst1  TS1  T1  T1B  VDD VDDL VSS ls
+xlst2  TS2  T2  T2B  VDD VDDL VSS ls
+
+* trim string
+xtrim VREF VCMD VCMA VTRIM T0 T0B T1 T1B T2 T2B VDD VSS trim_top
+
+* RF path
+xat   INP INN MIDP MIDN A0 A0B A1 A1B A2 A2B A3 A3B A4 A4B VCMA VDD VSS at
+xdl   MIDP MIDN OUTP OUTN U0 U0B U1 U1B U2 U2B U3 U3B U4 U4B U5 U5B U6 U6B U7 U7B U8 U8B U9 U9B U10 U10B U11 U11B U12 U12B U13 U13B U14 U14B U15 U15B
++ VCMD VTRIM VDD VSS dl
+
+* estimated wire loads, attenuator to DC block (about 150 um of Metal5 a line)
+xwmidp MIDP VSS cparasitic c=15f
+xwmidn MIDN VSS cparasitic c=15f
+.ends aligner_core
+
+* ===========================================================================
+* macro with its decoder
+* ===========================================================================
+
+.subckt aligner INP INN OUTP OUTN VDD VDDL VSS VREF CLK RST_N UPD
++ DCODE0 DCODE1 DCODE2 DCODE3 DCODE4 ACODE0 ACODE1 ACODE2 ACODE3 ACODE4 TCODE0 TCODE1 TCODE2 CODE_ERR
+xctrl CLK RST_N UPD DCODE0 DCODE1 DCODE2 DCODE3 DCODE4 ACODE0 ACODE1 ACODE2 ACODE3 ACODE4 TCODE0 TCODE1 TCODE2
++ TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TH10 TH11 TH12 TH13 TH14 TH15 AT0 AT1 AT2 AT3 AT4 TS0 TS1 TS2 CODE_ERR VDDL VSS ctrl
+xcore INP INN OUTP OUTN TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TH10 TH11 TH12 TH13 TH14 TH15
++ AT0 AT1 AT2 AT3 AT4 TS0 TS1 TS2 VDD VDDL VSS VREF aligner_core
+.ends aligner
