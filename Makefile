@@ -53,6 +53,7 @@ venv: .venv/.done
 # The test command: unit tests, then every sign-off configuration.
 test: venv all
 	$(PYTHON) -m pytest -q tests
+	@echo "---- signoff/pending ----"; cat signoff/pending
 	set -o pipefail; for config in $(CONFIGS); do \
 	  PATH=$(CURDIR)/.venv/bin:$$PATH signoff run $$config | tee $(BUILD)/$$(basename $$config .toml).signoff.log || exit 1; \
 	done

@@ -25,7 +25,8 @@ Vbof bof 0 0
 op
 let ron = 0.01 / (-i(vdon))
 let ronw_kohm_um = ron * 100 / 1000
-print ronw_kohm_um
+let ig_on_pa_um = -i(vgon) / 100 * 1e12
+print ronw_kohm_um ig_on_pa_um
 ac lin 1 2e9 2e9
 let con_ff_um = abs(imag(i(vbon))) / (2 * pi * 2e9) / 100 * 1e15
 let coff_ff_um = abs(imag(i(vbof))) / (2 * pi * 2e9) / 100 * 1e15

@@ -13,18 +13,18 @@ C {iopin.sym} -300 -160 0 0 {name=p5 lab=SHU}
 C {lab_pin.sym} -300 -160 0 0 {name=l6 sig_type=std_logic lab=SHU}
 C {iopin.sym} -300 -190 0 0 {name=p7 lab=VSS}
 C {lab_pin.sym} -300 -190 0 0 {name=l8 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RP w=2e-6 l=2.755e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RP w=2e-6 l=2.329e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l9 sig_type=std_logic lab=P}
 C {lab_pin.sym} 0 30 0 0 {name=l10 sig_type=std_logic lab=X}
-T {half of 844 ohm less Ron} -40 50 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=MH l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X ad=7.6p as=10.6p pd=41.52u ps=62.12u
+T {half of 793 ohm less Ron} -40 50 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=MH l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X ad=3.8p as=6.8p pd=20.76u ps=41.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 220 -30 0 0 {name=l11 sig_type=std_logic lab=X}
 C {lab_pin.sym} 220 30 0 0 {name=l12 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 180 0 0 0 {name=l13 sig_type=std_logic lab=GH}
 C {lab_pin.sym} 220 0 0 0 {name=l14 sig_type=std_logic lab=VSS}
-T {shunt 40 um, Ron spread a few % of R} 160 50 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RN w=2e-6 l=2.755e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {shunt 20 um, Ron spread a few % of R} 160 50 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RN w=2e-6 l=2.329e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -30 0 0 {name=l15 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 400 30 0 0 {name=l16 sig_type=std_logic lab=N}
 T {other half} 360 50 0 0 0.25 0.25 {}

@@ -1,0 +1,127 @@
+trim_dc: tap voltages, common modes and trim window of the reference string
+* ---------------------------------------------------------------------------
+* trim_dc.sp  static levels of the trim string at each code
+* ---------------------------------------------------------------------------
+
+.include spice/trim_top.spice
+
+* ---- fixtures -------------------------------------------------------------
+vsupply  vdd_src  0        dc {vdd}
+rsupply  vdd_src  vdd      1
+vref     vref_src 0        dc {vref}
+rref     vref_src vref     1k
+
+* trim code at VDD levels, true and complement of each bit
+.param  bit0=0 bit1=0 bit2=0
+vt0      t0       0        dc {bit0 * vdd}
+vt0b     t0b      0        dc {(1 - bit0) * vdd}
+vt1      t1       0        dc {bit1 * vdd}
+vt1b     t1b      0        dc {(1 - bit1) * vdd}
+vt2      t2       0        dc {bit2 * vdd}
+vt2b     t2b      0        dc {(1 - bit2) * vdd}
+
+xtop vref vcmd vcma vtrim t0 t0b t1 t1b t2 t2b vdd 0 trim_top
+
+.option method=gear reltol=1e-4
+.save v(vref) v(vcmd) v(vcma) v(vtrim) i(vref)
++ v(xtop.xtrim.ng) v(xtop.xtrim.tap0) v(xtop.xtrim.tap1) v(xtop.xtrim.tap2)
++ v(xtop.xtrim.tap3) v(xtop.xtrim.tap4) v(xtop.xtrim.tap5) v(xtop.xtrim.tap6)
++ v(xtop.xtrim.tap7)
+
+.control
+* created before the first analysis, so they live in the const plot
+let tree_error = 0
+let code = 0
+let v_cmd = 0
+let v_cma = 0
+let string_current = 0
+let vgs_replica = 0
+let window_minus_vgs = 0
+let step_min = 1e3
+let step_max = 0
+while code < 8
+  let b0 = code - 2 * floor(code / 2)
+  let b1 = floor(code / 2) - 2 * floor(code / 4)
+  let b2 = floor(code / 4)
+  alterparam bit0 = $&b0
+  alterparam bit1 = $&b1
+  alterparam bit2 = $&b2
+  reset
+  op
+
+  * static figures at this code
+  let vtrim_now = v(vtrim)
+  let window = v(vcmd) - v(vtrim)
+  let tap_now = v(xtop.xtrim.tap0)
+  if code = 1
+    let tap_now = v(xtop.xtrim.tap1)
+  end
+  if code = 2
+    let tap_now = v(xtop.xtrim.tap2)
+  end
+  if code = 3
+    let tap_now = v(xtop.xtrim.tap3)
+  end
+  if code = 4
+    let tap_now = v(xtop.xtrim.tap4)
+  end
+  if code = 5
+    let tap_now = v(xtop.xtrim.tap5)
+  end
+  if code = 6
+    let tap_now = v(xtop.xtrim.tap6)
+  end
+  if code = 7
+    let tap_now = v(xtop.xtrim.tap7)
+  end
+  let miss = abs(vtrim_now - tap_now) * 1000
+  if miss > tree_error
+    let tree_error = miss
+  end
+  echo "vtrim_code$&code = $&vtrim_now"
+  echo "window_code$&code = $&window"
+
+  if code = 4
+    let vgs_replica = v(xtop.xtrim.ng) - v(xtop.xtrim.tap0)
+    let window_minus_vgs = (window - vgs_replica) * 1000
+    let string_current = -i(vref) * 1e6
+    let v_cmd = v(vcmd)
+    let v_cma = v(vcma)
+    let taps = vector(8)
+    let taps[0] = v(xtop.xtrim.tap0)
+    let taps[1] = v(xtop.xtrim.tap1)
+    let taps[2] = v(xtop.xtrim.tap2)
+    let taps[3] = v(xtop.xtrim.tap3)
+    let taps[4] = v(xtop.xtrim.tap4)
+    let taps[5] = v(xtop.xtrim.tap5)
+    let taps[6] = v(xtop.xtrim.tap6)
+    let taps[7] = v(xtop.xtrim.tap7)
+    let k = 0
+    while k < 8
+      let tap_k = taps[k]
+      echo "tap$&k = $&tap_k"
+      if k > 0
+        let step = (taps[k - 1] - taps[k]) * 1000
+        if step < step_min
+          let step_min = step
+        end
+        if step > step_max
+          let step_max = step
+        end
+      end
+      let k = k + 1
+    end
+  end
+  let code = code + 1
+end
+
+echo "vcmd = $&v_cmd"
+echo "vcma = $&v_cma"
+echo "string_ua = $&string_current"
+echo "vgs_replica = $&vgs_replica"
+echo "window_minus_vgs_mv = $&window_minus_vgs"
+echo "tap_step_min_mv = $&step_min"
+echo "tap_step_max_mv = $&step_max"
+echo "tree_error_mv = $&tree_error"
+.endc
+.end

@@ -1,0 +1,160 @@
+..
+   ---------------------------------------------------------------------------
+   design_review.rst  review findings against the plan
+   ---------------------------------------------------------------------------
+
+=====================================
+incdelay-aligner: design review
+=====================================
+
+1. Scope
+========
+
+The plan was reviewed before any circuit existed. Each finding was worked by
+hand or by ABCD cascade on a concrete case, and the plan was changed where the
+case failed. No limit of the specification was eased. A later set of cases
+was read against the plan and the specification without simulation, and is
+listed in section 3 with what was done about each.
+
+2. Findings on the plan
+=======================
+
+The table below gives each finding, its severity, the fix taken into the
+plan and the bench or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Chain S11 at codes 0 to 2, reference attenuation, 2 to 3 GHz reached
+       -8.4 to -9.4 dB: the 132 ps line is a quarter wave near 2 GHz, and the
+       series switch resistance of every attenuator cell added in phase. A
+       10 pF DC block alone gave -9.7 dB at 1 GHz at codes 14 to 16.
+     - high
+     - S11 budgeted on the cascade. Series arms only in the 8 and 4 dB cells,
+       the 2, 1 and 0.5 dB cells shunt-only. DC block of at least 30 pF a line.
+     - chain_sp row s11 at every corner (every delay code, every
+       attenuation state at codes 0 and 16); atten_sp prints the attenuator
+       alone.
+   * - DR2
+     - Bulk sg13_hv_nmos switches have Ron x C of about 1.3 ps, so the first
+       cut's switches loaded each line with about 0.8 pF and the 3 GHz RMS
+       step error reached 0.32 to 0.50 dB.
+     - high
+     - As DR1. Reference loss of the attenuator budgeted at 1.2 dB, at most
+       0.5 pF a side.
+     - atten_sp row atten_rms_step_error and chain_sp row s11; sw_dev prints
+       Ron x W and C/W at each corner.
+   * - DR3
+     - The largest 2 GHz delay step in the cascade was 7.5 to 8.6 ps, because
+       the mismatched front end and the line form an echo whose phase turns
+       with the code.
+     - high
+     - Units graded from the chain's 2 GHz step profile, fill order chosen
+       from it, interior nodes first.
+     - chain_sp rows delay_step_max and delay_monotonic; main_walk row
+       main_function_walk.
+   * - DR4
+     - A single-tone phase shift gave 56 to 60 ps at tt where group delay gave
+       63 to 65 ps, and trim can only take range away.
+     - high
+     - Line scaled about 1.1 times. Main benches measure 2 GHz group delay
+       from two tones (1.95 and 2.05 GHz).
+     - chain_sp row delay_range; main row main_function.
+   * - DR5
+     - Eight taps over 1.0 to 2.0 V are 143 mV apart, so the range jumped
+       between about 60 and 27 ps with nothing between, and the C-V foot moves
+       by 0.12 V over process and temperature.
+     - high
+     - V_TRIM hung from a diode-connected replica of the varactor nmos in the
+       string, taps about 20 mV apart.
+     - chain_sp prints the range at every trim code and the untrimmed spread;
+       trim_dc prints the taps against the replica.
+   * - DR6
+     - With the dl_drv pmos n-well at VDD its threshold is about 1.37 V at
+       ss_cold against about 1.2 V of drive, so an off unit stays at VSS.
+     - high
+     - The output pmos n-well sits on V_TRIM.
+     - dl_drv bench at ss_cold; main row at every corner.
+   * - DR7
+     - Off units on the C-V foot are driven into inversion by a large swing,
+       so at 12 dBm code 0 grows by 12 to 18 ps.
+     - medium
+     - Delay rows are small-signal, main benches drive -10 dBm, the datasheet
+       states delay at codes 0 and 16 against input power.
+     - Not built yet: the recorded 12 dBm run of the main bench is listed as
+       pending.
+   * - DR8
+     - The paired slow-cold and fast-hot corners cancel the switch resistance
+       spread. At ss, 105 C, 3.0 V the chain loss reached 6.2 to 6.5 dB.
+     - high
+     - Corners tt, ss_hot, ss_cold, ff_cold. R1 and R2 centred over the whole
+       Ron spread. Crossings run outside CI.
+     - Every row at ss_hot. Crossing runs are not made yet (listed as
+       pending).
+   * - DR9
+     - A full update moves about 4 pC a line into the line common modes, so
+       V_CMD and V_CMA stepped by 0.75 to 1.1 V through 20 kohm.
+     - high
+     - Common modes held by a few kohm from decoupled taps, driver slew
+       control.
+     - main prints the lowest attenuator node, the output common-mode
+       excursion and the settling time of both strobes.
+   * - DR10
+     - The V_TRIM dip after a 16 to 0 update lasts about 9 us, and a main run
+       through it with the tones on would take hours.
+     - medium
+     - Main benches preset V_TRIM by .ic, load TCODE in the first clock and
+       gate the RF until settled. The trim procedure waits 7 time constants.
+     - main and main_walk; main prints the V_TRIM dip.
+   * - DR11
+     - The ratioed level shifter sized at ss_cold fails to flip at sf, -40 C,
+       VDDL 1.08 V, VDD 3.6 V.
+     - medium
+     - Sized at that crossing with 3 sigma of pull-down mismatch.
+     - ls_flip at the four corners; the sf crossing run outside the tool.
+   * - DR12
+     - OUTP and OUTN sit at 2.3 V, so a DC-coupled load pulls the line out of
+       its window.
+     - medium
+     - Both RF port pairs are AC-coupled outside. Every bench source and load
+       has its coupling capacitors (50 pF).
+     - Every RF bench deck.
+   * - DR13
+     - The CPU sum of the plan left out parts of the run, and a trim search
+       over all 17 codes costs about 200 solves.
+     - medium
+     - Trim search on codes 0 and 16 only, then one 17-code check, in one
+       ngspice session.
+     - chain_sp; CI wall time reported with each run.
+
+3. Later cases
+==============
+
+These cases were read against the plan and the specification, and each was
+then checked against the benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 10 40
+
+   * - Id
+     - Case
+     - Outcome
+     - Action
+   * - DR14
+     - A shipped part keeps one trim code over temperature and supply, yet
+       each corner searched its own code. A slow part trimmed at 27 C could
+       fall under 60 ps at 105 C while the ss_hot row passed on a code of its
+       own.
+     - held
+     - chain_sp, chain_p1db and main search the trim code at the production
+       condition (27 C, 3.3 V, VDDL 1.2 V) of the corner's process, in the
+       same session, and hold it for every figure at the corner's own
+       temperature and supply.
