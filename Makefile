@@ -58,10 +58,16 @@ test: venv all
 	  PATH=$(CURDIR)/.venv/bin:$$PATH signoff run $$config | tee $(BUILD)/$$(basename $$config .toml).signoff.log || exit 1; \
 	done
 
-# The main job: the chain at the typical corner, with its results table.
+# The main job: every bench of the configuration at the typical corner, with
+# the results table. Until the delay line is built that is the attenuator
+# alone; chain_sp and main join MAIN_BENCHES with it.
+MAIN_BENCHES := atten_sp
+
 main: venv all
-	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim signoff/aligner.toml chain_sp --corner tt
-	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim signoff/aligner.toml main --corner tt
+	for bench in $(MAIN_BENCHES); do \
+	  PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim signoff/aligner.toml $$bench --corner tt || exit 1; \
+	done
+	cat build/signoff/aligner.sim.$(lastword $(MAIN_BENCHES))/spec/table.md
 
 clean:
 	rm -rf $(BUILD)

@@ -61,8 +61,7 @@ def main():
                "p1db_in_dbm": point if point is not None else POWERS_DBM[-1]}
     if point is None:
         print(f"no 1 dB compression up to {POWERS_DBM[-1]} dBm; the figure is the top of the sweep")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+    chain.print_figures(figures)
     session.close()
 
 

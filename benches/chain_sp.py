@@ -62,8 +62,7 @@ def main():
         "il_db": rf.insertion_loss_db(sweeps[("delay", 16)]),
         "il_code0_db": rf.insertion_loss_db(sweeps[("delay", 0)]),
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+    chain.print_figures(figures)
     core.session.close()
 
 

@@ -21,8 +21,7 @@ def main():
     print(f"sample seed {corner.seed or 'none'}: steps (ps) " + " ".join(f"{step:.2f}" for step in steps))
     for miss in misses:
         print(f"  miss: {miss}")
-    print(f"step_max_ps = {max(steps):.4g}")
-    print(f"range_ps = {delays[-1] - delays[0]:.4g}")
+    chain.print_figures({"step_max_ps": max(steps), "range_ps": delays[-1] - delays[0]})
     core.session.close()
 
 

@@ -16,7 +16,11 @@ from aligner.errors import MeasurementError  # noqa: E402
 
 AMPLITUDE = 0.1414   # each tone -10 dBm available from 100 ohm differential
 RF_START_NS = 60.0
-SETTLE_CLOCKS = 4    # clocks from a strobe to the end of its measurement window
+# Clocks from a strobe to the end of its measurement window. The decoder walks
+# the thermometer one unit a clock, so a full 0 to 16 strobe needs 16 clocks
+# before the line settles; a single-code step needs one.
+SETTLE_CLOCKS_FULL = 20
+SETTLE_CLOCKS_STEP = 4
 ATTEN_NODES = ["xdut.xcore.inp", "xdut.xcore.inn", "xdut.xcore.xat.n1p", "xdut.xcore.xat.n1n",
                "xdut.xcore.midp", "xdut.xcore.midn"]
 PROBES = ["sp1", "sn1", "outp_port", "outn_port", "outp", "outn", "xdut.xcore.vtrim", "xdut.xcore.vcmd",
@@ -53,7 +57,7 @@ def plan(corner, chosen, walk):
         schedule.code(chain.DCODE, time - 8, code)
         schedule.set("UPD", time + 8, 0)
         strobes.append((time, code))
-        edge += SETTLE_CLOCKS
+        edge += SETTLE_CLOCKS_STEP if walk else SETTLE_CLOCKS_FULL
     stop = chain.clock_edge(edge) - 1.0
     chain.clock(schedule, stop)
     return schedule, strobes, stop
@@ -111,8 +115,7 @@ def main():
             "settle_down_ns": chain.settling_ns(grid, cm_out, strobes[1][0], ends[2] - 1, 0.01),
             "vtrim_dip_mv": 1e3 * float(vtrim[time < strobes[1][0] * 1e-9][-1] - np.min(vtrim[time > strobes[1][0] * 1e-9])),
         }
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+    chain.print_figures(figures)
     session.close()
 
 

@@ -36,10 +36,21 @@ compensation is placed yet.
 
 The decoder's RTL testbench runs in Icarus, but the sign-off tool takes no
 figure from a command bench that does not simulate the cells' netlist. The
-row waits for the d_cosim deck, in which the decoder drives the level
-shifters, to join the bench.
+row waits for the bench to be joined to a d_cosim deck in which the decoder
+drives the level shifters.
 
-1.4 Two-tone window
+1.4 Full-update timing of the main bench
+----------------------------------------
+
+The decoder walks the thermometer one unit a clock toward a loaded code, to
+spread the line common-mode charge of a full update. A short d_cosim smoke
+run at tt showed TH15 still low one clock after a load of code 16. The first
+main bench allowed only four clocks between a full strobe and the end of its
+window. It now allows 20 clocks for the 0 to 16 and 16 to 0 strobes, and
+keeps four for the single-code steps of the walk. The bench has not yet run,
+because the delay line is not built.
+
+1.5 Two-tone window
 -------------------
 
 The first two-tone group-delay routine took a window of one difference period

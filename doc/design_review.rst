@@ -81,7 +81,8 @@ plan and the bench or run that now covers it.
        ss_cold against about 1.2 V of drive, so an off unit stays at VSS.
      - high
      - The output pmos n-well sits on V_TRIM.
-     - dl_drv bench at ss_cold; main row at every corner.
+     - Not built yet: the dl_drv bench at ss_cold and the main row wait for
+       the delay line.
    * - DR7
      - Off units on the C-V foot are driven into inversion by a large swing,
        so at 12 dBm code 0 grows by 12 to 18 ps.
@@ -118,7 +119,8 @@ plan and the bench or run that now covers it.
        VDDL 1.08 V, VDD 3.6 V.
      - medium
      - Sized at that crossing with 3 sigma of pull-down mismatch.
-     - ls_flip at the four corners; the sf crossing run outside the tool.
+     - ls_flip (written; its runs at the four corners and the sf crossing
+       outside the tool are not recorded yet).
    * - DR12
      - OUTP and OUTN sit at 2.3 V, so a DC-coupled load pulls the line out of
        its window.

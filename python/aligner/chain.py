@@ -49,6 +49,17 @@ def includes(corner, control=False):
     return "\n".join(f".include {name}" for name in files)
 
 
+def supplies(corner):
+    return [f".param vdd={corner.vdd} vddl={corner.vddl} vref={corner.vref}", "", "* supplies",
+            "vdd vdd 0 dc {vdd}", "vddl vddl 0 dc {vddl}", "vrefs vrefs 0 dc {vref}", "rref vrefs vref 1k"]
+
+
+def print_figures(figures):
+    """Figures in the "name = value" form that the sign-off tool reads, and nothing else in that form."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+
+
 def core_deck(corner, ports=True, extra=""):
     """The analog core with every control held by a DC source at VDDL or VSS."""
     controls = [f"vth{k} th{k} 0 dc 0" for k in range(16)] + [f"vat{k} at{k} 0 dc 0" for k in range(5)] + \
@@ -57,13 +68,7 @@ def core_deck(corner, ports=True, extra=""):
     lines = [
         "* aligner core testbench",
         includes(corner),
-        f".param vdd={corner.vdd} vddl={corner.vddl} vref={corner.vref}",
-        "",
-        "* supplies",
-        "vdd vdd 0 dc {vdd}",
-        "vddl vddl 0 dc {vddl}",
-        "vrefs vrefs 0 dc {vref}",
-        "rref vrefs vref 1k",
+        *supplies(corner),
         "",
         "* controls",
         *controls,
@@ -220,13 +225,7 @@ def macro_deck(corner, schedule, rf_start_ns, amplitude, preset, extra=""):
     lines = [
         "* aligner macro testbench with the decoder acting",
         includes(corner, control=True),
-        f".param vdd={corner.vdd} vddl={corner.vddl} vref={corner.vref}",
-        "",
-        "* supplies",
-        "vdd vdd 0 dc {vdd}",
-        "vddl vddl 0 dc {vddl}",
-        "vrefs vrefs 0 dc {vref}",
-        "rref vrefs vref 1k",
+        *supplies(corner),
         "",
         "* logic inputs",
         *[schedule.source(pin) for pin in INPUTS],

@@ -23,8 +23,9 @@ step hold over process and temperature.
 
 The attenuator (cells at_pi8, at_pi4, at_sh2, at_sh1, at_sh05 with at_drv),
 the level shifter ls, the trim string with tsel_drv, and the decoder RTL with
-its self-checking testbench exist. The delay line, the d_cosim netlist of the
-decoder, the Verilog-A model and the layout are not built yet, so the chain
+its self-checking testbench and its d_cosim netlist exist. The d_cosim netlist
+was run once at tt in benches/ctrl_smoke.sp (reset, one load). The delay line,
+the Verilog-A model and the layout are not built yet, so the chain
 benches (benches/chain_sp.py, main.py, chain_p1db.py, chain_power.sp,
 dl_mismatch.py) are written but have no circuit to run. Every row that is
 not met, and every part not built, stands in signoff/pending with its reason.
@@ -47,7 +48,7 @@ rows are not measured, because the delay line is not built.
 ## 4. Set-up
 
 Two commands do all the set-up from a clone. The main job builds the netlists
-and runs the chain at the typical corner, printing its results:
+and runs the chain's benches at the typical corner, printing the results table:
 
     make main
 
@@ -56,6 +57,9 @@ measurement code, and runs the sign-off on every configuration in signoff/.
 It is the command that .ci/run calls:
 
     make test
+
+Until the delay line is built, `make main` runs the attenuator bench alone,
+because the chain benches have no circuit to run.
 
 The project needs the sign-off tool `signoff`, which is installed on the
 machine (`signoff help`). Only a run whose last line reads SIGNOFF PASS is
