@@ -4,6 +4,7 @@
 
 import numpy as np
 import pytest
+import skrf
 
 from aligner import rf, twotone
 
@@ -66,3 +67,36 @@ def test_two_tones_window_too_short_fails():
     time = np.arange(0, 10e-9, 2e-12)
     with pytest.raises(Exception, match="does not cover"):
         twotone.group_delay(time, np.sin(time), np.sin(time), start=0)
+
+
+def test_differential_pairs_inputs_and_outputs():
+    # Two separate 130 ps lines, ports ordered INP, OUTP, INN, OUTN: the differential mode passes whole.
+    # Pairing INP with OUTP instead would show no transmission at all.
+    frequency = np.array([1e9, 1.95e9, 2e9, 2.05e9, 3e9])
+    line = np.exp(-2j * np.pi * frequency * 130e-12)
+    s = np.zeros((len(frequency), 4, 4), complex)
+    s[:, 1, 0] = s[:, 0, 1] = line
+    s[:, 3, 2] = s[:, 2, 3] = line
+    pair = rf.differential(rf.network(frequency, s))
+    assert np.abs(pair.s[:, 1, 0]) == pytest.approx(1.0, abs=1e-9)
+    assert rf.group_delay(pair) == pytest.approx(130e-12, rel=1e-6)
+
+
+def test_differential_sees_a_resistor_across_the_lines():
+    # 100 ohm across INP and INN of a matched 100 ohm pair: 50 ohm seen, Sdd11 = -1/3.
+    frequency = np.array([1.95e9, 2e9, 2.05e9])
+    y = np.zeros((len(frequency), 4, 4), complex)
+    g = 1 / 100
+    y[:, 0, 0] += g
+    y[:, 2, 2] += g
+    y[:, 0, 2] -= g
+    y[:, 2, 0] -= g
+    # ideal thru INP to OUTP and INN to OUTN, added as a short through a tiny series resistance
+    for a, b in ((0, 1), (2, 3)):
+        y[:, a, a] += 1e6
+        y[:, b, b] += 1e6
+        y[:, a, b] -= 1e6
+        y[:, b, a] -= 1e6
+    network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), y=y, z0=50)
+    pair = rf.differential(network)
+    assert pair.s[1, 0, 0] == pytest.approx(-1 / 3, abs=1e-3)

@@ -11,11 +11,13 @@ from .errors import MeasurementError
 def differential(network):
     """Two-port of the differential mode from a four-port ordered INP, OUTP, INN, OUTN.
 
-    skrf pairs port k with port k + p, so this order makes (INP, INN) and (OUTP, OUTN) the pairs.
+    skrf pairs neighbouring ports (0 with 1, 2 with 3), so the ports are put in the order INP, INN,
+    OUTP, OUTN first.
     """
     if network.nports != 4:
         raise MeasurementError(f"a differential two-port needs four single-ended ports, not {network.nports}")
     mixed = network.copy()
+    mixed.renumber([0, 1, 2, 3], [0, 2, 1, 3])
     mixed.se2gmm(p=2)
     return mixed.subnetwork([0, 1])
 
