@@ -44,8 +44,8 @@ xtrim VREF VCMD VCMA VTRIM T0 T0B T1 T1B T2 T2B VDD VSS trim_top
 
 * RF path
 xat   INP INN MIDP MIDN A0 A0B A1 A1B A2 A2B A3 A3B A4 A4B VCMA VDD VSS at
-xdl   MIDP MIDN OUTP OUTN U0 U0B U1 U1B U2 U2B U3 U3B U4 U4B U5 U5B U6 U6B U7 U7B U8 U8B U9 U9B U10 U10B U11 U11B U12 U12B U13 U13B U14 U14B U15 U15B
-+ VCMD VTRIM VDD VSS dl
+xdl   MIDP MIDN OUTP OUTN U0 U1 U2 U3 U4 U5 U6 U7 U8 U9 U10 U11 U12 U13 U14 U15
++ VCMD VTRIM VSS dl
 
 * estimated wire loads, attenuator to DC block (about 150 um of Metal5 a line)
 xwmidp MIDP VSS cparasitic c=15f

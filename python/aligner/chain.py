@@ -15,6 +15,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 LEVELS = ["spice/coil_pair.spice", "spice/dl_cell.spice", "spice/dl.spice", "spice/at.spice",
           "spice/trim_top.spice", "spice/chain.spice"]
 CONTROL = ["spice/ctrl.spice"]
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # Bench fixtures: 50 ohm a line behind 50 pF coupling capacitors, as the neighbouring
 # blocks are AC-coupled; VREF through 1 kohm.
@@ -36,13 +37,15 @@ class Corner:
             self.header = os.environ["SIGNOFF_HEADER"]
             self.netlist = os.environ["SIGNOFF_NETLIST"]
             self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+            self.pdk_root = os.environ["PDK_ROOT"]
         except KeyError as missing:
             raise MeasurementError(f"not run by the sign-off tool: {missing} is not set") from missing
         self.seed = os.environ.get("SIGNOFF_SEED") or ""
 
 
 def includes(corner, control=False):
-    files = [corner.header, corner.netlist] + [str(ROOT / name) for name in LEVELS + (CONTROL if control else [])]
+    stdcells = [os.path.join(corner.pdk_root, STDCELLS)] if control else []
+    files = [corner.header, corner.netlist] + stdcells + [str(ROOT / name) for name in LEVELS + (CONTROL if control else [])]
     for name in files:
         if not os.path.isfile(name):
             raise MeasurementError(f"missing netlist {name}")
@@ -98,6 +101,7 @@ class Core:
     def __init__(self, corner, deck, log_name):
         self.corner = corner
         self.session = Session(str(corner.folder / log_name))
+        self.session.kit(corner.pdk_root)
         self.session.load(deck)
         self.state = None
         self.condition = None

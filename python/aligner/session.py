@@ -70,6 +70,15 @@ class Session:
             raise MeasurementError(f"ngspice failed at '{text}': {bad[0].strip()}")
         return output
 
+    def kit(self, pdk_root):
+        """The kit's compiled device models, which a batch run takes from its .spiceinit."""
+        folder = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+        for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+            path = os.path.join(folder, name)
+            if not os.path.isfile(path):
+                raise MeasurementError(f"kit model not found: {path}")
+            self.command(f"osdi {path}")
+
     def load(self, deck_text):
         """Load a circuit given as text; its first line is the title."""
         lines = [line for line in deck_text.splitlines()]
