@@ -15,13 +15,15 @@ ain [ CLK RST_N UPD DC4 DC3 DC2 DC1 DC0 AC4 AC3 AC2 AC1 AC0 TC2 TC1 TC0 ]
 
 * ---- decoder ---------------------------------------------------------------
 * Nodes are listed most significant bit first, in the order of the vectors
-* of ctrl_cosim. The .vvp is built by make rtl.
+* of ctrl_cosim. The .vvp is built by make rtl and copied into the folder
+* that ngspice runs in by each bench: ngspice lowercases the model line, so
+* an absolute path with capitals would not be found.
 adecoder [ d_clk d_rst_n d_upd d_dc4 d_dc3 d_dc2 d_dc1 d_dc0 d_ac4 d_ac3
 + d_ac2 d_ac1 d_ac0 d_tc2 d_tc1 d_tc0 ]
 + [ q_code_err q_ts2 q_ts1 q_ts0 q_at4 q_at3 q_at2 q_at1 q_at0 q_th15 q_th14
 + q_th13 q_th12 q_th11 q_th10 q_th9 q_th8 q_th7 q_th6 q_th5 q_th4 q_th3
 + q_th2 q_th1 q_th0 ] ctrl_logic
-.model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ctrl.vvp"]
+.model ctrl_logic d_cosim simulation="ivlng" sim_args=["ctrl.vvp"]
 
 * ---- output bridges and buffers ---------------------------------------------
 aout [ q_code_err q_ts2 q_ts1 q_ts0 q_at4 q_at3 q_at2 q_at1 q_at0 q_th15

@@ -4,9 +4,10 @@
 
 * Unit k is switched by thermometer bit k (U0 is the first to turn on). The
 * units are graded and placed from the chain's 2 GHz group-delay step profile,
-* so each code adds 4.2 to 4.8 ps at tt. A unit is a dl_drv and a number of
-* dl_var slices, each slice repeated rather than given m=, which ngspice can
-* drop on a subcircuit.
+* so each code adds 3.8 to 4.5 ps at tt. A unit is a dl_drv and a number of
+* 5 um varactor slices, laid as dl_var4 groups of four and single dl_var
+* slices. Each group is repeated rather than given m=, which ngspice can drop
+* on a subcircuit.
 
 .subckt dl INP INN OUTP OUTN U0 U1 U2 U3 U4 U5 U6 U7 U8 U9 U10 U11 U12 U13 U14 U15
 + VCMD VTRIM VSS
@@ -34,243 +35,129 @@ xcell4  L3P  L3N  OUTP  OUTN  VSS  dl_cell  wfix=15.2u
 
 * ---- varactor units, in thermometer order ---------------------------------
 
-* unit 0: node 3, 7 slices
+* unit 0: node L3, 7 slices
 xdrv0  U0  SD0  VTRIM  VSS  dl_drv
-xvar0_0  L3P  L3N  SD0  VSS  dl_var
+xvar0_0  L3P  L3N  SD0  VSS  dl_var4
 xvar0_1  L3P  L3N  SD0  VSS  dl_var
 xvar0_2  L3P  L3N  SD0  VSS  dl_var
 xvar0_3  L3P  L3N  SD0  VSS  dl_var
-xvar0_4  L3P  L3N  SD0  VSS  dl_var
-xvar0_5  L3P  L3N  SD0  VSS  dl_var
-xvar0_6  L3P  L3N  SD0  VSS  dl_var
 
-* unit 1: node 1, 15 slices
+* unit 1: node L1, 15 slices
 xdrv1  U1  SD1  VTRIM  VSS  dl_drv
-xvar1_0  L1P  L1N  SD1  VSS  dl_var
-xvar1_1  L1P  L1N  SD1  VSS  dl_var
-xvar1_2  L1P  L1N  SD1  VSS  dl_var
+xvar1_0  L1P  L1N  SD1  VSS  dl_var4
+xvar1_1  L1P  L1N  SD1  VSS  dl_var4
+xvar1_2  L1P  L1N  SD1  VSS  dl_var4
 xvar1_3  L1P  L1N  SD1  VSS  dl_var
 xvar1_4  L1P  L1N  SD1  VSS  dl_var
 xvar1_5  L1P  L1N  SD1  VSS  dl_var
-xvar1_6  L1P  L1N  SD1  VSS  dl_var
-xvar1_7  L1P  L1N  SD1  VSS  dl_var
-xvar1_8  L1P  L1N  SD1  VSS  dl_var
-xvar1_9  L1P  L1N  SD1  VSS  dl_var
-xvar1_10  L1P  L1N  SD1  VSS  dl_var
-xvar1_11  L1P  L1N  SD1  VSS  dl_var
-xvar1_12  L1P  L1N  SD1  VSS  dl_var
-xvar1_13  L1P  L1N  SD1  VSS  dl_var
-xvar1_14  L1P  L1N  SD1  VSS  dl_var
 
-* unit 2: node 1, 15 slices
+* unit 2: node L1, 15 slices
 xdrv2  U2  SD2  VTRIM  VSS  dl_drv
-xvar2_0  L1P  L1N  SD2  VSS  dl_var
-xvar2_1  L1P  L1N  SD2  VSS  dl_var
-xvar2_2  L1P  L1N  SD2  VSS  dl_var
+xvar2_0  L1P  L1N  SD2  VSS  dl_var4
+xvar2_1  L1P  L1N  SD2  VSS  dl_var4
+xvar2_2  L1P  L1N  SD2  VSS  dl_var4
 xvar2_3  L1P  L1N  SD2  VSS  dl_var
 xvar2_4  L1P  L1N  SD2  VSS  dl_var
 xvar2_5  L1P  L1N  SD2  VSS  dl_var
-xvar2_6  L1P  L1N  SD2  VSS  dl_var
-xvar2_7  L1P  L1N  SD2  VSS  dl_var
-xvar2_8  L1P  L1N  SD2  VSS  dl_var
-xvar2_9  L1P  L1N  SD2  VSS  dl_var
-xvar2_10  L1P  L1N  SD2  VSS  dl_var
-xvar2_11  L1P  L1N  SD2  VSS  dl_var
-xvar2_12  L1P  L1N  SD2  VSS  dl_var
-xvar2_13  L1P  L1N  SD2  VSS  dl_var
-xvar2_14  L1P  L1N  SD2  VSS  dl_var
 
-* unit 3: node 1, 16 slices
+* unit 3: node L1, 16 slices
 xdrv3  U3  SD3  VTRIM  VSS  dl_drv
-xvar3_0  L1P  L1N  SD3  VSS  dl_var
-xvar3_1  L1P  L1N  SD3  VSS  dl_var
-xvar3_2  L1P  L1N  SD3  VSS  dl_var
-xvar3_3  L1P  L1N  SD3  VSS  dl_var
-xvar3_4  L1P  L1N  SD3  VSS  dl_var
-xvar3_5  L1P  L1N  SD3  VSS  dl_var
-xvar3_6  L1P  L1N  SD3  VSS  dl_var
-xvar3_7  L1P  L1N  SD3  VSS  dl_var
-xvar3_8  L1P  L1N  SD3  VSS  dl_var
-xvar3_9  L1P  L1N  SD3  VSS  dl_var
-xvar3_10  L1P  L1N  SD3  VSS  dl_var
-xvar3_11  L1P  L1N  SD3  VSS  dl_var
-xvar3_12  L1P  L1N  SD3  VSS  dl_var
-xvar3_13  L1P  L1N  SD3  VSS  dl_var
-xvar3_14  L1P  L1N  SD3  VSS  dl_var
-xvar3_15  L1P  L1N  SD3  VSS  dl_var
+xvar3_0  L1P  L1N  SD3  VSS  dl_var4
+xvar3_1  L1P  L1N  SD3  VSS  dl_var4
+xvar3_2  L1P  L1N  SD3  VSS  dl_var4
+xvar3_3  L1P  L1N  SD3  VSS  dl_var4
 
-* unit 4: node 3, 7 slices
+* unit 4: node L3, 7 slices
 xdrv4  U4  SD4  VTRIM  VSS  dl_drv
-xvar4_0  L3P  L3N  SD4  VSS  dl_var
+xvar4_0  L3P  L3N  SD4  VSS  dl_var4
 xvar4_1  L3P  L3N  SD4  VSS  dl_var
 xvar4_2  L3P  L3N  SD4  VSS  dl_var
 xvar4_3  L3P  L3N  SD4  VSS  dl_var
-xvar4_4  L3P  L3N  SD4  VSS  dl_var
-xvar4_5  L3P  L3N  SD4  VSS  dl_var
-xvar4_6  L3P  L3N  SD4  VSS  dl_var
 
 * unit 5: node OUT, 6 slices
 xdrv5  U5  SD5  VTRIM  VSS  dl_drv
-xvar5_0  OUTP  OUTN  SD5  VSS  dl_var
+xvar5_0  OUTP  OUTN  SD5  VSS  dl_var4
 xvar5_1  OUTP  OUTN  SD5  VSS  dl_var
 xvar5_2  OUTP  OUTN  SD5  VSS  dl_var
-xvar5_3  OUTP  OUTN  SD5  VSS  dl_var
-xvar5_4  OUTP  OUTN  SD5  VSS  dl_var
-xvar5_5  OUTP  OUTN  SD5  VSS  dl_var
 
-* unit 6: node 1, 15 slices
+* unit 6: node L1, 15 slices
 xdrv6  U6  SD6  VTRIM  VSS  dl_drv
-xvar6_0  L1P  L1N  SD6  VSS  dl_var
-xvar6_1  L1P  L1N  SD6  VSS  dl_var
-xvar6_2  L1P  L1N  SD6  VSS  dl_var
+xvar6_0  L1P  L1N  SD6  VSS  dl_var4
+xvar6_1  L1P  L1N  SD6  VSS  dl_var4
+xvar6_2  L1P  L1N  SD6  VSS  dl_var4
 xvar6_3  L1P  L1N  SD6  VSS  dl_var
 xvar6_4  L1P  L1N  SD6  VSS  dl_var
 xvar6_5  L1P  L1N  SD6  VSS  dl_var
-xvar6_6  L1P  L1N  SD6  VSS  dl_var
-xvar6_7  L1P  L1N  SD6  VSS  dl_var
-xvar6_8  L1P  L1N  SD6  VSS  dl_var
-xvar6_9  L1P  L1N  SD6  VSS  dl_var
-xvar6_10  L1P  L1N  SD6  VSS  dl_var
-xvar6_11  L1P  L1N  SD6  VSS  dl_var
-xvar6_12  L1P  L1N  SD6  VSS  dl_var
-xvar6_13  L1P  L1N  SD6  VSS  dl_var
-xvar6_14  L1P  L1N  SD6  VSS  dl_var
 
-* unit 7: node 2, 15 slices
+* unit 7: node L2, 15 slices
 xdrv7  U7  SD7  VTRIM  VSS  dl_drv
-xvar7_0  L2P  L2N  SD7  VSS  dl_var
-xvar7_1  L2P  L2N  SD7  VSS  dl_var
-xvar7_2  L2P  L2N  SD7  VSS  dl_var
+xvar7_0  L2P  L2N  SD7  VSS  dl_var4
+xvar7_1  L2P  L2N  SD7  VSS  dl_var4
+xvar7_2  L2P  L2N  SD7  VSS  dl_var4
 xvar7_3  L2P  L2N  SD7  VSS  dl_var
 xvar7_4  L2P  L2N  SD7  VSS  dl_var
 xvar7_5  L2P  L2N  SD7  VSS  dl_var
-xvar7_6  L2P  L2N  SD7  VSS  dl_var
-xvar7_7  L2P  L2N  SD7  VSS  dl_var
-xvar7_8  L2P  L2N  SD7  VSS  dl_var
-xvar7_9  L2P  L2N  SD7  VSS  dl_var
-xvar7_10  L2P  L2N  SD7  VSS  dl_var
-xvar7_11  L2P  L2N  SD7  VSS  dl_var
-xvar7_12  L2P  L2N  SD7  VSS  dl_var
-xvar7_13  L2P  L2N  SD7  VSS  dl_var
-xvar7_14  L2P  L2N  SD7  VSS  dl_var
 
-* unit 8: node 2, 14 slices
+* unit 8: node L2, 14 slices
 xdrv8  U8  SD8  VTRIM  VSS  dl_drv
-xvar8_0  L2P  L2N  SD8  VSS  dl_var
-xvar8_1  L2P  L2N  SD8  VSS  dl_var
-xvar8_2  L2P  L2N  SD8  VSS  dl_var
+xvar8_0  L2P  L2N  SD8  VSS  dl_var4
+xvar8_1  L2P  L2N  SD8  VSS  dl_var4
+xvar8_2  L2P  L2N  SD8  VSS  dl_var4
 xvar8_3  L2P  L2N  SD8  VSS  dl_var
 xvar8_4  L2P  L2N  SD8  VSS  dl_var
-xvar8_5  L2P  L2N  SD8  VSS  dl_var
-xvar8_6  L2P  L2N  SD8  VSS  dl_var
-xvar8_7  L2P  L2N  SD8  VSS  dl_var
-xvar8_8  L2P  L2N  SD8  VSS  dl_var
-xvar8_9  L2P  L2N  SD8  VSS  dl_var
-xvar8_10  L2P  L2N  SD8  VSS  dl_var
-xvar8_11  L2P  L2N  SD8  VSS  dl_var
-xvar8_12  L2P  L2N  SD8  VSS  dl_var
-xvar8_13  L2P  L2N  SD8  VSS  dl_var
 
-* unit 9: node 3, 7 slices
+* unit 9: node L3, 7 slices
 xdrv9  U9  SD9  VTRIM  VSS  dl_drv
-xvar9_0  L3P  L3N  SD9  VSS  dl_var
+xvar9_0  L3P  L3N  SD9  VSS  dl_var4
 xvar9_1  L3P  L3N  SD9  VSS  dl_var
 xvar9_2  L3P  L3N  SD9  VSS  dl_var
 xvar9_3  L3P  L3N  SD9  VSS  dl_var
-xvar9_4  L3P  L3N  SD9  VSS  dl_var
-xvar9_5  L3P  L3N  SD9  VSS  dl_var
-xvar9_6  L3P  L3N  SD9  VSS  dl_var
 
-* unit 10: node 3, 7 slices
+* unit 10: node L3, 7 slices
 xdrv10  U10  SD10  VTRIM  VSS  dl_drv
-xvar10_0  L3P  L3N  SD10  VSS  dl_var
+xvar10_0  L3P  L3N  SD10  VSS  dl_var4
 xvar10_1  L3P  L3N  SD10  VSS  dl_var
 xvar10_2  L3P  L3N  SD10  VSS  dl_var
 xvar10_3  L3P  L3N  SD10  VSS  dl_var
-xvar10_4  L3P  L3N  SD10  VSS  dl_var
-xvar10_5  L3P  L3N  SD10  VSS  dl_var
-xvar10_6  L3P  L3N  SD10  VSS  dl_var
 
-* unit 11: node 2, 15 slices
+* unit 11: node L2, 15 slices
 xdrv11  U11  SD11  VTRIM  VSS  dl_drv
-xvar11_0  L2P  L2N  SD11  VSS  dl_var
-xvar11_1  L2P  L2N  SD11  VSS  dl_var
-xvar11_2  L2P  L2N  SD11  VSS  dl_var
+xvar11_0  L2P  L2N  SD11  VSS  dl_var4
+xvar11_1  L2P  L2N  SD11  VSS  dl_var4
+xvar11_2  L2P  L2N  SD11  VSS  dl_var4
 xvar11_3  L2P  L2N  SD11  VSS  dl_var
 xvar11_4  L2P  L2N  SD11  VSS  dl_var
 xvar11_5  L2P  L2N  SD11  VSS  dl_var
-xvar11_6  L2P  L2N  SD11  VSS  dl_var
-xvar11_7  L2P  L2N  SD11  VSS  dl_var
-xvar11_8  L2P  L2N  SD11  VSS  dl_var
-xvar11_9  L2P  L2N  SD11  VSS  dl_var
-xvar11_10  L2P  L2N  SD11  VSS  dl_var
-xvar11_11  L2P  L2N  SD11  VSS  dl_var
-xvar11_12  L2P  L2N  SD11  VSS  dl_var
-xvar11_13  L2P  L2N  SD11  VSS  dl_var
-xvar11_14  L2P  L2N  SD11  VSS  dl_var
 
-* unit 12: node 2, 15 slices
+* unit 12: node L2, 15 slices
 xdrv12  U12  SD12  VTRIM  VSS  dl_drv
-xvar12_0  L2P  L2N  SD12  VSS  dl_var
-xvar12_1  L2P  L2N  SD12  VSS  dl_var
-xvar12_2  L2P  L2N  SD12  VSS  dl_var
+xvar12_0  L2P  L2N  SD12  VSS  dl_var4
+xvar12_1  L2P  L2N  SD12  VSS  dl_var4
+xvar12_2  L2P  L2N  SD12  VSS  dl_var4
 xvar12_3  L2P  L2N  SD12  VSS  dl_var
 xvar12_4  L2P  L2N  SD12  VSS  dl_var
 xvar12_5  L2P  L2N  SD12  VSS  dl_var
-xvar12_6  L2P  L2N  SD12  VSS  dl_var
-xvar12_7  L2P  L2N  SD12  VSS  dl_var
-xvar12_8  L2P  L2N  SD12  VSS  dl_var
-xvar12_9  L2P  L2N  SD12  VSS  dl_var
-xvar12_10  L2P  L2N  SD12  VSS  dl_var
-xvar12_11  L2P  L2N  SD12  VSS  dl_var
-xvar12_12  L2P  L2N  SD12  VSS  dl_var
-xvar12_13  L2P  L2N  SD12  VSS  dl_var
-xvar12_14  L2P  L2N  SD12  VSS  dl_var
 
-* unit 13: node 1, 16 slices
+* unit 13: node L1, 16 slices
 xdrv13  U13  SD13  VTRIM  VSS  dl_drv
-xvar13_0  L1P  L1N  SD13  VSS  dl_var
-xvar13_1  L1P  L1N  SD13  VSS  dl_var
-xvar13_2  L1P  L1N  SD13  VSS  dl_var
-xvar13_3  L1P  L1N  SD13  VSS  dl_var
-xvar13_4  L1P  L1N  SD13  VSS  dl_var
-xvar13_5  L1P  L1N  SD13  VSS  dl_var
-xvar13_6  L1P  L1N  SD13  VSS  dl_var
-xvar13_7  L1P  L1N  SD13  VSS  dl_var
-xvar13_8  L1P  L1N  SD13  VSS  dl_var
-xvar13_9  L1P  L1N  SD13  VSS  dl_var
-xvar13_10  L1P  L1N  SD13  VSS  dl_var
-xvar13_11  L1P  L1N  SD13  VSS  dl_var
-xvar13_12  L1P  L1N  SD13  VSS  dl_var
-xvar13_13  L1P  L1N  SD13  VSS  dl_var
-xvar13_14  L1P  L1N  SD13  VSS  dl_var
-xvar13_15  L1P  L1N  SD13  VSS  dl_var
+xvar13_0  L1P  L1N  SD13  VSS  dl_var4
+xvar13_1  L1P  L1N  SD13  VSS  dl_var4
+xvar13_2  L1P  L1N  SD13  VSS  dl_var4
+xvar13_3  L1P  L1N  SD13  VSS  dl_var4
 
-* unit 14: node 2, 15 slices
+* unit 14: node L2, 15 slices
 xdrv14  U14  SD14  VTRIM  VSS  dl_drv
-xvar14_0  L2P  L2N  SD14  VSS  dl_var
-xvar14_1  L2P  L2N  SD14  VSS  dl_var
-xvar14_2  L2P  L2N  SD14  VSS  dl_var
+xvar14_0  L2P  L2N  SD14  VSS  dl_var4
+xvar14_1  L2P  L2N  SD14  VSS  dl_var4
+xvar14_2  L2P  L2N  SD14  VSS  dl_var4
 xvar14_3  L2P  L2N  SD14  VSS  dl_var
 xvar14_4  L2P  L2N  SD14  VSS  dl_var
 xvar14_5  L2P  L2N  SD14  VSS  dl_var
-xvar14_6  L2P  L2N  SD14  VSS  dl_var
-xvar14_7  L2P  L2N  SD14  VSS  dl_var
-xvar14_8  L2P  L2N  SD14  VSS  dl_var
-xvar14_9  L2P  L2N  SD14  VSS  dl_var
-xvar14_10  L2P  L2N  SD14  VSS  dl_var
-xvar14_11  L2P  L2N  SD14  VSS  dl_var
-xvar14_12  L2P  L2N  SD14  VSS  dl_var
-xvar14_13  L2P  L2N  SD14  VSS  dl_var
-xvar14_14  L2P  L2N  SD14  VSS  dl_var
 
-* unit 15: node 3, 7 slices
+* unit 15: node L3, 7 slices
 xdrv15  U15  SD15  VTRIM  VSS  dl_drv
-xvar15_0  L3P  L3N  SD15  VSS  dl_var
+xvar15_0  L3P  L3N  SD15  VSS  dl_var4
 xvar15_1  L3P  L3N  SD15  VSS  dl_var
 xvar15_2  L3P  L3N  SD15  VSS  dl_var
 xvar15_3  L3P  L3N  SD15  VSS  dl_var
-xvar15_4  L3P  L3N  SD15  VSS  dl_var
-xvar15_5  L3P  L3N  SD15  VSS  dl_var
-xvar15_6  L3P  L3N  SD15  VSS  dl_var
 .ends dl

@@ -6,7 +6,6 @@
 set -uo pipefail
 
 cd "$(dirname "$0")/.."
-root=$PWD
 out=build/tb
 mkdir -p "$out"
 
@@ -143,21 +142,22 @@ awk '
   }' "$run/logic_ls.cycles" > "$run/logic_ls.expected"
 
 # ---- deck and decoder in the run folder -----------------------------------
-# ngspice passes d_cosim its arguments as written, so $ROOT is expanded in a
-# copy of spice/ctrl.spice before the deck includes it.
+# spice/ctrl.spice loads ctrl.vvp from the folder ngspice runs in, because
+# ngspice lowercases the model line and an absolute path could not be found.
 escape() { printf '%s' "$1" | sed 's/[&|\\]/\\&/g'; }
 
 sed -e "s|\$SIGNOFF_HEADER|$(escape "$SIGNOFF_HEADER")|" \
     -e "s|\$SIGNOFF_NETLIST|$(escape "$SIGNOFF_NETLIST")|" \
     -e "s|\$PDK_ROOT|$(escape "$PDK_ROOT")|" \
     benches/logic_ls.sp > "$run/logic_ls.sp"
-sed "s|\$ROOT|$(escape "$root")|g" spice/ctrl.spice > "$run/ctrl.spice"
+cp spice/ctrl.spice "$run/ctrl.spice"
+cp "$decoder" "$run/ctrl.vvp"
 
 if grep -q '^\.include .*\$' "$run/logic_ls.sp"; then
   fail "logic_ls: unexpanded include in $run/logic_ls.sp"
 fi
-if ! grep -qF "\"$root/$decoder\"" "$run/ctrl.spice"; then
-  fail "logic_ls: spice/ctrl.spice does not load $decoder"
+if ! grep -qF 'sim_args=["ctrl.vvp"]' "$run/ctrl.spice"; then
+  fail "logic_ls: spice/ctrl.spice does not load ctrl.vvp"
 fi
 
 # ---- simulation -----------------------------------------------------------

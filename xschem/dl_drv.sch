@@ -13,21 +13,21 @@ C {iopin.sym} -300 -160 0 0 {name=p5 lab=VTRIM}
 C {lab_pin.sym} -300 -160 0 0 {name=l6 sig_type=std_logic lab=VTRIM}
 C {iopin.sym} -300 -190 0 0 {name=p7 lab=VSS}
 C {lab_pin.sym} -300 -190 0 0 {name=l8 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MP l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MP l=0.5u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X ad=1.52p as=2.72p pd=8.76u ps=17.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 20 30 0 0 {name=l9 sig_type=std_logic lab=SD}
 C {lab_pin.sym} 20 -30 0 0 {name=l10 sig_type=std_logic lab=VTRIM}
 C {lab_pin.sym} -20 0 0 0 {name=l11 sig_type=std_logic lab=U}
 C {lab_pin.sym} 20 0 0 0 {name=l12 sig_type=std_logic lab=VTRIM}
-T {n-well on VTRIM: no body effect, so 1.4 V of drive turns it on at ss_cold} -40 50 0 0 0.25 0.25 {}
-T {W/L 1/2: slew of the SD node near 15 ns, spreads the common-mode charge} -40 70 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=MN l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
+T {n-well on VTRIM: no body effect, so 1.3 V of drive turns it on at ss_cold} -40 50 0 0 0.25 0.25 {}
+T {W/L 8/0.5: SD reaches 90% of VTRIM in 11 to 13 ns under 16 slices (tt, ss)} -40 70 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=MN l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 320 -30 0 0 {name=l13 sig_type=std_logic lab=SD}
 C {lab_pin.sym} 320 30 0 0 {name=l14 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 0 0 0 {name=l15 sig_type=std_logic lab=U}
 C {lab_pin.sym} 320 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {W/L 0.5/2 at 3.3 V of drive: about as fast as MP} 260 110 0 0 0.25 0.25 {}
+T {W/L 1/0.5: SD falls in 4 to 7 ns, so the unit's common-mode charge is spread} 260 110 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 600 0 0 0 {name=CW model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l17 sig_type=std_logic lab=SD}
 C {lab_pin.sym} 600 30 0 0 {name=l18 sig_type=std_logic lab=VSS}

@@ -4,10 +4,11 @@
 
 import os
 import pathlib
+import shutil
 
 import numpy as np
 
-from . import rf, touchstone
+from . import rf, touchstone, twotone
 from .errors import MeasurementError
 from .session import Session
 
@@ -43,8 +44,20 @@ class Corner:
         self.seed = os.environ.get("SIGNOFF_SEED") or ""
 
 
+def decoder(corner):
+    """Copy of the decoder's .vvp in the run folder, where the control netlist looks for it."""
+    built = ROOT / "build" / "rtl" / "ctrl.vvp"
+    if not built.is_file():
+        raise MeasurementError(f"missing {built}: run make rtl")
+    if any(source.stat().st_mtime > built.stat().st_mtime for source in (ROOT / "rtl").glob("*.sv")):
+        raise MeasurementError(f"{built} is older than the RTL: run make rtl")
+    shutil.copyfile(built, corner.folder / "ctrl.vvp")
+
+
 def includes(corner, control=False):
     stdcells = [os.path.join(corner.pdk_root, STDCELLS)] if control else []
+    if control:
+        decoder(corner)
     files = [corner.header, corner.netlist] + stdcells + [str(ROOT / name) for name in LEVELS + (CONTROL if control else [])]
     for name in files:
         if not os.path.isfile(name):
@@ -100,6 +113,7 @@ class Core:
 
     def __init__(self, corner, deck, log_name):
         self.corner = corner
+        os.chdir(corner.folder)
         self.session = Session(str(corner.folder / log_name))
         self.session.kit(corner.pdk_root)
         self.session.load(deck)
@@ -212,16 +226,35 @@ def clock(schedule, stop_ns):
         n += 1
 
 
-def macro_deck(corner, schedule, rf_start_ns, amplitude, preset, extra=""):
-    """The macro with its decoder, two tones at 1.95 and 2.05 GHz on both lines from rf_start_ns.
+WINDOW_NS = 20.0      # whole periods of 1.95 GHz, 2.05 GHz and their difference
+RF_SETTLE_NS = 5.0    # gate ramp and the line's own response before a window
+GATE_RAMP_NS = 1.0
 
-    amplitude is each tone's open-circuit amplitude a line; preset maps nodes to .ic values.
+
+def gate_source(windows):
+    """Gate of the RF tones at 0 or 1 V: on from RF_SETTLE_NS before each window until its end."""
+    points = [(0.0, 0.0)]
+    for end in sorted(windows):
+        on = end - WINDOW_NS - RF_SETTLE_NS
+        if on <= points[-1][0] + GATE_RAMP_NS:
+            raise MeasurementError(f"window ending at {end} ns overlaps the one before it")
+        points += [(on, 0.0), (on + GATE_RAMP_NS, 1.0), (end, 1.0), (end + GATE_RAMP_NS, 0.0)]
+    pairs = " ".join(f"{time:.4f}n {level:g}" for time, level in points)
+    return f"vgate gate 0 pwl({pairs})"
+
+
+def macro_deck(corner, schedule, windows, amplitude, preset, extra=""):
+    """The macro with its decoder, two tones at 1.95 and 2.05 GHz on both lines during each window.
+
+    windows lists the end times in ns of the group-delay windows; amplitude is each tone's
+    open-circuit amplitude a line; preset maps nodes to .ic values. The tones are gated off
+    between windows, so the transient takes long steps while the decoder walks.
     """
     pins = " ".join(pin.lower() for pin in INPUTS[:3] + DCODE + ACODE + TCODE)
-    rf = []
+    ports = [gate_source(windows)]
     for side, sign in (("p", 1), ("n", -1)):
-        rf += [f"vt1{side} s{side}1 s{side}0 sin(0 {sign * amplitude:g} 1.95e9 {rf_start_ns}n)",
-               f"vt2{side} s{side}0 0 sin(0 {sign * amplitude:g} 2.05e9 {rf_start_ns}n)",
+        tones = f"{sign * amplitude:g} * (sin(2 * pi * 1.95e9 * time) + sin(2 * pi * 2.05e9 * time))"
+        ports += [f"bt{side} s{side}1 0 v = v(gate) * {tones}",
                f"rs{side} s{side}1 in{side}_port 50",
                f"cs{side} in{side}_port in{side} {COUPLING}",
                f"co{side} out{side} out{side}_port {COUPLING}",
@@ -235,22 +268,23 @@ def macro_deck(corner, schedule, rf_start_ns, amplitude, preset, extra=""):
         *[schedule.source(pin) for pin in INPUTS],
         "",
         "* RF ports",
-        *rf,
+        *ports,
         "",
         f"xdut inp inn outp outn vdd vddl 0 vref {pins} code_err aligner",
         "cerr code_err 0 10f",
         "",
         *[f".ic v({node})={value:.5g}" for node, value in preset.items()],
         extra,
-        ".option method=gear reltol=1e-4",
+        # Trapezoidal steps under a tight truncation-error bound: about 10 ps while the
+        # tones are on, long steps while they are gated off.
+        ".option method=trap reltol=1e-4 trtol=1",
         ".end",
     ]
     return "\n".join(lines)
 
 
 def window_delay_ps(time, v_in, v_out, end_ns):
-    from . import twotone
-    return twotone.group_delay(time, v_in, v_out, start=end_ns * 1e-9 - 20e-9, length=20e-9) * 1e12
+    return twotone.group_delay(time, v_in, v_out, start=(end_ns - WINDOW_NS) * 1e-9, length=WINDOW_NS * 1e-9) * 1e12
 
 
 def settling_ns(time, signal, event_ns, end_ns, tolerance):

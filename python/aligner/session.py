@@ -15,7 +15,7 @@ LIBRARY = os.environ.get("NGSPICE_LIBRARY", "/usr/local/lib/libngspice.so")
 
 # Lines that mean a run went wrong, whatever ngspice's return code says
 FAILED = re.compile(r"(?i)(^|\s)(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
-                    r"no such vector|singular matrix|could not find|unknown subckt|can't find")
+                    r"no such vector|singular matrix|could not find|unknown subckt|can't find|unable to open")
 
 
 class _Vector(ctypes.Structure):
