@@ -14,7 +14,7 @@ from aligner import chain, p1db, trim  # noqa: E402
 from aligner.errors import MeasurementError  # noqa: E402
 
 FREQUENCY = 2e9
-POWERS_DBM = [-10, -5, 0, 4, 6, 8, 10, 11, 12, 13, 14, 15, 16, 17, 18, 19, 20]
+POWERS_DBM = [-10, 0, 6, 9, 11, 12, 13, 14, 15, 16, 17, 18, 20]
 PORTS = """
 * 2 GHz source, 50 ohm a line, and 50 ohm loads, all AC-coupled
 vsp sp 0 dc 0 sin(0 0.1 2e9)
@@ -32,13 +32,13 @@ rln outn_port 0 50
 
 def main():
     corner = chain.Corner()
-    core = chain.Core(corner, chain.core_deck(corner), "chain_p1db_trim.log")
+    core = chain.Core(corner, chain.core_deck(corner), "chain_p1db.log")
     core.at_production()
     chosen, ranges, misses = trim.search(lambda t, code: core.delay_ps(code, 0, t)[0])
     trim.report(ranges, chosen, misses, print)
-    core.session.command("remcirc")
 
-    power = chain.Core(corner, chain.core_deck(corner, ports=False, extra=PORTS), "chain_p1db.log")
+    power = core
+    power.reload(chain.core_deck(corner, ports=False, extra=PORTS))
     session = power.session
     power.at_corner()
     power.set_codes(16, 0, chosen)
@@ -49,7 +49,7 @@ def main():
         amplitude = np.sqrt(200 * 1e-3 * 10 ** (pin / 10))
         session.command(f"alter @vsp[sin] = [ 0 {amplitude:.6g} {FREQUENCY:g} ]")
         session.command(f"alter @vsn[sin] = [ 0 {-amplitude:.6g} {FREQUENCY:g} ]")
-        session.run("tran 2p 6n 0 2p")
+        session.run("tran 5p 6n 0 5p")
         time = session.vector("time").real
         v_out = session.vector("v(outp_port)").real - session.vector("v(outn_port)").real
         last = time >= 4e-9

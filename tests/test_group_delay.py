@@ -63,10 +63,25 @@ def test_two_tones_in_a_transient():
     assert measured == pytest.approx(delay, abs=0.2e-12)
 
 
+def test_two_tones_in_one_beat_period_on_uneven_steps():
+    # 10 ns holds 19.5 and 20.5 periods of the tones; the fit still parts them, with a
+    # slow drift on the output and the uneven steps of a transient.
+    delay = 143e-12
+    steps = np.abs(np.sin(np.arange(5000))) * 4e-12 + 0.5e-12
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    time = time[time < 12e-9]
+    source = lambda t: 0.1 * np.sin(2 * np.pi * 1.95e9 * t) + 0.1 * np.sin(2 * np.pi * 2.05e9 * t + 0.3)
+    output = 0.3 * source(time - delay) + 0.02 * time / 12e-9
+    measured = twotone.group_delay(time, source(time), output, start=1e-9, length=10e-9)
+    assert measured == pytest.approx(delay, abs=0.05e-12)
+
+
 def test_two_tones_window_too_short_fails():
     time = np.arange(0, 10e-9, 2e-12)
     with pytest.raises(Exception, match="does not cover"):
         twotone.group_delay(time, np.sin(time), np.sin(time), start=0)
+    with pytest.raises(Exception, match="cannot hold"):
+        twotone.group_delay(time, np.sin(time), np.sin(time), start=0, length=5e-9)
 
 
 def test_differential_pairs_inputs_and_outputs():

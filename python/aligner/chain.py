@@ -70,6 +70,14 @@ def supplies(corner):
             "vdd vdd 0 dc {vdd}", "vddl vddl 0 dc {vddl}", "vrefs vrefs 0 dc {vref}", "rref vrefs vref 1k"]
 
 
+def open_session(corner, log_name):
+    """An ngspice session in the run folder, where the decoder's .vvp is copied, with the kit's models."""
+    os.chdir(corner.folder)
+    session = Session(str(corner.folder / log_name))
+    session.kit(corner.pdk_root)
+    return session
+
+
 def print_figures(figures):
     """Figures in the "name = value" form that the sign-off tool reads, and nothing else in that form."""
     for name, value in figures.items():
@@ -113,9 +121,14 @@ class Core:
 
     def __init__(self, corner, deck, log_name):
         self.corner = corner
-        os.chdir(corner.folder)
-        self.session = Session(str(corner.folder / log_name))
-        self.session.kit(corner.pdk_root)
+        self.session = open_session(corner, log_name)
+        self.session.load(deck)
+        self.state = None
+        self.condition = None
+
+    def reload(self, deck):
+        """Another deck in the same session: ngspice's shared library is set up once a process."""
+        self.session.command("remcirc")
         self.session.load(deck)
         self.state = None
         self.condition = None
