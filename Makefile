@@ -58,16 +58,18 @@ test: venv all
 	  PATH=$(CURDIR)/.venv/bin:$$PATH signoff run $$config | tee $(BUILD)/$$(basename $$config .toml).signoff.log || exit 1; \
 	done
 
-# The main job: every bench of the configuration at the typical corner, with
-# the results table. Until the delay line is built that is the attenuator
-# alone; chain_sp and main join MAIN_BENCHES with it.
-MAIN_BENCHES := atten_sp
+# The main job: the chain's benches at the typical corner, each with its
+# table, and then all of them together.
+MAIN_BENCHES := chain_sp atten_sp chain_p1db chain_power main main_walk
 
 main: venv all
-	for bench in $(MAIN_BENCHES); do \
+	@mkdir -p $(BUILD)
+	@rm -f $(BUILD)/main.table.md
+	set -o pipefail; for bench in $(MAIN_BENCHES); do \
 	  PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim signoff/aligner.toml $$bench --corner tt || exit 1; \
+	  cat $(BUILD)/signoff/aligner.sim.$$bench/spec/table.md >> $(BUILD)/main.table.md; \
 	done
-	cat build/signoff/aligner.sim.$(lastword $(MAIN_BENCHES))/spec/table.md
+	@echo "---- results at tt (schematic) ----"; cat $(BUILD)/main.table.md
 
 clean:
 	rm -rf $(BUILD)

@@ -14,6 +14,12 @@ from aligner.worst import worst  # noqa: E402
 REFERENCE_ATTEN = 0
 
 
+def off_bias(core, chosen):
+    """V_CMD - V_TRIM with every unit off, at the condition the session is in."""
+    core.set_codes(0, REFERENCE_ATTEN, chosen)
+    return core.node("xdut.vcmd") - core.node("xdut.vtrim")
+
+
 def main():
     corner = chain.Corner()
     core = chain.Core(corner, chain.core_deck(corner), "chain_sp.log")
@@ -24,9 +30,13 @@ def main():
     core.at_production()
     chosen, ranges, trim_misses = trim.search(lambda t, code: core.delay_ps(code, REFERENCE_ATTEN, t)[0])
     trim.report(ranges, chosen, trim_misses, print)
+    window_production = off_bias(core, chosen)
 
     # ---- seventeen codes at the corner ------------------------------------
     core.at_corner()
+    window_corner = off_bias(core, chosen)
+    print(f"off-unit bias V_CMD - V_TRIM at trim {chosen}: {window_production * 1e3:.1f} mV at 27 C, 3.3 V; "
+          f"{window_corner * 1e3:.1f} mV at {corner.temp:g} C, {corner.vdd:g} V")
     delays, sweeps = [], {}
     for code in trim.DELAY_CODES:
         delay, network = core.delay_ps(code, REFERENCE_ATTEN, chosen,
@@ -61,6 +71,8 @@ def main():
         "s11_max_db": worst_s11,
         "il_db": rf.insertion_loss_db(sweeps[("delay", 16)]),
         "il_code0_db": rf.insertion_loss_db(sweeps[("delay", 0)]),
+        "off_bias_production_mv": window_production * 1e3,
+        "off_bias_corner_mv": window_corner * 1e3,
     }
     chain.print_figures(figures)
     core.session.close()

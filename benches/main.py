@@ -21,21 +21,23 @@ FIRST_STROBE = 4     # clock edge of the first delay update
 # settles; a single-code step needs one, and the second clock holds the window.
 CLOCKS_FULL = 20
 CLOCKS_STEP = 2
-ATTEN_NODES = ["xdut.xcore.inp", "xdut.xcore.inn", "xdut.xcore.xat.n1p", "xdut.xcore.xat.n1n",
+ATTEN_NODES = ["inp", "inn", "xdut.xcore.xat.n1p", "xdut.xcore.xat.n1n",
                "xdut.xcore.midp", "xdut.xcore.midn"]
 PROBES = ["sp1", "sn1", "outp_port", "outn_port", "outp", "outn", "xdut.xcore.vtrim", "xdut.xcore.vcmd",
           "xdut.xcore.vcma"] + ATTEN_NODES
 
 
 def search_trim(corner):
-    """Production search at 27 C and 3.3 V, then V_TRIM at the corner's own condition for the preset."""
+    """Production search at 27 C and 3.3 V, then the string's levels at the corner's own condition."""
     core = chain.Core(corner, chain.core_deck(corner), "main_trim.log")
     core.at_production()
     chosen, ranges, misses = trim.search(lambda t, code: core.delay_ps(code, 0, t)[0])
     trim.report(ranges, chosen, misses, print)
     core.at_corner()
     core.set_codes(0, 0, chosen)
-    preset = {"xdut.xcore.vtrim": core.node("xdut.vtrim")}
+    # The decoder's outputs are unknown in the first operating point, and the string's
+    # nodes settle over microseconds, so their levels at the held code are preset.
+    preset = {f"xdut.xcore.{node}": core.node(f"xdut.{node}") for node in ("vtrim", "vcmd", "vcma")}
     core.session.command("remcirc")
     return core.session, chosen, preset
 
@@ -76,7 +78,7 @@ def main():
     schedule, strobes, windows, stop = plan(corner, chosen, walk)
     session.load(chain.macro_deck(corner, schedule, windows, AMPLITUDE, preset))
     session.command("save " + " ".join(f"v({node})" for node in PROBES))
-    session.run(f"tran 10p {stop}n 0 100p")
+    session.run(f"tran 10p {stop}n 0 1n")
     time = session.vector("time").real
     wave = {node: session.vector(f"v({node})").real for node in PROBES}
     v_in, v_out = wave["sp1"] - wave["sn1"], wave["outp_port"] - wave["outn_port"]

@@ -36,25 +36,120 @@ compensation is placed yet.
 
 The decoder's RTL testbench runs in Icarus, but the sign-off tool takes no
 figure from a command bench that does not simulate the cells' netlist. The
-row waits for the bench to be joined to a d_cosim deck in which the decoder
-drives the level shifters.
+bench now also runs a d_cosim deck (benches/logic_ls.sp) in which the decoder
+drives the 24 level shifters at VDD through a 64-clock sequence, and every
+level shifter output is compared with the decoder's rules at each clock. Two
+deliberate bugs were applied to copies of the RTL while the check was
+written (two thermometer bits swapped in the decoder, and in the d_cosim
+wrapper alone); the second is seen only by the netlist part. Neither patch is
+kept.
 
 1.4 Full-update timing of the main bench
 ----------------------------------------
 
 The decoder walks the thermometer one unit a clock toward a loaded code, to
-spread the line common-mode charge of a full update. A short d_cosim smoke
-run at tt showed TH15 still low one clock after a load of code 16. The first
-main bench allowed only four clocks between a full strobe and the end of its
-window. It now allows 20 clocks for the 0 to 16 and 16 to 0 strobes, and
-keeps four for the single-code steps of the walk. The bench has not yet run,
-because the delay line is not built.
+spread the line common-mode charge of a full update. A short d_cosim run at
+tt showed TH15 still low one clock after a load of code 16. The first main
+bench allowed only four clocks between a full strobe and the end of its
+window. It now allows 20 clocks for the 0 to 16 and 16 to 0 strobes. The walk
+takes two clocks a code: the unit switches in the first, and the second holds
+the window.
 
 1.5 Two-tone window
 -------------------
 
 The first two-tone group-delay routine took a window of one difference period
 (10 ns for 1.95 and 2.05 GHz), which holds 19.5 periods of the lower tone, so
-each tone leaked into the other's bin. The window is now the least common
-period of both tones (20 ns), and the unit test that checks a short window
-failing caught the slip.
+each tone leaked into the other's bin. The window was then made the least
+common period of both tones (20 ns). It is now back at one difference period,
+with both tones, an offset and a drift fitted by least squares, which parts
+the tones without leakage (section 1.10). A unit test recovers a known delay
+from such a window on uneven time steps, and a window shorter than one
+difference period must fail.
+
+1.6 Differential two-port paired the wrong ports
+------------------------------------------------
+
+The first delay-line runs gave S11 of -2.4 dB and 93 ps at code 0, where an
+ABCD cascade of the same ladder gave -15 dB and 138 ps. scikit-rf pairs
+neighbouring single-ended ports, so the four-port ordered INP, OUTP, INN,
+OUTN was converted with INP and OUTP taken as one pair. The ports are now put
+in the order INP, INN, OUTP, OUTN before the conversion, and two unit tests
+cover it: two separate 130 ps lines must pass the differential mode whole,
+and 100 ohm across the input lines must give Sdd11 = -1/3. The attenuator
+bench had its own reordering and was not affected.
+
+1.7 Delay steps set by the position of a unit
+---------------------------------------------
+
+With 16 equal units filled interior nodes first, the chain's 2 GHz steps at
+tt ran from 1.9 to 7.1 ps: a unit on the node next to the attenuator gave
+about 2 ps, and one two nodes further on gave about 7 ps. The attenuator's
+output (about 0.58 pF a side at reference attenuation, S22 of -14 dB) and the
+line form an echo whose phase depends on where capacitance is added. Scaling
+each unit by its own step did not converge: the units near the input grew to
+twice their size while their steps stayed small, and S11 fell to -7.4 dB.
+
+The fix places and grades the units together. An ABCD model of the chain
+(the attenuator's differential S-parameters from ngspice at reference
+attenuation, the DC block, the coils, and each 5 um slice as 24.2 fF on and
+7.2 fF off) reproduced the ngspice steps of the equal units within 0.1 ps. A
+search over node, slice count of each unit and the fixed capacitance of each
+node found a set with no unit and no fixed capacitance on the first node,
+five units on each interior node and one on the output node, and units of 6
+to 16 slices. chain_sp then gave steps of 3.76 to 4.42 ps at tt after trim
+(schematic), and 3.5 to 4.8 ps at the other three corners. The code 0 delay
+grew from the planned 132 ps to about 183 ps, and the chain loss at code 16
+is 3.9 dB at tt.
+
+1.8 Trim window on the steep part of the C-V foot
+-------------------------------------------------
+
+The first trim string set V_TRIM 0.9 to 1.04 V below V_CMD, where an off
+slice's capacitance changes by up to 5 fF in 20 mV. Measured in the chain
+with an ideal V_TRIM, the range falls from its fully-off value (74 ps at tt)
+to 60 ps about 45 mV down the foot, and then steeply. The window was moved so
+that tap 0 leaves the units fully off and the taps walk down the foot in
+steps of 20, 20, 13, 8, 8, 7 and 6 mV, each worth about 1 to 2.3 ps of range.
+
+The replica could not hold that window at V_CMD = 2.3 V: its gate sits
+I x ROFFSET above V_CMD, and the offset needed (about 0.2 V) put the gate
+above VREF. V_CMD was lowered to 2.1 V, which keeps the on units 2.1 V
+into inversion and lowers the gate peak at 12 dBm to 3.0 V. The replica now
+has the slices' length (1 um) and finger width (5 um); at W = 40 um and the
+string current of 14 uA its Vgs follows the point where the range has fallen
+6 ps within 10 mV over the four corners (ngspice, ideal V_TRIM). chain_sp at
+tt gives 74.9 ps at tap 0 and 60.7 ps at tap 7.
+
+1.9 Unit driver too slow for a clock
+------------------------------------
+
+The first dl_drv (pmos W/L 1/2, nmos 0.5/2) took 44 ns to turn a 16-slice
+unit on, and did not bring it to 90 % of V_TRIM in 100 ns when turning it
+off, so a unit could not follow the decoder's walk of one unit a clock. It
+is now pmos 8/0.5 and nmos 1/0.5: 4 to 7 ns on and 10 to 13 ns off at tt,
+ss_hot and ss_cold (benches/dl_drv.sp).
+
+1.10 Cost of the two-tone transient
+-----------------------------------
+
+The macro with the tones on takes about 2 s a nanosecond of simulated time
+(5 ps steps, gear). The first main_walk run at tt took 38 minutes, and then
+failed on a probe name. Four changes bring it down: the units' slices are laid as groups of
+four fingers (dl_var4), which cuts the varactor devices from 386 to 156; the
+tones are gated off between windows; the transient runs trapezoidal with a
+tight truncation-error bound (trtol = 1), so it takes about 10 ps steps
+under the tones and long ones while they are off; and the window is one beat
+period (10 ns) with a least-squares fit of both tones, in place of 20 ns with
+a projection. A 40 ns probe gave 187.71 ps with trapezoidal steps against
+187.22 ps with 2.5 ps gear steps.
+
+1.11 Decoder not loaded in a run folder with capitals
+-----------------------------------------------------
+
+ngspice lowercases the model line of d_cosim, so the .vvp path built from
+the project's absolute path could not be opened in a folder whose name has
+capitals, and d_cosim then only warns and holds its outputs at 0 V. The
+control netlist now loads ctrl.vvp from the folder ngspice runs in, every
+bench copies it there, and "unable to open" is an error in the benches'
+ngspice sessions.

@@ -12,9 +12,9 @@ incdelay-aligner: design review
 
 The plan was reviewed before any circuit existed. Each finding was worked by
 hand or by ABCD cascade on a concrete case, and the plan was changed where the
-case failed. No limit of the specification was eased. A later set of cases
-was read against the plan and the specification without simulation, and is
-listed in section 3 with what was done about each.
+case failed. No limit of the specification was eased. Later cases, read
+against the plan or found by running the first cut, are listed in section 3
+with what was done about each.
 
 2. Findings on the plan
 =======================
@@ -75,14 +75,16 @@ plan and the bench or run that now covers it.
      - V_TRIM hung from a diode-connected replica of the varactor nmos in the
        string, taps about 20 mV apart.
      - chain_sp prints the range at every trim code and the untrimmed spread;
-       trim_dc prints the taps against the replica.
+       trim_dc prints the taps against the replica. The taps were later
+       regraded (DR15).
    * - DR6
      - With the dl_drv pmos n-well at VDD its threshold is about 1.37 V at
        ss_cold against about 1.2 V of drive, so an off unit stays at VSS.
      - high
      - The output pmos n-well sits on V_TRIM.
-     - Not built yet: the dl_drv bench at ss_cold and the main row wait for
-       the delay line.
+     - benches/dl_drv.sp at every corner (at ss_cold a 16-slice unit reaches
+       90 % of V_TRIM in 12.4 ns and settles on it); main row main_function
+       at every corner.
    * - DR7
      - Off units on the C-V foot are driven into inversion by a large swing,
        so at 12 dBm code 0 grows by 12 to 18 ps.
@@ -159,4 +161,18 @@ then checked against the benches.
      - chain_sp, chain_p1db and main search the trim code at the production
        condition (27 C, 3.3 V, VDDL 1.2 V) of the corner's process, in the
        same session, and hold it for every figure at the corner's own
-       temperature and supply.
+       temperature and supply. chain_sp prints V_CMD - V_TRIM at both
+       conditions, so a change of condition that did not take effect would
+       show.
+   * - DR15
+     - The first trim string set an off unit's source and drain on the
+       steepest part of its C-V foot, where one 20 mV tap moved the range by
+       about a tenth and no tap gave the capacitance ratio that the line
+       needs.
+     - held
+     - Window moved up so that tap 0 leaves the units fully off, taps graded
+       from the foot's slope (20 to 6 mV), V_CMD lowered to 2.1 V so the
+       replica's gate stays under VREF, replica at the slices' length and
+       finger width. chain_sp prints the range at every trim code (74.9 to
+       60.7 ps at tt, 1.0 to 2.3 ps a tap). Printing each tap's unit
+       capacitance from trim_dc is not done yet.

@@ -36,11 +36,11 @@ T {R2 arm switch, line N} 160 50 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RGRP w=0.5e-6 l=23.08e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -30 0 0 {name=l23 sig_type=std_logic lab=SHU}
 C {lab_pin.sym} 400 30 0 0 {name=l24 sig_type=std_logic lab=GRP}
-T {gate bootstrap} 360 50 0 0 0.25 0.25 {}
+T {gate bootstrap 12 kohm, above 10 kohm at ff_cold} 360 50 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RGRN w=0.5e-6 l=23.08e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -30 0 0 {name=l25 sig_type=std_logic lab=SHU}
 C {lab_pin.sym} 600 30 0 0 {name=l26 sig_type=std_logic lab=GRN}
-T {gate bootstrap} 560 50 0 0 0.25 0.25 {}
+T {gate bootstrap 12 kohm, above 10 kohm at ff_cold} 560 50 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=R2P w=10e-6 l=1.237e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l27 sig_type=std_logic lab=MP}
 C {lab_pin.sym} 800 30 0 0 {name=l28 sig_type=std_logic lab=OUTP}
@@ -70,7 +70,7 @@ T {gate bootstrap, >= 10k at ff_cold} 1560 50 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1800 0 0 0 {name=RGSN w=0.5e-6 l=23.08e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -30 0 0 {name=l41 sig_type=std_logic lab=SER}
 C {lab_pin.sym} 1800 30 0 0 {name=l42 sig_type=std_logic lab=GSN}
-T {gate bootstrap} 1760 50 0 0 0.25 0.25 {}
+T {gate bootstrap 12 kohm, above 10 kohm at ff_cold} 1760 50 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 2000 0 0 0 {name=R1AP w=4e-6 l=1.045e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 -30 0 0 {name=l43 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 2000 30 0 0 {name=l44 sig_type=std_logic lab=XA}
@@ -89,7 +89,7 @@ T {other half of R1} 2360 50 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 2600 0 0 0 {name=RGHA w=0.5e-6 l=23.08e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2600 -30 0 0 {name=l51 sig_type=std_logic lab=SHU}
 C {lab_pin.sym} 2600 30 0 0 {name=l52 sig_type=std_logic lab=GHA}
-T {gate bootstrap} 2560 50 0 0 0.25 0.25 {}
+T {gate bootstrap 12 kohm, above 10 kohm at ff_cold} 2560 50 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 2800 0 0 0 {name=R1BP w=4e-6 l=1.045e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 -30 0 0 {name=l53 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 2800 30 0 0 {name=l54 sig_type=std_logic lab=XB}
@@ -108,7 +108,7 @@ T {other half of R1} 3160 50 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 3400 0 0 0 {name=RGHB w=0.5e-6 l=23.08e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3400 -30 0 0 {name=l61 sig_type=std_logic lab=SHU}
 C {lab_pin.sym} 3400 30 0 0 {name=l62 sig_type=std_logic lab=GHB}
-T {gate bootstrap} 3360 50 0 0 0.25 0.25 {}
+T {gate bootstrap 12 kohm, above 10 kohm at ff_cold} 3360 50 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 3600 0 0 0 {name=CINP model=cparasitic C=6f spiceprefix=X}
 C {lab_pin.sym} 3600 -30 0 0 {name=l63 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 3600 30 0 0 {name=l64 sig_type=std_logic lab=VSS}

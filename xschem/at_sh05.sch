@@ -27,11 +27,11 @@ T {shunt 20 um, Ron spread a few % of R} 160 50 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RN w=2e-6 l=2.329e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -30 0 0 {name=l15 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 400 30 0 0 {name=l16 sig_type=std_logic lab=N}
-T {other half} 360 50 0 0 0.25 0.25 {}
+T {other half, as its twin} 360 50 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RGH w=0.5e-6 l=23.08e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -30 0 0 {name=l17 sig_type=std_logic lab=SHU}
 C {lab_pin.sym} 600 30 0 0 {name=l18 sig_type=std_logic lab=GH}
-T {gate bootstrap} 560 50 0 0 0.25 0.25 {}
+T {gate bootstrap 12 kohm, above 10 kohm at ff_cold} 560 50 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 800 0 0 0 {name=CP model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l19 sig_type=std_logic lab=P}
 C {lab_pin.sym} 800 30 0 0 {name=l20 sig_type=std_logic lab=VSS}

@@ -30,7 +30,7 @@ C {lab_pin.sym} 220 30 0 0 {name=l17 sig_type=std_logic lab=INB}
 C {lab_pin.sym} 220 -30 0 0 {name=l18 sig_type=std_logic lab=VDDL}
 C {lab_pin.sym} 180 0 0 0 {name=l19 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 220 0 0 0 {name=l20 sig_type=std_logic lab=VDDL}
-T {input inverter pull-up} 160 50 0 0 0.25 0.25 {}
+T {input pull-up 1/0.13, twice the pull-down for equal edges} 160 50 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MN1 l=0.6u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X ad=1.14p as=2.04p pd=6.76u ps=13.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 420 -30 0 0 {name=l21 sig_type=std_logic lab=OUTB}
@@ -44,7 +44,7 @@ C {lab_pin.sym} 620 -30 0 0 {name=l25 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 620 30 0 0 {name=l26 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 580 0 0 0 {name=l27 sig_type=std_logic lab=INB}
 C {lab_pin.sym} 620 0 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {pull-down of OUT} 560 50 0 0 0.25 0.25 {}
+T {pull-down of OUT, 6 um as MN1} 560 50 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MP1 l=2.0u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 820 30 0 0 {name=l29 sig_type=std_logic lab=OUTB}
@@ -58,7 +58,7 @@ C {lab_pin.sym} 1020 30 0 0 {name=l33 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1020 -30 0 0 {name=l34 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 0 0 0 {name=l35 sig_type=std_logic lab=OUTB}
 C {lab_pin.sym} 1020 0 0 0 {name=l36 sig_type=std_logic lab=VDD}
-T {weak cross pmos} 960 50 0 0 0.25 0.25 {}
+T {cross pmos 0.5/2, as MP1} 960 50 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=COUT model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l37 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1200 30 0 0 {name=l38 sig_type=std_logic lab=VSS}

@@ -29,70 +29,70 @@ C {iopin.sym} -400 50 0 0 {name=p21 lab=VDD}
 C {lab_pin.sym} -400 50 0 0 {name=l22 sig_type=std_logic lab=VDD}
 C {iopin.sym} -400 80 0 0 {name=p23 lab=VSS}
 C {lab_pin.sym} -400 80 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {string about 15 uA at tt from VREF through the bench 1 kohm} 0 -200 0 0 0.2 0.2 {}
+T {RTOP 12 kohm: string 14 uA at tt from VREF through the bench 1 kohm} 0 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RTOP w=1e-6 l=46.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l25 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 0 30 0 0 {name=l26 sig_type=std_logic lab=NG}
-T {sets VCMD near 2.3 V} 10 40 0 0 0.2 0.2 {}
+T {sets VCMD near 2.1 V} 10 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=ROFFSET w=1e-6 l=57.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 170 0 0 {name=l27 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 0 230 0 0 {name=l28 sig_type=std_logic lab=VCMD}
-T {OFFSET: four ladder units, so tap 4 sits at VCMD - VGS(replica). Move it between NS and TAP0 to add offset} 10 240 0 0 0.2 0.2 {}
+T {ROFFSET 14.8 kohm: lifts the replica gate 0.2 V above VCMD, so tap 0 sits where an off slice is fully off} 10 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MREP l=1u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X ad=7.6p as=9.5p pd=46.1u ps=57.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 20 370 0 0 {name=l29 sig_type=std_logic lab=VCMD}
 C {lab_pin.sym} 20 430 0 0 {name=l30 sig_type=std_logic lab=TAP0}
 C {lab_pin.sym} -20 400 0 0 {name=l31 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 20 400 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {replica: varactor L, body VSS, near threshold at the string current} -40 445 0 0 0.2 0.2 {}
+T {replica: slice L 1 um and 5 um fingers, body VSS; W 40 um tracks the C-V foot within 10 mV over the corners} -40 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=RTAP0 w=2e-6 l=10.98e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -30 0 0 {name=l33 sig_type=std_logic lab=TAP0}
 C {lab_pin.sym} 300 30 0 0 {name=l34 sig_type=std_logic lab=TAP1}
-T {ladder unit, 20 mV a tap} 310 40 0 0 0.2 0.2 {}
+T {tap 0 to 1, 20 mV: tap 0 fully off to the top of the foot} 310 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=RTAP1 w=2e-6 l=10.98e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 170 0 0 {name=l35 sig_type=std_logic lab=TAP1}
 C {lab_pin.sym} 300 230 0 0 {name=l36 sig_type=std_logic lab=TAP2}
-T {ladder unit, 20 mV a tap} 310 240 0 0 0.2 0.2 {}
+T {tap 1 to 2, 20 mV, about 2 ps of range} 310 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 400 0 0 {name=RTAP2 w=2e-6 l=7.04e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 370 0 0 {name=l37 sig_type=std_logic lab=TAP2}
 C {lab_pin.sym} 300 430 0 0 {name=l38 sig_type=std_logic lab=TAP3}
-T {ladder unit, 20 mV a tap} 310 440 0 0 0.2 0.2 {}
+T {tap 2 to 3, 13 mV, where the foot steepens} 310 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 600 0 0 {name=RTAP3 w=2e-6 l=4.23e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 570 0 0 {name=l39 sig_type=std_logic lab=TAP3}
 C {lab_pin.sym} 300 630 0 0 {name=l40 sig_type=std_logic lab=TAP4}
-T {ladder unit, 20 mV a tap} 310 640 0 0 0.2 0.2 {}
+T {tap 3 to 4, 8 mV} 310 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 800 0 0 {name=RTAP4 w=2e-6 l=4.23e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 770 0 0 {name=l41 sig_type=std_logic lab=TAP4}
 C {lab_pin.sym} 300 830 0 0 {name=l42 sig_type=std_logic lab=TAP5}
-T {ladder unit, 20 mV a tap} 310 840 0 0 0.2 0.2 {}
+T {tap 4 to 5, 8 mV} 310 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 1000 0 0 {name=RTAP5 w=2e-6 l=3.67e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 970 0 0 {name=l43 sig_type=std_logic lab=TAP5}
 C {lab_pin.sym} 300 1030 0 0 {name=l44 sig_type=std_logic lab=TAP6}
-T {ladder unit, 20 mV a tap} 310 1040 0 0 0.2 0.2 {}
+T {tap 5 to 6, 7 mV} 310 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 1200 0 0 {name=RTAP6 w=2e-6 l=3.11e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 1170 0 0 {name=l45 sig_type=std_logic lab=TAP6}
 C {lab_pin.sym} 300 1230 0 0 {name=l46 sig_type=std_logic lab=TAP7}
-T {ladder unit, 20 mV a tap} 310 1240 0 0 0.2 0.2 {}
+T {tap 6 to 7, 6 mV, about 2 ps at the steepest tap} 310 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RMID w=1e-6 l=68.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -30 0 0 {name=l47 sig_type=std_logic lab=TAP7}
 C {lab_pin.sym} 600 30 0 0 {name=l48 sig_type=std_logic lab=VCMA}
-T {drops the ladder foot to VCMA} 610 40 0 0 0.2 0.2 {}
+T {RMID 17.6 kohm: drops the ladder foot to VCMA} 610 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 200 0 0 {name=RBOT0 w=1e-6 l=69.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 170 0 0 {name=l49 sig_type=std_logic lab=VCMA}
 C {lab_pin.sym} 600 230 0 0 {name=l50 sig_type=std_logic lab=NB1}
-T {VCMA near 1.0 V, four equal pieces} 610 240 0 0 0.2 0.2 {}
+T {VCMA near 1.0 V, four equal pieces of 17.8 kohm} 610 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 400 0 0 {name=RBOT1 w=1e-6 l=69.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 370 0 0 {name=l51 sig_type=std_logic lab=NB1}
 C {lab_pin.sym} 600 430 0 0 {name=l52 sig_type=std_logic lab=NB2}
-T {VCMA near 1.0 V, four equal pieces} 610 440 0 0 0.2 0.2 {}
+T {RBOT piece 2 of 4} 610 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 600 0 0 {name=RBOT2 w=1e-6 l=69.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 570 0 0 {name=l53 sig_type=std_logic lab=NB2}
 C {lab_pin.sym} 600 630 0 0 {name=l54 sig_type=std_logic lab=NB3}
-T {VCMA near 1.0 V, four equal pieces} 610 640 0 0 0.2 0.2 {}
+T {RBOT piece 3 of 4} 610 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 800 0 0 {name=RBOT3 w=1e-6 l=69.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 770 0 0 {name=l55 sig_type=std_logic lab=NB3}
 C {lab_pin.sym} 600 830 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {VCMA near 1.0 V, four equal pieces} 610 840 0 0 0.2 0.2 {}
+T {RBOT piece 4 of 4} 610 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=MN00 l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1020 -30 0 0 {name=l57 sig_type=std_logic lab=TAP0}

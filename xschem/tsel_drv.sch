@@ -37,14 +37,14 @@ C {lab_pin.sym} 20 270 0 0 {name=l21 sig_type=std_logic lab=SELB}
 C {lab_pin.sym} 20 330 0 0 {name=l22 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 300 0 0 {name=l23 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 20 300 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {SELB pull-down} -40 345 0 0 0.2 0.2 {}
+T {SELB pull-down 2/0.6, as the SEL side} -40 345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 300 0 0 {name=MPC l=0.6u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X ad=0.76p as=1.36p pd=4.76u ps=9.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 320 270 0 0 {name=l25 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 320 330 0 0 {name=l26 sig_type=std_logic lab=SELB}
 C {lab_pin.sym} 280 300 0 0 {name=l27 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 320 300 0 0 {name=l28 sig_type=std_logic lab=VDD}
-T {SELB pull-up} 260 345 0 0 0.2 0.2 {}
+T {SELB pull-up 4/0.6, as the SEL side} 260 345 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 0 0 0 {name=CWS model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l29 sig_type=std_logic lab=SEL}
 C {lab_pin.sym} 600 30 0 0 {name=l30 sig_type=std_logic lab=VSS}

@@ -239,7 +239,7 @@ def clock(schedule, stop_ns):
         n += 1
 
 
-WINDOW_NS = 20.0      # whole periods of 1.95 GHz, 2.05 GHz and their difference
+WINDOW_NS = 10.0      # one period of the tones' difference, see twotone
 RF_SETTLE_NS = 5.0    # gate ramp and the line's own response before a window
 GATE_RAMP_NS = 1.0
 
@@ -312,10 +312,14 @@ def settling_ns(time, signal, event_ns, end_ns, tolerance):
 
 
 def common_mode(time, p, n, period_ns=1.0):
-    """(p + n) / 2 averaged over a sliding 1 ns window, about two periods of either tone."""
+    """(p + n) / 2 averaged over a sliding 1 ns window, about two periods of either tone.
+
+    Only whole windows are kept, so the ends of the run carry no padding.
+    """
     t = np.asarray(time) * 1e9
     grid = np.arange(t[0], t[-1], 0.05)
     cm = np.interp(grid, t, (np.asarray(p) + np.asarray(n)) / 2)
     width = int(round(period_ns / 0.05))
-    kernel = np.ones(width) / width
-    return grid * 1e-9, np.convolve(cm, kernel, mode="same")
+    smooth = np.convolve(cm, np.ones(width) / width, mode="valid")
+    centre = grid[width // 2: width // 2 + len(smooth)]
+    return centre * 1e-9, smooth

@@ -38,7 +38,7 @@ class Session:
         self._lib = ctypes.CDLL(LIBRARY)
         self._lines = []
         self._exited = None
-        self._log = open(log_path, "w") if log_path else None
+        self._log = open(log_path, "w", buffering=1) if log_path else None
         self._callbacks = (_PRINT(self._on_print), _STATUS(lambda *_: 0), _EXIT(self._on_exit))
         self._lib.ngSpice_Init(self._callbacks[0], self._callbacks[1], self._callbacks[2], None, None, None, None)
         self._lib.ngGet_Vec_Info.restype = ctypes.POINTER(_Vector)
