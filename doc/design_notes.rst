@@ -153,3 +153,25 @@ capitals, and d_cosim then only warns and holds its outputs at 0 V. The
 control netlist now loads ctrl.vvp from the folder ngspice runs in, every
 bench copies it there, and "unable to open" is an error in the benches'
 ngspice sessions.
+
+1.12 String levels in the macro's first operating point
+-------------------------------------------------------
+
+In a probe of the macro transient with only V_TRIM preset, V_CMD started at
+1.99 V and V_CMA at 0.96 V, where the core with its controls held at VDDL or
+VSS gives 2.107 V and 1.007 V at tt. The decoder's outputs are not settled
+in the first operating point, and the string's nodes, held by 200 pF through
+tens of kohm, then move for microseconds. The main benches now preset V_TRIM,
+V_CMD and V_CMA from the core's operating point at the held trim code and the
+corner's condition.
+
+1.13 Update-to-valid time after a 16 to 0 update (open)
+-------------------------------------------------------
+
+Each unit that turns off draws its charge from V_TRIM, so a 16 to 0 update
+pulls V_TRIM down by 33 to 65 mV (main, schematic, four corners). The off
+units then sit further up the C-V foot, and 400 ns after the update the
+code 0 delay still reads 14 to 16 ps high at tt, ss_hot and ff_cold (0.6 ps
+at ss_cold, where the foot lies further off). V_TRIM recovers through the
+tap tree into its 200 pF, over microseconds. The update-to-valid time is not
+yet stated, and the case stands in the pending list.

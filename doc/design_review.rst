@@ -108,14 +108,20 @@ plan and the bench or run that now covers it.
      - Common modes held by a few kohm from decoupled taps, driver slew
        control.
      - main prints the lowest attenuator node, the output common-mode
-       excursion and the settling time of both strobes.
+       excursion and the settling time of both strobes. At tt, ss_hot and
+       ss_cold and ff_cold (schematic) the output common mode moves by 42 to
+       62 mV and is back within 10 mV in 124 to 303 ns; the lowest
+       attenuator node is 0.56 V at ss_cold.
    * - DR10
      - The V_TRIM dip after a 16 to 0 update lasts about 9 us, and a main run
        through it with the tones on would take hours.
      - medium
      - Main benches preset V_TRIM by .ic, load TCODE in the first clock and
        gate the RF until settled. The trim procedure waits 7 time constants.
-     - main and main_walk; main prints the V_TRIM dip.
+     - main and main_walk; main prints the V_TRIM dip (33 to 65 mV after a
+       16 to 0 update, schematic, four corners). 400 ns after that update the
+       code 0 delay still reads 14 to 16 ps high at tt, ss_hot and ff_cold,
+       so the update-to-valid time stands in the pending list.
    * - DR11
      - The ratioed level shifter sized at ss_cold fails to flip at sf, -40 C,
        VDDL 1.08 V, VDD 3.6 V.

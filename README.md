@@ -6,60 +6,67 @@ four-cell varactor delay line (17 codes, at least 60 ps of range) is placed in
 cascade with a five-cell 0.5 dB step attenuator (32 states), differential at
 100 ohm, ahead of the PA drivers. Level shifters drive the switches from a
 SystemVerilog decoder at 1.2 V, and a 3-bit rppd resistor string, hung from a
-replica of the varactor nmos, trims the varactors' off level so that range and
-step hold over process and temperature.
+replica of the varactor slice, trims the varactors' off level so that range
+and step hold over process and temperature.
 
 ## 1. Block diagram
 
 ```
- VREF ─► [trim: rppd string + replica nmos, tap tree] ── V_CMA ─┐  ┌── V_CMD, V_TRIM
- INP/INN ─► [at: 8, 4 dB pi; 2, 1, 0.5 dB shunt] ─► DC block ─► [dl: 4 pi cells, coil pair
- 100 ohm        ▲ at_drv x 5                                       + graded varactor units] ─► OUTP/OUTN
-                │                                                  ▲ dl_drv x 16
+ VREF ─► [trim: rppd string + replica nmos, tap tree] ── V_CMA ≈ 1.0 V ─┐  ┌── V_CMD ≈ 2.1 V, V_TRIM
+ INP/INN ─► [at: 8, 4 dB pi; 2, 1, 0.5 dB shunt] ─► DC block 30 pF ─► [dl: 4 pi cells, coil pair
+ 100 ohm        ▲ at_drv x 5                                          + 16 graded varactor units] ─► OUTP/OUTN
+                │                                                     ▲ dl_drv x 16
           [ls x 24: VDDL to VDD]  ◄──  [ctrl: decoder]  ◄── CLK UPD RST_N DCODE ACODE TCODE
 ```
 
-## 2. State of the design
+The delay line's 16 units are built from 5 um varactor slices (dl_var, and
+dl_var4 for four slices in one finger group). Units of 6 to 16 slices are
+placed on the line's nodes and switched in an order chosen from the chain's
+2 GHz step profile, so each code adds 3.3 to 4.8 ps.
 
-The attenuator (cells at_pi8, at_pi4, at_sh2, at_sh1, at_sh05 with at_drv),
-the level shifter ls, the trim string with tsel_drv, and the decoder RTL with
-its self-checking testbench and its d_cosim netlist exist. The d_cosim netlist
-was run once at tt in benches/ctrl_smoke.sp (reset, one load). The delay line,
-the Verilog-A model and the layout are not built yet, so the chain
-benches (benches/chain_sp.py, main.py, chain_p1db.py, chain_power.sp,
-dl_mismatch.py) are written but have no circuit to run. Every row that is
-not met, and every part not built, stands in signoff/pending with its reason.
+## 2. Results
 
-## 3. Results
+The table below holds the rows measured so far. Every figure comes from
+`signoff sim signoff/aligner.toml BENCH --corner CORNER` on the schematic
+(no layout is drawn yet), with the trim code searched at 27 C and 3.3 V for
+the corner's process and held at the corner's own temperature and supply.
 
-The table below holds every figure measured so far. Each comes from
-`signoff run signoff/aligner.toml`, bench atten_sp, on the schematic (no
-layout is drawn yet).
-
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | View |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| attenuator RMS step error, 1 to 3 GHz | at most 0.25 dB | 0.169 | 0.252 | 0.238 | 0.342 | schematic |
-| attenuator phase variation, 2 GHz (stretch) | at most 4 deg | 5.15 | 4.93 | 4.99 | 5.31 | schematic |
-| attenuator reference loss, 2 GHz (budget 1.2 dB) | | 1.77 | | | | schematic |
+| delay range, 2 GHz | at least 60 ps | 67.54 | 64.75 | 71.66 | 72.13 | chain_sp |
+| largest delay step, 2 GHz | at most 6 ps | 4.42 | 4.36 | 4.72 | 4.84 | chain_sp |
+| steps not rising | 0 | 0 | 0 | 0 | 0 | chain_sp |
+| S11, 1 to 3 GHz, all listed states | at most -10 dB | -10.12 | -13.16 | -10.19 | **-8.03** | chain_sp |
+| chain loss, 2 GHz, code 16 | at most 6 dB | 3.90 | 4.68 | 3.79 | 3.55 | chain_sp |
+| chain input P1dB, 2 GHz | at least 12 dBm | above 20 | | | | chain_p1db |
+| attenuator RMS step error | at most 0.25 dB | 0.169 | **0.252** | 0.238 | **0.342** | atten_sp |
+| static power | at most 200 uW | 33.8 | | | | chain_power |
+| main function, delay shift 0 to 16 | at least 60 ps | 66.76 | 66.85 | 71.20 | 69.06 | main |
+| main function walk, largest step | at most 6 ps | 4.63 | | | | main_walk |
+| attenuator phase variation (stretch) | at most 4 deg | **5.15** | **4.93** | **4.99** | **5.31** | atten_sp |
+| delay step mismatch sigma (stretch) | at most 0.8 ps | 0.015 | | | | dl_mismatch |
 
-The delay range, step, S11, chain loss, P1dB, static power and main-function
-rows are not measured, because the delay line is not built.
+Figures in bold miss their limit and stand in signoff/pending with their
+reason. The chain_p1db sweep ends at 20 dBm without reaching 1 dB of
+compression, so its figure is the top of the sweep. The decoder's bench
+(logic_bench) checks 51,256 vectors in Icarus and 64 clocks of the decoder
+driving the 24 level shifters through d_cosim, with no failure. The rows of
+the Verilog-A model, the decoder's reset test and flow, and the planted
+faults are not built yet.
 
-## 4. Set-up
+## 3. Set-up
 
 Two commands do all the set-up from a clone. The main job builds the netlists
-and runs the chain's benches at the typical corner, printing the results table:
+and the decoder, and runs the chain's benches at the typical corner, printing
+the results table (about 30 minutes, most of it the main_walk transient):
 
     make main
 
 The test command builds everything from source, runs the unit tests of the
-measurement code, and runs the sign-off on every configuration in signoff/.
-It is the command that .ci/run calls:
+measurement code, prints signoff/pending and runs the sign-off on every
+configuration in signoff/. It is the command that .ci/run calls:
 
     make test
-
-Until the delay line is built, `make main` runs the attenuator bench alone,
-because the chain benches have no circuit to run.
 
 The project needs the sign-off tool `signoff`, which is installed on the
 machine (`signoff help`). Only a run whose last line reads SIGNOFF PASS is
@@ -68,15 +75,15 @@ signoff/pending. It also needs xschem, ngspice 45 with its shared library,
 Icarus Verilog and the IHP SG13G2 PDK under PDK_ROOT. Python packages (numpy,
 scipy, scikit-rf, pytest, matplotlib) are installed into .venv from PyPI.
 
-## 5. Layout of the project
+## 4. Layout of the project
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells, one block a file |
-| spice/ | hand-written levels above the leaf cells (at, trim_top, chain) |
+| spice/ | hand-written levels above the leaf cells (coil pair, dl_cell, dl, at, trim_top, chain) and the decoder's d_cosim netlist |
 | benches/ | ngspice decks and the Python command benches |
-| python/aligner/ | measurement code: Touchstone, group delay, step error, P1dB, trim procedure, worst-case pick |
+| python/aligner/ | measurement code: Touchstone, group delay, two-tone delay, step error, P1dB, trim procedure, worst-case pick |
 | tests/ | unit tests of the measurement code, with their cases in tests/cases |
-| rtl/, tb/ | decoder, its d_cosim wrapper, and its self-checking testbench |
+| rtl/, tb/ | decoder, its d_cosim wrapper, its self-checking testbench and the level shifter check |
 | signoff/ | sign-off configuration, locked limits copy, pending list |
 | doc/ | design review and design notes |
