@@ -82,9 +82,10 @@ plan and the bench or run that now covers it.
        ss_cold against about 1.2 V of drive, so an off unit stays at VSS.
      - high
      - The output pmos n-well sits on V_TRIM.
-     - benches/dl_drv.sp at every corner (at ss_cold a 16-slice unit reaches
-       90 % of V_TRIM in 12.4 ns and settles on it); main row main_function
-       at every corner.
+     - benches/dl_drv.sp, run with signoff sim at the four corners (at
+       ss_cold a 16-slice unit reaches 90 % of V_TRIM in 12.4 ns and settles
+       on it); the sign-off run does not run it, as no row uses it. Main row
+       main_function at every corner.
    * - DR7
      - Off units on the C-V foot are driven into inversion by a large swing,
        so at 12 dBm code 0 grows by 12 to 18 ps.

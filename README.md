@@ -26,10 +26,12 @@ placed on the line's nodes and switched in an order chosen from the chain's
 
 ## 2. Results
 
-The table below holds the rows measured so far. Every figure comes from
-`signoff sim signoff/aligner.toml BENCH --corner CORNER` on the schematic
-(no layout is drawn yet), with the trim code searched at 27 C and 3.3 V for
-the corner's process and held at the corner's own temperature and supply.
+The table below holds the rows measured so far. Every figure comes from the
+sign-off run of .ci/run (`signoff run signoff/aligner.toml`) on the
+schematic, since no layout is drawn yet. The same figures were first printed
+by `signoff sim` runs of each bench. The trim code is searched at 27 C and
+3.3 V for the corner's process and held at the corner's own temperature and
+supply.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
@@ -38,7 +40,7 @@ the corner's process and held at the corner's own temperature and supply.
 | steps not rising | 0 | 0 | 0 | 0 | 0 | chain_sp |
 | S11, 1 to 3 GHz, all listed states | at most -10 dB | -10.12 | -13.16 | -10.19 | **-8.03** | chain_sp |
 | chain loss, 2 GHz, code 16 | at most 6 dB | 3.90 | 4.68 | 3.79 | 3.55 | chain_sp |
-| chain input P1dB, 2 GHz | at least 12 dBm | above 20 | | | | chain_p1db |
+| chain input P1dB, 2 GHz | at least 12 dBm | above 20 | above 20 | above 20 | above 20 | chain_p1db |
 | attenuator RMS step error | at most 0.25 dB | 0.169 | **0.252** | 0.238 | **0.342** | atten_sp |
 | static power | at most 200 uW | 33.8 | | | | chain_power |
 | main function, delay shift 0 to 16 | at least 60 ps | 66.76 | 66.85 | 71.20 | 69.06 | main |
@@ -58,7 +60,8 @@ faults are not built yet.
 
 Two commands do all the set-up from a clone. The main job builds the netlists
 and the decoder, and runs the chain's benches at the typical corner, printing
-the results table (about 30 minutes, most of it the main_walk transient):
+the results table. Most of its time is the main_walk transient, which took
+12 minutes at tt in the last CI run:
 
     make main
 
