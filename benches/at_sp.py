@@ -6,7 +6,11 @@ import os
 import sys
 
 import numpy as np
-import skrf
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
+
+from aligner import rf  # noqa: E402
+from aligner.errors import MeasurementError  # noqa: E402
 
 STATES = 32
 STEP_DB = 0.5
@@ -21,11 +25,7 @@ def load_state(folder, state):
         raise ValueError(f"{path}: expected 33 columns, found {data.shape}")
     freq = data[:, 0]
     s = (data[:, 1::2] + 1j * data[:, 2::2]).reshape(len(freq), 4, 4)
-    # deck ports are INP, OUTP, INN, OUTN; skrf pairs ports 0/1 and 2/3
-    s = s[:, [0, 2, 1, 3]][:, :, [0, 2, 1, 3]]
-    net = skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="hz"), s=s, z0=50)
-    net.se2gmm(p=2)
-    return net
+    return rf.differential(rf.network(freq, s))
 
 
 def figures(nets):
@@ -64,7 +64,7 @@ def main():
     folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     try:
         nets = [load_state(folder, n) for n in range(STATES)]
-    except (OSError, ValueError) as exc:
+    except (OSError, ValueError, MeasurementError) as exc:
         print(f"at_sp: {exc}", file=sys.stderr)
         return 1
     values, error, s11 = figures(nets)

@@ -11,7 +11,6 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "python"))
 import numpy as np  # noqa: E402
 
 from aligner import chain, p1db, trim  # noqa: E402
-from aligner.errors import MeasurementError  # noqa: E402
 
 FREQUENCY = 2e9
 POWERS_DBM = [-10, 0, 6, 9, 11, 12, 13, 14, 15, 16, 17, 18, 20]
@@ -32,16 +31,12 @@ rln outn_port 0 50
 
 def main():
     corner = chain.Corner()
-    core = chain.Core(corner, chain.core_deck(corner), "chain_p1db.log")
-    core.at_production()
-    chosen, ranges, misses = trim.search(lambda t, code: core.delay_ps(code, 0, t)[0])
-    trim.report(ranges, chosen, misses, print)
-
-    power = core
-    power.reload(chain.core_deck(corner, ports=False, extra=PORTS))
+    # At code 16 every unit is on and V_TRIM reaches no varactor, so the trim
+    # code does not bear on the figure: the reset code is held, with no search.
+    power = chain.Core(corner, chain.core_deck(corner, ports=False, extra=PORTS), "chain_p1db.log")
     session = power.session
     power.at_corner()
-    power.set_codes(16, 0, chosen)
+    power.set_codes(16, 0, trim.RESET_TRIM)
     session.command("save v(inp_port) v(inn_port) v(outp_port) v(outn_port)")
     pout = []
     for pin in POWERS_DBM:
@@ -57,7 +52,7 @@ def main():
         session.command("destroy all")
     print("power sweep (dBm in, dBm out): " + ", ".join(f"{a}: {b:.2f}" for a, b in zip(POWERS_DBM, pout)))
     point = p1db.input_p1db(POWERS_DBM, pout)
-    figures = {"trim_code": chosen, "gain_db": pout[0] - POWERS_DBM[0],
+    figures = {"trim_code": trim.RESET_TRIM, "gain_db": pout[0] - POWERS_DBM[0],
                "p1db_in_dbm": point if point is not None else POWERS_DBM[-1]}
     if point is None:
         print(f"no 1 dB compression up to {POWERS_DBM[-1]} dBm; the figure is the top of the sweep")
@@ -66,8 +61,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasurementError, OSError, ValueError) as error:
-        print(f"chain_p1db failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    chain.run_bench("chain_p1db", main)

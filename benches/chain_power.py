@@ -67,8 +67,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasurementError, OSError, ValueError, KeyError) as error:
-        print(f"chain_power failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    chain.run_bench("chain_power", main)

@@ -79,8 +79,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:
-        print(f"chain_sp failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    chain.run_bench("chain_sp", main)

@@ -9,7 +9,6 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "python"))
 
 from aligner import chain, trim  # noqa: E402
-from aligner.errors import MeasurementError  # noqa: E402
 
 
 def main():
@@ -26,8 +25,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasurementError, OSError, ValueError) as error:
-        print(f"dl_mismatch failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    chain.run_bench("dl_mismatch", main)

@@ -12,7 +12,6 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "python"))
 import numpy as np  # noqa: E402
 
 from aligner import chain, trim  # noqa: E402
-from aligner.errors import MeasurementError  # noqa: E402
 
 AMPLITUDE = 0.1414   # each tone -10 dBm available from 100 ohm differential
 FIRST_STROBE = 4     # clock edge of the first delay update
@@ -38,8 +37,7 @@ def search_trim(corner):
     # The decoder's outputs are unknown in the first operating point, and the string's
     # nodes settle over microseconds, so their levels at the held code are preset.
     preset = {f"xdut.xcore.{node}": core.node(f"xdut.{node}") for node in ("vtrim", "vcmd", "vcma")}
-    core.session.command("remcirc")
-    return core.session, chosen, preset
+    return core, chosen, preset
 
 
 def plan(corner, chosen, walk):
@@ -74,9 +72,10 @@ def main():
     walk = parser.parse_args().walk
     corner = chain.Corner()
 
-    session, chosen, preset = search_trim(corner)
+    core, chosen, preset = search_trim(corner)
     schedule, strobes, windows, stop = plan(corner, chosen, walk)
-    session.load(chain.macro_deck(corner, schedule, windows, AMPLITUDE, preset))
+    core.reload(chain.macro_deck(corner, schedule, windows, AMPLITUDE, preset))
+    session = core.session
     session.command("save " + " ".join(f"v({node})" for node in PROBES))
     session.run(f"tran 10p {stop}n 0 1n")
     time = session.vector("time").real
@@ -130,8 +129,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasurementError, OSError, ValueError, KeyError) as error:
-        print(f"main failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    chain.run_bench("main", main)

@@ -70,7 +70,7 @@ difference period must fail.
 1.6 Differential two-port paired the wrong ports
 ------------------------------------------------
 
-The first delay-line runs gave S11 of -2.4 dB and 93 ps at code 0, where an
+The first delay-line runs (schematic, scratch runs not kept) gave S11 of -2.4 dB and 93 ps at code 0, where an
 ABCD cascade of the same ladder gave -15 dB and 138 ps. scikit-rf pairs
 neighbouring single-ended ports, so the four-port ordered INP, OUTP, INN,
 OUTN was converted with INP and OUTP taken as one pair. The ports are now put
@@ -83,7 +83,7 @@ bench had its own reordering and was not affected.
 ---------------------------------------------
 
 With 16 equal units filled interior nodes first, the chain's 2 GHz steps at
-tt ran from 1.9 to 7.1 ps: a unit on the node next to the attenuator gave
+tt (schematic, scratch runs not kept) ran from 1.9 to 7.1 ps: a unit on the node next to the attenuator gave
 about 2 ps, and one two nodes further on gave about 7 ps. The attenuator's
 output (about 0.58 pF a side at reference attenuation, S22 of -14 dB) and the
 line form an echo whose phase depends on where capacitance is added. Scaling
@@ -100,14 +100,15 @@ five units on each interior node and one on the output node, and units of 6
 to 16 slices. chain_sp then gave steps of 3.76 to 4.42 ps at tt after trim
 (schematic), and 3.5 to 4.8 ps at the other three corners. The code 0 delay
 grew from the planned 132 ps to about 183 ps, and the chain loss at code 16
-is 3.9 dB at tt.
+is 3.9 dB at tt. The ABCD model and its search were scratch scripts and are
+not kept in the project; every figure quoted here comes from chain_sp.
 
 1.8 Trim window on the steep part of the C-V foot
 -------------------------------------------------
 
 The first trim string set V_TRIM 0.9 to 1.04 V below V_CMD, where an off
 slice's capacitance changes by up to 5 fF in 20 mV. Measured in the chain
-with an ideal V_TRIM, the range falls from its fully-off value (74 ps at tt)
+with an ideal V_TRIM (schematic, scratch runs not kept), the range falls from its fully-off value (74 ps at tt)
 to 60 ps about 45 mV down the foot, and then steeply. The window was moved so
 that tap 0 leaves the units fully off and the taps walk down the foot in
 steps of 20, 20, 13, 8, 8, 7 and 6 mV, each worth about 1 to 2.3 ps of range.
@@ -118,31 +119,32 @@ above VREF. V_CMD was lowered to 2.1 V, which keeps the on units 2.1 V
 into inversion and lowers the gate peak at 12 dBm to 3.0 V. The replica now
 has the slices' length (1 um) and finger width (5 um); at W = 40 um and the
 string current of 14 uA its Vgs follows the point where the range has fallen
-6 ps within 10 mV over the four corners (ngspice, ideal V_TRIM). chain_sp at
-tt gives 74.9 ps at tap 0 and 60.7 ps at tap 7.
+6 ps within 10 mV over the four corners (same scratch runs). chain_sp at
+tt gives 74.9 ps at tap 0 and 60.7 ps at tap 7 (schematic).
 
 1.9 Unit driver too slow for a clock
 ------------------------------------
 
-The first dl_drv (pmos W/L 1/2, nmos 0.5/2) took 44 ns to turn a 16-slice
+The first dl_drv (pmos W/L 1/2, nmos 0.5/2) took 44 ns in a scratch run to turn a 16-slice
 unit on, and did not bring it to 90 % of V_TRIM in 100 ns when turning it
 off, so a unit could not follow the decoder's walk of one unit a clock. It
 is now pmos 8/0.5 and nmos 1/0.5: 4 to 7 ns on and 10 to 13 ns off at tt,
-ss_hot and ss_cold (benches/dl_drv.sp).
+ss_hot and ss_cold (benches/dl_drv.sp with signoff sim, schematic).
 
 1.10 Cost of the two-tone transient
 -----------------------------------
 
 The macro with the tones on takes about 2 s a nanosecond of simulated time
-(5 ps steps, gear). The first main_walk run at tt took 38 minutes, and then
+(5 ps steps, gear, schematic). The first main_walk run at tt took 38 minutes, and then
 failed on a probe name. Four changes bring it down: the units' slices are laid as groups of
 four fingers (dl_var4), which cuts the varactor devices from 386 to 156; the
 tones are gated off between windows; the transient runs trapezoidal with a
 tight truncation-error bound (trtol = 1), so it takes about 10 ps steps
 under the tones and long ones while they are off; and the window is one beat
 period (10 ns) with a least-squares fit of both tones, in place of 20 ns with
-a projection. A 40 ns probe gave 187.71 ps with trapezoidal steps against
-187.22 ps with 2.5 ps gear steps.
+a projection. A 40 ns probe of the core at code 0 (schematic, run by hand
+outside the sign-off tool, not kept) gave 187.71 ps with trapezoidal steps
+against 187.22 ps with 2.5 ps gear steps.
 
 1.11 Decoder not loaded in a run folder with capitals
 -----------------------------------------------------
@@ -157,7 +159,8 @@ ngspice sessions.
 1.12 String levels in the macro's first operating point
 -------------------------------------------------------
 
-In a probe of the macro transient with only V_TRIM preset, V_CMD started at
+In a probe of the macro transient with only V_TRIM preset (schematic, run
+by hand, not kept), V_CMD started at
 1.99 V and V_CMA at 0.96 V, where the core with its controls held at VDDL or
 VSS gives 2.107 V and 1.007 V at tt. The decoder's outputs are not settled
 in the first operating point, and the string's nodes, held by 200 pF through

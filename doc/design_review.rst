@@ -82,9 +82,9 @@ plan and the bench or run that now covers it.
        ss_cold against about 1.2 V of drive, so an off unit stays at VSS.
      - high
      - The output pmos n-well sits on V_TRIM.
-     - benches/dl_drv.sp, run with signoff sim at the four corners (at
-       ss_cold a 16-slice unit reaches 90 % of V_TRIM in 12.4 ns and settles
-       on it); the sign-off run does not run it, as no row uses it. Main row
+     - benches/dl_drv.sp, run with signoff sim at the four corners on the
+       schematic (at ss_cold a 16-slice unit reaches 90 % of V_TRIM in
+       12.4 ns and settles on it); the sign-off run does not run it, as no row uses it. Main row
        main_function at every corner.
    * - DR7
      - Off units on the C-V foot are driven into inversion by a large swing,
@@ -165,12 +165,13 @@ then checked against the benches.
        fall under 60 ps at 105 C while the ss_hot row passed on a code of its
        own.
      - held
-     - chain_sp, chain_p1db and main search the trim code at the production
+     - chain_sp, main and main_walk search the trim code at the production
        condition (27 C, 3.3 V, VDDL 1.2 V) of the corner's process, in the
        same session, and hold it for every figure at the corner's own
        temperature and supply. chain_sp prints V_CMD - V_TRIM at both
        conditions, so a change of condition that did not take effect would
-       show.
+       show. chain_p1db works at code 16, where every unit is on and the
+       trim code reaches no varactor, so it holds the reset code.
    * - DR15
      - The first trim string set an off unit's source and drain on the
        steepest part of its C-V foot, where one 20 mV tap moved the range by
@@ -181,5 +182,5 @@ then checked against the benches.
        from the foot's slope (20 to 6 mV), V_CMD lowered to 2.1 V so the
        replica's gate stays under VREF, replica at the slices' length and
        finger width. chain_sp prints the range at every trim code (74.9 to
-       60.7 ps at tt, 1.0 to 2.3 ps a tap). Printing each tap's unit
+       60.7 ps at tt, 1.0 to 2.3 ps a tap, schematic). Printing each tap's unit
        capacitance from trim_dc is not done yet.

@@ -14,6 +14,8 @@
 
 * ---- DC block, 30 pF a line -------------------------------------------------
 * The bottom plate faces the attenuator; its load to substrate is estimated.
+* 30 pF keeps the block's reactance under 5.3 ohm at 1 GHz, so it adds no
+* reflection to speak of to the cascade.
 xblkp  INP  L0P  cap_cmim    w=142u  l=142u  m=1
 xblkn  INN  L0N  cap_cmim    w=142u  l=142u  m=1
 xbotp  INP  VSS  cparasitic  c=150f
@@ -28,12 +30,17 @@ xbias4n  OUTN  VCMD  VSS  rppd  w=0.5e-6  l=10e-6  b=0  m=1
 * ---- cells ------------------------------------------------------------------
 * Node L0 takes no fixed capacitance: the attenuator's output and the DC
 * block's bottom plate already load it.
-xcell1  L0P  L0N  L1P  L1N  VSS  dl_cell  wfix=6.8u
-xcell2  L1P  L1N  L2P  L2N  VSS  dl_cell  wfix=15.2u
-xcell3  L2P  L2N  L3P  L3N  VSS  dl_cell  wfix=16.45u
-xcell4  L3P  L3N  OUTP  OUTN  VSS  dl_cell  wfix=15.2u
+* The fixed MIM of each node was set with the units' grading, so that every
+* node sits near its share of the 40 to 60 ohm window at both ends of the code.
+xcell1  L0P  L0N  L1P  L1N  VSS  dl_cell  wfix=6.8u     $ 70 fF, five large units here
+xcell2  L1P  L1N  L2P  L2N  VSS  dl_cell  wfix=15.2u    $ 346 fF
+xcell3  L2P  L2N  L3P  L3N  VSS  dl_cell  wfix=16.45u   $ 406 fF, five small units here
+xcell4  L3P  L3N  OUTP  OUTN  VSS  dl_cell  wfix=15.2u  $ 346 fF, one unit on the output
 
 * ---- varactor units, in thermometer order ---------------------------------
+* Slice counts give each code its share of the range where it is placed: the
+* units on L3 and OUT see the strongest echo and are the smallest (6 and 7
+* slices), those on L1 and L2 the largest (14 to 16).
 
 * unit 0: node L3, 7 slices
 xdrv0  U0  SD0  VTRIM  VSS  dl_drv

@@ -5,6 +5,7 @@
 import os
 import pathlib
 import shutil
+import sys
 
 import numpy as np
 
@@ -76,6 +77,15 @@ def open_session(corner, log_name):
     session = Session(str(corner.folder / log_name))
     session.kit(corner.pdk_root)
     return session
+
+
+def run_bench(name, body):
+    """Run a command bench; any failure is printed on one line and exits non-zero."""
+    try:
+        body()
+    except Exception as error:  # noqa: BLE001 - every failure must fail the bench
+        print(f"{name} failed: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 def print_figures(figures):
