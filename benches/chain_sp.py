@@ -63,6 +63,7 @@ def main():
     figures = {
         "trim_code": chosen,
         "untrimmed_range_ps": ranges[trim.RESET_TRIM],
+        "trim_tap_range_max_ps": max(abs(ranges[code] - ranges[code - 1]) for code in range(1, 8)),
         "code0_delay_ps": delays[0],
         "delay_range_ps": delays[16] - delays[0],
         "delay_step_max_ps": max(steps),

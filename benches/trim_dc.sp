@@ -22,8 +22,19 @@ vt2b     t2b      0        dc {(1 - bit2) * vdd}
 
 xtop vref vcmd vcma vtrim t0 t0b t1 t1b t2 t2b vdd 0 trim_top
 
+* ---- one varactor slice on, one off at the selected tap ----------------------
+* Gates sit at V_CMD with a 1 V AC probe on P, and S/D is an AC ground, so
+* Im(I)/w is the capacitance one line sees from a slice.
+egon     gon_dc   0        vcmd  0    1
+vpon     gon_dc   gon      dc 0 ac 1
+egoff    goff_dc  0        vcmd  0    1
+vpoff    goff_dc  goff     dc 0 ac 1
+esdoff   sdoff    0        vtrim 0    1
+xon      gon      gon_dc   0      0    dl_var
+xoff     goff     goff_dc  sdoff  0    dl_var
+
 .option method=gear reltol=1e-4
-.save v(vref) v(vcmd) v(vcma) v(vtrim) i(vref)
+.save v(vref) v(vcmd) v(vcma) v(vtrim) i(vref) i(vpon) i(vpoff)
 + v(xtop.xtrim.ng) v(xtop.xtrim.tap0) v(xtop.xtrim.tap1) v(xtop.xtrim.tap2)
 + v(xtop.xtrim.tap3) v(xtop.xtrim.tap4) v(xtop.xtrim.tap5) v(xtop.xtrim.tap6)
 + v(xtop.xtrim.tap7)
@@ -39,6 +50,8 @@ let vgs_replica = 0
 let window_minus_vgs = 0
 let step_min = 1e3
 let step_max = 0
+let c_on = 0
+let c_off = vector(8)
 while code < 8
   let b0 = code - 2 * floor(code / 2)
   let b1 = floor(code / 2) - 2 * floor(code / 4)
@@ -112,8 +125,34 @@ while code < 8
       let k = k + 1
     end
   end
+
+  * slice capacitance at 2 GHz at this tap
+  ac lin 1 2e9 2e9
+  let c_on = -imag(i(vpon)) / (2 * pi * 2e9) * 1e15
+  let c_off[code] = -imag(i(vpoff)) / (2 * pi * 2e9) * 1e15
+  let c_now = c_off[code]
+  let ratio_now = c_on / c_now
+  echo "c_off_ff_code$&code = $&c_now"
+  echo "ratio_code$&code = $&ratio_now"
   let code = code + 1
 end
+
+* ---- trim window against the slice's C-V curve ---------------------------------
+* A tap's share is the change of off capacitance between neighbouring codes
+* over the on-off swing; the line's range moves by about that share a tap.
+let share_max = 0
+let k = 1
+while k < 8
+  let share = abs(c_off[k] - c_off[k - 1]) / (c_on - c_off[k]) * 100
+  if share > share_max
+    let share_max = share
+  end
+  let k = k + 1
+end
+let c_off_reset = c_off[4]
+let ratio_reset = c_on / c_off[4]
+let ratio_min = c_on / c_off[7]
+let ratio_max = c_on / c_off[0]
 
 echo "vcmd = $&v_cmd"
 echo "vcma = $&v_cma"
@@ -123,5 +162,11 @@ echo "window_minus_vgs_mv = $&window_minus_vgs"
 echo "tap_step_min_mv = $&step_min"
 echo "tap_step_max_mv = $&step_max"
 echo "tree_error_mv = $&tree_error"
+echo "c_on_ff = $&c_on"
+echo "c_off_reset_ff = $&c_off_reset"
+echo "ratio_reset = $&ratio_reset"
+echo "ratio_min = $&ratio_min"
+echo "ratio_max = $&ratio_max"
+echo "tap_share_max_pct = $&share_max"
 .endc
 .end

@@ -45,34 +45,34 @@ C {lab_pin.sym} 20 430 0 0 {name=l30 sig_type=std_logic lab=TAP0}
 C {lab_pin.sym} -20 400 0 0 {name=l31 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 20 400 0 0 {name=l32 sig_type=std_logic lab=VSS}
 T {replica: slice L 1 um and 5 um fingers, body VSS; W 40 um tracks the C-V foot within 10 mV over the corners} -40 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=RTAP0 w=2e-6 l=10.98e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=RTAP0 w=2e-6 l=16.88e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -30 0 0 {name=l33 sig_type=std_logic lab=TAP0}
 C {lab_pin.sym} 300 30 0 0 {name=l34 sig_type=std_logic lab=TAP1}
-T {tap 0 to 1, 20 mV: tap 0 fully off to the top of the foot} 310 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=RTAP1 w=2e-6 l=10.98e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {tap 0 to 1, 30.5 mV: near fully off the foot is flat, so this tap is widest for about 2 ps of range} 310 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=RTAP1 w=2e-6 l=7.78e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 170 0 0 {name=l35 sig_type=std_logic lab=TAP1}
 C {lab_pin.sym} 300 230 0 0 {name=l36 sig_type=std_logic lab=TAP2}
-T {tap 1 to 2, 20 mV, about 2 ps of range} 310 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 400 0 0 {name=RTAP2 w=2e-6 l=7.04e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {tap 1 to 2, 14.3 mV} 310 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 400 0 0 {name=RTAP2 w=2e-6 l=5.41e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 370 0 0 {name=l37 sig_type=std_logic lab=TAP2}
 C {lab_pin.sym} 300 430 0 0 {name=l38 sig_type=std_logic lab=TAP3}
-T {tap 2 to 3, 13 mV, where the foot steepens} 310 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 600 0 0 {name=RTAP3 w=2e-6 l=4.23e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {tap 2 to 3, 10.1 mV} 310 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 600 0 0 {name=RTAP3 w=2e-6 l=4.25e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 570 0 0 {name=l39 sig_type=std_logic lab=TAP3}
 C {lab_pin.sym} 300 630 0 0 {name=l40 sig_type=std_logic lab=TAP4}
-T {tap 3 to 4, 8 mV} 310 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 800 0 0 {name=RTAP4 w=2e-6 l=4.23e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {tap 3 to 4, 8.0 mV} 310 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 800 0 0 {name=RTAP4 w=2e-6 l=3.54e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 770 0 0 {name=l41 sig_type=std_logic lab=TAP4}
 C {lab_pin.sym} 300 830 0 0 {name=l42 sig_type=std_logic lab=TAP5}
-T {tap 4 to 5, 8 mV} 310 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 1000 0 0 {name=RTAP5 w=2e-6 l=3.67e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {tap 4 to 5, 6.8 mV} 310 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 1000 0 0 {name=RTAP5 w=2e-6 l=3.05e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 970 0 0 {name=l43 sig_type=std_logic lab=TAP5}
 C {lab_pin.sym} 300 1030 0 0 {name=l44 sig_type=std_logic lab=TAP6}
-T {tap 5 to 6, 7 mV} 310 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 1200 0 0 {name=RTAP6 w=2e-6 l=3.11e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {tap 5 to 6, 5.9 mV} 310 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 1200 0 0 {name=RTAP6 w=2e-6 l=2.69e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 1170 0 0 {name=l45 sig_type=std_logic lab=TAP6}
 C {lab_pin.sym} 300 1230 0 0 {name=l46 sig_type=std_logic lab=TAP7}
-T {tap 6 to 7, 6 mV, about 2 ps at the steepest tap} 310 1240 0 0 0.2 0.2 {}
+T {tap 6 to 7, 5.3 mV: the steepest tap, still about 2 ps of range} 310 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RMID w=1e-6 l=68.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -30 0 0 {name=l47 sig_type=std_logic lab=TAP7}
 C {lab_pin.sym} 600 30 0 0 {name=l48 sig_type=std_logic lab=VCMA}
