@@ -90,5 +90,12 @@ echo "window_off_mv = $&window_off_mv"
 echo "window_off_settle_us = $&window_off_settle_us"
 echo "window_on_mv = $&window_on_mv"
 echo "window_on_settle_us = $&window_on_settle_us"
+
+* update to valid: the later of the two windows back within 1 mV
+let update_valid_us = window_off_settle_us
+if window_on_settle_us > update_valid_us
+  let update_valid_us = window_on_settle_us
+end
+echo "update_valid_us = $&update_valid_us"
 .endc
 .end

@@ -168,13 +168,55 @@ tens of kohm, then move for microseconds. The main benches now preset V_TRIM,
 V_CMD and V_CMA from the core's operating point at the held trim code and the
 corner's condition.
 
-1.13 Update-to-valid time after a 16 to 0 update (open)
--------------------------------------------------------
+1.13 Update-to-valid time after a 16 to 0 update
+-------------------------------------------------
 
 Each unit that turns off draws its charge from V_TRIM, so a 16 to 0 update
 pulls V_TRIM down by 33 to 65 mV (main, schematic, four corners). The off
 units then sit further up the C-V foot, and 400 ns after the update the
 code 0 delay still reads 14 to 16 ps high at tt, ss_hot and ff_cold (0.6 ps
 at ss_cold, where the foot lies further off). V_TRIM recovers through the
-tap tree into its 200 pF, over microseconds. The update-to-valid time is not
-yet stated, and the case stands in the pending list.
+tap tree into its 200 pF, over microseconds.
+
+The update-to-valid time is now stated and bounded by the row update_valid.
+trim_step puts a full update's charge on the string as current pulses (12 pC
+on V_TRIM, 4 pC a line on V_CMD, which dips V_TRIM by 74 to 81 mV, more than
+the main bench sees) and times V_CMD - V_TRIM back to within 1 mV: 2.7 to 3.6
+us after a 16 to 0 update and 18.0 to 21.0 us after a 0 to 16 update, where
+V_CMD recovers more slowly (signoff sim at the four corners, schematic). The
+datasheet gives 25 us. The main benches do not wait that long: they preset
+the string and read the delay in a window 400 ns after the strobe, so their
+code 0 figure after a 16 to 0 update reads high and is not used as a row.
+
+1.14 Trim taps coarser than 2 ps of range
+-----------------------------------------
+
+With the taps of 1.8 (20, 20, 13, 8, 8, 7 and 6 mV) the range moved by 1.05
+to 2.33 ps a tap (chain_sp at tt, schematic), over the 2 ps a tap that the
+trim needs, because the foot steepens faster than the taps narrowed. Four
+runs of chain_sp at tt set the taps from the measured range against tap
+voltage:
+
+.. list-table:: Tap attempts (chain_sp at tt, schematic)
+   :header-rows: 1
+
+   * - Taps (mV)
+     - Range at trim codes 0 to 7 (ps)
+     - Largest change a tap
+   * - 20, 20, 13, 8, 8, 7, 6
+     - 74.91 to 60.70
+     - 2.33 ps
+   * - 28.5, 15.6, 10.5, 7.9, 6.8, 5.8, 5.4 (linear fit)
+     - 74.91 to 61.27
+     - 2.02 ps
+   * - 30, 15.4, 10.35, 7.9, 6.8, 5.8, 5.4
+     - 74.91 to 60.83
+     - 2.09 ps
+   * - 30.5, 14.3, 10.1, 8.0, 6.8, 5.9, 5.3 (cubic fit of all 22 points)
+     - 74.91 to 61.14
+     - 2.00 ps
+
+The last set is built. Each tap now moves the off slice's capacitance by 2.8
+to 3.7 % of its on-off swing (trim_dc, four corners), and the reset tap
+leaves a slice ratio of 2.41 to 2.86, above the 2.25 that the row
+trim_unit_ratio asks.

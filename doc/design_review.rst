@@ -121,8 +121,10 @@ plan and the bench or run that now covers it.
        gate the RF until settled. The trim procedure waits 7 time constants.
      - main and main_walk; main prints the V_TRIM dip (33 to 65 mV after a
        16 to 0 update, schematic, four corners). 400 ns after that update the
-       code 0 delay still reads 14 to 16 ps high at tt, ss_hot and ff_cold,
-       so the update-to-valid time stands in the pending list.
+       code 0 delay still reads 14 to 16 ps high at tt, ss_hot and ff_cold.
+       trim_step times the window V_CMD - V_TRIM back within 1 mV after a
+       full update's charge: at most 21.0 us over the four corners, bound by
+       the row update_valid at 25 us, which the datasheet states.
    * - DR11
      - The ratioed level shifter sized at ss_cold fails to flip at sf, -40 C,
        VDDL 1.08 V, VDD 3.6 V.
@@ -179,8 +181,10 @@ then checked against the benches.
        needs.
      - held
      - Window moved up so that tap 0 leaves the units fully off, taps graded
-       from the foot's slope (20 to 6 mV), V_CMD lowered to 2.1 V so the
-       replica's gate stays under VREF, replica at the slices' length and
-       finger width. chain_sp prints the range at every trim code (74.9 to
-       60.7 ps at tt, 1.0 to 2.3 ps a tap, schematic). Printing each tap's unit
-       capacitance from trim_dc is not done yet.
+       from the range measured against tap voltage (30.5 to 5.3 mV), V_CMD
+       lowered to 2.1 V so the replica's gate stays under VREF, replica at
+       the slices' length and finger width. chain_sp prints the range at
+       every trim code (74.9 to 61.1 ps at tt, at most 2.0 ps a tap,
+       schematic). trim_dc prints each tap's slice capacitance against the
+       on capacitance at each corner (ratio 2.41 to 2.86 at the reset tap,
+       row trim_unit_ratio).
