@@ -4,6 +4,7 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import math
 import pathlib
 import sys
 
@@ -24,6 +25,11 @@ ATTEN_NODES = ["inp", "inn", "xdut.xcore.xat.n1p", "xdut.xcore.xat.n1n",
                "xdut.xcore.midp", "xdut.xcore.midn"]
 PROBES = ["sp1", "sn1", "outp_port", "outn_port", "outp", "outn", "xdut.xcore.vtrim", "xdut.xcore.vcmd",
           "xdut.xcore.vcma"] + ATTEN_NODES
+
+
+def tone_amplitude(power_dbm):
+    """Open-circuit amplitude a line of one tone with this available power from 100 ohm differential."""
+    return math.sqrt(200 * 10 ** (power_dbm / 10) / 1000)
 
 
 def search_trim(corner):
@@ -69,12 +75,17 @@ def plan(corner, chosen, walk):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--walk", action="store_true", help="sixteen single-code updates")
-    walk = parser.parse_args().walk
+    parser.add_argument("--power-dbm", type=float, help="available power of each tone, in place of -10 dBm")
+    args = parser.parse_args()
+    walk = args.walk
+    amplitude = AMPLITUDE if args.power_dbm is None else tone_amplitude(args.power_dbm)
     corner = chain.Corner()
+    if args.power_dbm is not None:
+        print(f"tones: {args.power_dbm:g} dBm each, {amplitude:.4g} V open-circuit a line")
 
     core, chosen, preset = search_trim(corner)
     schedule, strobes, windows, stop = plan(corner, chosen, walk)
-    core.reload(chain.macro_deck(corner, schedule, windows, AMPLITUDE, preset))
+    core.reload(chain.macro_deck(corner, schedule, windows, amplitude, preset))
     session = core.session
     session.command("save " + " ".join(f"v({node})" for node in PROBES))
     session.run(f"tran 10p {stop}n 0 1n")

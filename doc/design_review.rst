@@ -82,9 +82,10 @@ plan and the bench or run that now covers it.
        ss_cold against about 1.2 V of drive, so an off unit stays at VSS.
      - high
      - The output pmos n-well sits on V_TRIM.
-     - benches/dl_drv.sp, run with signoff sim at the four corners on the
-       schematic (at ss_cold a 16-slice unit reaches 90 % of V_TRIM in
-       12.4 ns and settles on it); the sign-off run does not run it, as no row uses it. Main row
+     - Row unit_off_level of dl_drv at every corner: one clock after turn-off
+       an off 16-slice unit sits within 0.4 % of V_TRIM. The planted fault
+       dl_drv_well_on_vdd puts the n-well back on VDD and fails that row at
+       all four corners (0.12 % at tt, -0.56 to 2.63 % elsewhere). Main row
        main_function at every corner.
    * - DR7
      - Off units on the C-V foot are driven into inversion by a large swing,
@@ -92,16 +93,21 @@ plan and the bench or run that now covers it.
      - medium
      - Delay rows are small-signal, main benches drive -10 dBm, the datasheet
        states delay at codes 0 and 16 against input power.
-     - Not built yet: the recorded 12 dBm run of the main bench is listed as
-       pending.
+     - main run at tt with two tones at -10, 0, 6 and 12 dBm each (main.py
+       --power-dbm, schematic, before the attenuator was re-sized). Two tones
+       at 6 dBm give the peak swing of one 12 dBm tone. Code 0 read 184.9,
+       185.2, 177.7 and 166.8 ps and code 16 251.3 to 250.9 ps, so the range
+       grew from 66.4 to 84.1 ps. Code 0 fell rather than grew, against the
+       review's estimate. At 12 dBm a tone the lowest attenuator node reached
+       -0.62 V. The curve is in the design notes.
    * - DR8
      - The paired slow-cold and fast-hot corners cancel the switch resistance
        spread. At ss, 105 C, 3.0 V the chain loss reached 6.2 to 6.5 dB.
      - high
      - Corners tt, ss_hot, ss_cold, ff_cold. R1 and R2 centred over the whole
        Ron spread. Crossings run outside CI.
-     - Every row at ss_hot. Crossing runs are not made yet (listed as
-       pending).
+     - Every row at ss_hot, and the crossing runs of `make crossings`,
+       whose table is in the design notes.
    * - DR9
      - A full update moves about 4 pC a line into the line common modes, so
        V_CMD and V_CMA stepped by 0.75 to 1.1 V through 20 kohm.
@@ -130,8 +136,11 @@ plan and the bench or run that now covers it.
        VDDL 1.08 V, VDD 3.6 V.
      - medium
      - Sized at that crossing with 3 sigma of pull-down mismatch.
-     - ls_flip (written; its runs at the four corners and the sf crossing
-       outside the tool are not recorded yet).
+     - ls_flip at the crossings (signoff/crossings/crossings.toml), with
+       the pull-down pair's threshold raised by 3 sigma (11.07 mV, from the
+       kit's mismatch model at W 6 um, L 0.6 um). At sf, -40 C, VDDL 1.08 V,
+       VDD 3.6 V it flips in 1.69 ns (1.65 ns nominal), and it stops flipping
+       only at a 236 mV shift. At ss, -40 C, 3.6 V: 1.88 ns, and 214 mV.
    * - DR12
      - OUTP and OUTN sit at 2.3 V, so a DC-coupled load pulls the line out of
        its window.
