@@ -14,9 +14,12 @@ CONFIGS      := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists rtl venv test main clean
+# Python with the klayout module, for the GDS post-processing and plot
+PYTHON_EXE   ?= /opt/eda/bin/python3
 
-all: netlists rtl
+.PHONY: all netlists rtl venv test main clean layout layout-png crossings
+
+all: netlists rtl layout
 
 # ---- leaf cells ------------------------------------------------------------
 
@@ -38,6 +41,26 @@ rtl: $(BUILD)/rtl/ctrl.vvp
 $(BUILD)/rtl/ctrl.vvp: $(RTL)
 	@mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -o $@ -s ctrl_cosim $(RTL)
+
+# ---- drawn core ------------------------------------------------------------
+
+LAYOUT       := $(BUILD)/layout
+MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(LAYOUT)/at_core.gds
+
+# Magic runs in a fresh folder, so no stale .mag is loaded.
+$(LAYOUT)/at_core.gds: layout/at_core.tcl layout/extblock.py
+	rm -rf $(LAYOUT)/magic && mkdir -p $(LAYOUT)/magic
+	cd $(LAYOUT)/magic && AT_CORE_OUT=raw.gds magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(CURDIR)/layout/at_core.tcl > magic.log 2>&1 < /dev/null
+	@test -s $(LAYOUT)/magic/raw.gds || { cat $(LAYOUT)/magic/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $(LAYOUT)/magic/raw.gds $@
+
+layout-png: doc/at_core_layout.png
+
+doc/at_core_layout.png: $(LAYOUT)/at_core.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $< $@
 
 # ---- python ----------------------------------------------------------------
 
@@ -70,6 +93,14 @@ main: venv all
 	  cat $(BUILD)/signoff/aligner.sim.$$bench/spec/table.md >> $(BUILD)/main.table.md; \
 	done
 	@echo "---- results at tt (schematic) ----"; cat $(BUILD)/main.table.md
+
+# ---- crossings outside the sign-off corners --------------------------------
+
+# Each block's short bench at the crossings of signoff/crossings/crossings.toml,
+# two at a time; the table is written to build/crossings.rst and between its
+# markers in the design notes.
+crossings: venv all
+	PATH=$(CURDIR)/.venv/bin:$$PATH $(PYTHON) benches/crossings.py
 
 clean:
 	rm -rf $(BUILD)

@@ -16,20 +16,27 @@ state of the fix.
 1.1 Attenuator step error at the switch-resistance extremes
 -----------------------------------------------------------
 
-The atten_sp bench of the sign-off run gives an RMS step error of 0.169 dB at
-tt and 0.238 dB at ss_cold, but 0.252 dB at ss_hot and 0.342 dB at ff_cold,
-against 0.25 dB (schematic). The cell resistors are sized at the typical switch
-resistance, not centred over the spread from ff, -40 C, 3.6 V to ss, 105 C,
-3.0 V. The fix (centring R1 and R2 over that spread) is not made yet, and the
-row stands in the pending list.
+The first cut's cells were sized at the typical switch resistance, and
+atten_sp gave an RMS step error of 0.169, 0.252, 0.238 and 0.342 dB at tt,
+ss_hot, ss_cold and ff_cold against 0.25 dB (schematic). R1, R2 and the arm
+and shunt switches were then fitted over the four corners at once (least
+squares and Gauss-Newton fits in a scratch probe that rebuilds the cells
+from their sizes, checked against atten_sp), which brought the error to
+0.096 to 0.186 dB (1.17). Two effects keep it above the 0.15 dB target at
+the extremes. The rppd sheet resistance moves by about 10 % between the
+corners, which a matched pi cell follows but a shunt-only cell does not, and
+the three shunt cells' conductances add on one node, so their dB compress
+(all three engaged read 0.49 dB off at ss_cold, 3 GHz). The row is met, and
+the 0.15 dB target is missed at ss_hot, ss_cold and ff_cold.
 
 1.2 Attenuator phase variation
 ------------------------------
 
-The phase variation across the 32 states at 2 GHz is 4.9 to 5.3 deg over the
-four corners against the stretch limit of 4 deg (atten_sp, schematic). The
-shunt cells' switch capacitance turns the phase as they engage, and no phase
-compensation is placed yet.
+The first cut's phase variation across the 32 states at 2 GHz was 4.9 to
+5.3 deg over the four corners against the stretch limit of 4 deg (atten_sp,
+schematic). MIM capacitors across the resistor halves of the shunt arms now
+compensate the switch capacitance that turns the phase as a cell engages,
+and the variation is 2.8 to 3.1 deg on the schematic.
 
 1.3 Logic bench as a command bench
 ----------------------------------
@@ -265,6 +272,88 @@ swing drives off units into inversion. The cause was not found. At 12 dBm
 a tone the attenuator's nodes swing below ground, so the switches' junctions
 conduct. The delay figures therefore hold up to 0 dBm a tone, within
 0.3 ps of the small-signal run.
+
+1.16 Chain S11 at ff_cold (open)
+--------------------------------
+
+The chain's worst S11 over 1 to 3 GHz is set at every corner by attenuation
+state 7 at delay code 16, where the 2, 1 and 0.5 dB shunt-only cells are all
+engaged on the attenuator's output node and every varactor unit is on. The
+three shunt cells take 3.5 dB by conductance across the line, which alone
+reflects about -9.6 dB, and at code 16 the line sits at the low end of its
+impedance window, so both reflections have the same sign. ff_cold is worst,
+because the pi cells ahead of that node lose least there and attenuate the
+reflection least. Each attempt below was run with chain_sp at ff_cold on the
+schematic.
+
+.. list-table:: Attempts on the chain's S11 at ff_cold (chain_sp, schematic)
+   :header-rows: 1
+
+   * - Attempt
+     - S11 at ff_cold
+   * - First cut (attenuator at about 0.66 pF a side)
+     - -8.03 dB
+   * - Attenuator re-sized to under 0.5 pF a side, with phase compensation
+       (1.17)
+     - -9.20 dB
+   * - As above, with a fixed MIM of 101 fF and then 198 fF on the line's
+       first node
+     - -9.19 and -9.18 dB
+   * - As above without the MIM, with the shunt cells moved between the 8
+       and 4 dB cells
+     - -8.08 dB
+
+The fixed capacitance on the first node moves the range and the step
+profile but not this reflection, and moving the shunt cells makes it worse.
+The remedy left is to build the 2 dB cell as a matched pi cell, so that only
+1.5 dB is taken by shunt cells (about -16 dB of reflection). That adds a
+third series bypass to the path, about 0.9 dB of loss at ss_hot, where the
+chain loss already stands near 4.8 dB against the row's 6 dB. The row stays
+in the pending list with its best figure, -9.18 dB.
+
+1.17 Attenuator loss and capacitance over budget
+------------------------------------------------
+
+The first cut's attenuator lost 1.37 to 2.53 dB in its reference state at
+2 GHz against 1.2 dB, and carried 660 to 720 fF a side against 0.5 pF, so its
+S22 reached -7.7 dB at ff_cold. The two series bypasses were narrowed from
+340 to 260 um and every other switch was re-fitted. Each attempt below was
+run on the four corners in the scratch probe of 1.1 (schematic), the RMS
+step error given as tt / ss_hot / ss_cold / ff_cold.
+
+.. list-table:: Attenuator attempts (scratch probe and atten_sp, schematic)
+   :header-rows: 1
+
+   * - Attempt
+     - RMS step error (dB)
+     - Result
+   * - First cut
+     - 0.169 / 0.252 / 0.238 / 0.342
+     - 720 fF a side, loss up to 2.53 dB
+   * - Arm switches removed, bypass 250 to 450 um
+     - above 0.9
+     - the step no longer follows Ron, rejected
+   * - Least squares on widths, bypass free (264 um)
+     - 0.125 / 0.140 / 0.123 / 0.266
+     - 502 fF
+   * - Gauss-Newton on 12 sizes
+     - 0.097 / 0.167 / 0.141 / 0.171
+     - 486 fF, but the 4 dB shunt switch at 5.9 um
+   * - Shunt switches held at 12 and 20 um, refit, MIM compensation
+     - 0.096 / 0.186 / 0.164 / 0.174
+     - 455 to 495 fF, phase 2.2 to 2.7 deg
+   * - Refit with the drawn core's wiring (48, 94 and 50 fF on the input,
+       middle and output nodes)
+     - 0.104 / 0.176 / 0.163 / 0.160
+     - built; 604 to 634 fF a side with that wiring
+
+Two 250 um bypasses alone already lose 2.53 dB at ss_hot and 1.65 dB at tt
+(Ron x W is 3.51 kohm um at ss_hot, 2.02 at tt and 1.28 at ff_cold, from
+benches/sw_dev.sp), so the 1.2 dB budget cannot be met by two series
+bypasses inside 0.5 pF. The reference loss stands at 1.38 to 2.75 dB on the
+schematic, and the chain loss row (6 dB) is met. Reaching 1.2 dB needs one
+bypass for both pi cells or an isolated-body switch, neither of which is
+built.
 
 2. Crossings outside the sign-off corners
 =========================================

@@ -27,13 +27,6 @@ xlsd13 TH13 U13 U13B VDD VDDL VSS ls
 xlsd14 TH14 U14 U14B VDD VDDL VSS ls
 xlsd15 TH15 U15 U15B VDD VDDL VSS ls
 
-* attenuator level shifters
-xlsa0  AT0  A0  A0B  VDD VDDL VSS ls
-xlsa1  AT1  A1  A1B  VDD VDDL VSS ls
-xlsa2  AT2  A2  A2B  VDD VDDL VSS ls
-xlsa3  AT3  A3  A3B  VDD VDDL VSS ls
-xlsa4  AT4  A4  A4B  VDD VDDL VSS ls
-
 * trim level shifters
 xlst0  TS0  T0  T0B  VDD VDDL VSS ls
 xlst1  TS1  T1  T1B  VDD VDDL VSS ls
@@ -43,7 +36,7 @@ xlst2  TS2  T2  T2B  VDD VDDL VSS ls
 xtrim VREF VCMD VCMA VTRIM T0 T0B T1 T1B T2 T2B VDD VSS trim_top
 
 * RF path
-xat   INP INN MIDP MIDN A0 A0B A1 A1B A2 A2B A3 A3B A4 A4B VCMA VDD VSS at
+xat   INP INN MIDP MIDN AT0 AT1 AT2 AT3 AT4 VCMA VDD VDDL VSS at_core
 xdl   MIDP MIDN OUTP OUTN U0 U1 U2 U3 U4 U5 U6 U7 U8 U9 U10 U11 U12 U13 U14 U15
 + VCMD VTRIM VSS dl
 

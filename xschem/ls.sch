@@ -59,11 +59,3 @@ C {lab_pin.sym} 1020 -30 0 0 {name=l34 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 0 0 0 {name=l35 sig_type=std_logic lab=OUTB}
 C {lab_pin.sym} 1020 0 0 0 {name=l36 sig_type=std_logic lab=VDD}
 T {cross pmos 0.5/2, as MP1} 960 50 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=COUT model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1200 -30 0 0 {name=l37 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1200 30 0 0 {name=l38 sig_type=std_logic lab=VSS}
-T {wire load estimate} 1160 50 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 0 0 0 {name=COUTB model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1400 -30 0 0 {name=l39 sig_type=std_logic lab=OUTB}
-C {lab_pin.sym} 1400 30 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {wire load estimate} 1360 50 0 0 0.25 0.25 {}

@@ -14,7 +14,7 @@ from .errors import MeasurementError
 from .session import Session
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
-LEVELS = ["spice/coil_pair.spice", "spice/dl_cell.spice", "spice/dl.spice", "spice/at.spice",
+LEVELS = ["spice/coil_pair.spice", "spice/dl_cell.spice", "spice/dl.spice",
           "spice/trim_top.spice", "spice/chain.spice"]
 CONTROL = ["spice/ctrl.spice"]
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"

@@ -1,10 +1,9 @@
-at_sp attenuator S-parameters, all 32 states
+at_core_sp drawn attenuator core S-parameters, all 32 states
 * ---------------------------------------------------------------------------
-* at_sp.sp  attenuator S-parameters over the 32 states
+* at_core_sp.sp  drawn core S-parameters over the 32 states
 * ---------------------------------------------------------------------------
 
-.include spice/at.spice
-.csparam vddc = {vdd}
+.csparam vddlc = {vddl}
 
 * ---- ports: 1 INP, 2 OUTP, 3 INN, 4 OUTN, each behind 1 nF ------------------
 V1  p1 0 dc 0 ac 1 portnum 1 z0 50
@@ -18,23 +17,19 @@ CC4 p4 outn 1n
 
 * ---- supplies and common mode ------------------------------------------------
 VDD  vdd 0 {vdd}
+VDDL vddl 0 {vddl}
 VCM  vcms 0 1.0
 RCM  vcms vcma 500
 CCM  vcma 0 20p
 
-* ---- control pairs, set by the loop ------------------------------------------
+* ---- control bits at VDDL, set by the loop -----------------------------------
 VA0  a0  0 0
-VA0B a0b 0 {vdd}
 VA1  a1  0 0
-VA1B a1b 0 {vdd}
 VA2  a2  0 0
-VA2B a2b 0 {vdd}
 VA3  a3  0 0
-VA3B a3b 0 {vdd}
 VA4  a4  0 0
-VA4B a4b 0 {vdd}
 
-XDUT inp inn outp outn a0 a0b a1 a1b a2 a2b a3 a3b a4 a4b vcma vdd 0 at
+XDUT inp inn outp outn a0 a1 a2 a3 a4 vcma vdd vddl 0 at_core
 
 .control
 set wr_singlescale
@@ -44,34 +39,19 @@ while state < 32
   let bits = state
   let b0 = bits - 2 * floor(bits / 2)
   let bits = floor(bits / 2)
-  let vt = b0 * vddc
-  let vc = vddc - vt
-  alter @va0[dc] = vt
-  alter @va0b[dc] = vc
+  alter @va0[dc] = b0 * vddlc
   let b1 = bits - 2 * floor(bits / 2)
   let bits = floor(bits / 2)
-  let vt = b1 * vddc
-  let vc = vddc - vt
-  alter @va1[dc] = vt
-  alter @va1b[dc] = vc
+  alter @va1[dc] = b1 * vddlc
   let b2 = bits - 2 * floor(bits / 2)
   let bits = floor(bits / 2)
-  let vt = b2 * vddc
-  let vc = vddc - vt
-  alter @va2[dc] = vt
-  alter @va2b[dc] = vc
+  alter @va2[dc] = b2 * vddlc
   let b3 = bits - 2 * floor(bits / 2)
   let bits = floor(bits / 2)
-  let vt = b3 * vddc
-  let vc = vddc - vt
-  alter @va3[dc] = vt
-  alter @va3b[dc] = vc
+  alter @va3[dc] = b3 * vddlc
   let b4 = bits - 2 * floor(bits / 2)
   let bits = floor(bits / 2)
-  let vt = b4 * vddc
-  let vc = vddc - vt
-  alter @va4[dc] = vt
-  alter @va4b[dc] = vc
+  alter @va4[dc] = b4 * vddlc
   sp lin 21 1e9 3e9
   wrdata at_sp_$&state s_1_1 s_1_2 s_1_3 s_1_4 s_2_1 s_2_2 s_2_3 s_2_4 s_3_1 s_3_2 s_3_3 s_3_4 s_4_1 s_4_2 s_4_3 s_4_4
   let state = state + 1

@@ -1,0 +1,36 @@
+* ---------------------------------------------------------------------------
+* at_core.spice  drawn attenuator core: cells, drivers, level shifters
+* ---------------------------------------------------------------------------
+* The leaves come from the xschem netlists, which carry no wire loads.
+* The extracted layout supplies them.
+
+.subckt at_core INP INN OUTP OUTN A0 A1 A2 A3 A4 VCMA VDD VDDL VSS
+
+* ---- level shifters, controls from VDDL ------------------------------------
+XL4   A4 H4 H4B VDD VDDL VSS                   ls
+XL3   A3 H3 H3B VDD VDDL VSS                   ls
+XL2   A2 H2 H2B VDD VDDL VSS                   ls
+XL1   A1 H1 H1B VDD VDDL VSS                   ls
+XL0   A0 H0 H0B VDD VDDL VSS                   ls
+
+* ---- gate drivers ----------------------------------------------------------
+XD4   H4 H4B SER4 SHU4 VDD VSS                 at_drv
+XD3   H3 H3B SER3 SHU3 VDD VSS                 at_drv
+XD2   H2 H2B SER2 SHU2 VDD VSS                 at_drv
+XD1   H1 H1B SER1 SHU1 VDD VSS                 at_drv
+XD0   H0 H0B SER0 SHU0 VDD VSS                 at_drv
+
+* ---- cells, from the input ---------------------------------------------------
+X8    INP  INN  N1P  N1N  SER4 SHU4 VSS        at_pi8
+X4    N1P  N1N  OUTP OUTN SER3 SHU3 VSS        at_pi4
+X2    OUTP OUTN SHU2 VSS                       at_sh2
+X1    OUTP OUTN SHU1 VSS                       at_sh1
+X05   OUTP OUTN SHU0 VSS                       at_sh05
+
+* ---- line bias, 5 kohm rppd from VCMA at both ends --------------------------
+XRBIP INP  VCMA VSS rppd w=0.5e-6 l=9.455e-6 m=1 b=0
+XRBIN INN  VCMA VSS rppd w=0.5e-6 l=9.455e-6 m=1 b=0
+XRBOP OUTP VCMA VSS rppd w=0.5e-6 l=9.455e-6 m=1 b=0
+XRBON OUTN VCMA VSS rppd w=0.5e-6 l=9.455e-6 m=1 b=0
+
+.ends at_core
