@@ -209,8 +209,9 @@ def cell(text):
 def table(corners, stretch):
     lines = [BEGIN, "",
              "The table below gives each block's short testbench at the crossings outside the sign-off",
-             "corners (schematic, signoff sim with signoff/crossings/crossings.toml). Rows are the",
-             "configuration's own rows for that bench. Targets are the design targets of the budget",
+             "corners (signoff sim with signoff/crossings/crossings.toml, the attenuator core extracted",
+             "and every other block on its schematic). Rows are the configuration's own rows for that",
+             "bench. Targets are the design targets of the budget",
              f"table; the level shifter must flip within one {CLOCK_NS:g} ns clock with nominal devices and",
              "with both pull-downs 3 sigma weak, and the unit driver must settle an off unit within",
              f"{100 - OFF_LEVEL_PCT:.1f} % of V_TRIM and switch within that clock.", "",
