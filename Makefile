@@ -92,7 +92,7 @@ main: venv all
 	  PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim signoff/aligner.toml $$bench --corner tt || exit 1; \
 	  cat $(BUILD)/signoff/aligner.sim.$$bench/spec/table.md >> $(BUILD)/main.table.md; \
 	done
-	@echo "---- results at tt (schematic) ----"; cat $(BUILD)/main.table.md
+	@echo "---- results at tt (attenuator core extracted, other blocks on the schematic) ----"; cat $(BUILD)/main.table.md
 
 # ---- crossings outside the sign-off corners --------------------------------
 

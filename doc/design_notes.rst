@@ -21,8 +21,9 @@ atten_sp gave an RMS step error of 0.169, 0.252, 0.238 and 0.342 dB at tt,
 ss_hot, ss_cold and ff_cold against 0.25 dB (schematic). R1, R2 and the arm
 and shunt switches were then fitted over the four corners at once (least
 squares and Gauss-Newton fits in a scratch probe that rebuilds the cells
-from their sizes, checked against atten_sp), which brought the error to
-0.096 to 0.186 dB (1.17). Two effects keep it above the 0.15 dB target at
+from their sizes, checked against atten_sp). On the extracted core the
+error is now 0.139 to 0.186 dB over the four corners (atten_sp, 1.17 and
+1.18). Two effects keep it above the 0.15 dB target at
 the extremes. The rppd sheet resistance moves by about 10 % between the
 corners, which a matched pi cell follows but a shunt-only cell does not, and
 the three shunt cells' conductances add on one node, so their dB compress
@@ -35,8 +36,10 @@ the 0.15 dB target is missed at ss_hot, ss_cold and ff_cold.
 The first cut's phase variation across the 32 states at 2 GHz was 4.9 to
 5.3 deg over the four corners against the stretch limit of 4 deg (atten_sp,
 schematic). MIM capacitors across the resistor halves of the shunt arms now
-compensate the switch capacitance that turns the phase as a cell engages,
-and the variation is 2.8 to 3.1 deg on the schematic.
+compensate the switch capacitance that turns the phase as a cell engages.
+The variation is 2.8 to 3.1 deg on the schematic, and 3.88 to 4.18 deg on
+the extracted core (atten_sp), where the drawn wiring adds phase. The
+stretch row misses at ss_hot and stands in the pending list.
 
 1.3 Logic bench as a command bench
 ----------------------------------

@@ -40,8 +40,10 @@ plan and the bench or run that now covers it.
      - S11 budgeted on the cascade. Series arms only in the 8 and 4 dB cells,
        the 2, 1 and 0.5 dB cells shunt-only. DC block of at least 30 pF a line.
      - chain_sp row s11 at every corner (every delay code, every
-       attenuation state at codes 0 and 16); atten_sp prints the attenuator
-       alone.
+       attenuation state at codes 0 and 16) on the extracted attenuator core;
+       atten_sp prints the core alone. The row misses at ss_hot and ff_cold
+       and stands in the pending list with three recorded attempts (design
+       notes 1.16).
    * - DR2
      - Bulk sg13_hv_nmos switches have Ron x C of about 1.3 ps, so the first
        cut's switches loaded each line with about 0.8 pF and the 3 GHz RMS
@@ -49,8 +51,11 @@ plan and the bench or run that now covers it.
      - high
      - As DR1. Reference loss of the attenuator budgeted at 1.2 dB, at most
        0.5 pF a side.
-     - atten_sp row atten_rms_step_error and chain_sp row s11; sw_dev prints
-       Ron x W and C/W at each corner.
+     - atten_sp row atten_rms_step_error (extracted core, every corner) and
+       at.toml's row on the core alone; chain_sp row s11; sw_dev prints
+       Ron x W and C/W at each corner. The attenuator now carries 412 to 444
+       fF a side on its schematic and 576 to 620 fF with its drawn wiring,
+       and loses 1.15 to 2.44 dB extracted (design notes 1.17 and 1.18).
    * - DR3
      - The largest 2 GHz delay step in the cascade was 7.5 to 8.6 ps, because
        the mismatched front end and the line form an echo whose phase turns

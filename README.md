@@ -22,7 +22,9 @@ and step hold over process and temperature.
 The delay line's 16 units are built from 5 um varactor slices (dl_var, and
 dl_var4 for four slices in one finger group). Units of 6 to 16 slices are
 placed on the line's nodes and switched in an order chosen from the chain's
-2 GHz step profile, so each code adds 3.3 to 4.8 ps.
+2 GHz step profile. The attenuator, its five gate drivers and their level
+shifters form one drawn block (at_core), and the chain is simulated with its
+extraction.
 
 ## 2. Results
 
@@ -56,12 +58,34 @@ driving the 24 level shifters through d_cosim, with no failure. The rows of
 the Verilog-A model, the decoder's reset test and flow, and the planted
 faults are not built yet.
 
-## 3. Set-up
+## 3. Drawn attenuator core
 
-Two commands do all the set-up from a clone. The main job builds the netlists
-and the decoder, and runs the chain's benches at the typical corner, printing
-the results table. Most of its time is the main_walk transient, which took
-12 minutes at tt in the last CI run:
+The attenuator core is drawn by one Magic Tcl script (layout/at_core.tcl)
+with the kit's layers. The P and N lines run on Metal5, mirrored about the
+differential axis. Each cell's switches and resistors sit along their line,
+each switch array has its own substrate tie ring, the compensation MIMs sit
+beside their shunt columns, and the five level shifters and drivers form a
+row below. `make layout` builds build/layout/at_core.gds, and
+layout/plot_layout.py made doc/at_core_layout.png from it.
+
+![Attenuator core](doc/at_core_layout.png)
+
+Its own configuration, signoff/at.toml, passes the kit's KLayout DRC, LVS
+against spice/at_core.spice and the leaf netlists, and capacitance
+extraction, and it holds the specification's RMS step error row on the core
+alone at tt, ss_hot and ff_cold. A planted layout fault (an open R2 link in
+both pi cells, tests/faults/layout_r2_open.patch) makes LVS fail. The table
+gives the drawn core's figures, from the `signoff run signoff/at.toml` of
+CI.
+
+AT_CORE_TABLE
+
+## 4. Set-up
+
+Two commands do all the set-up from a clone. The main job builds the netlists,
+the drawn core and the decoder, and runs the chain's benches at the typical
+corner, printing the results table. Most of its time is the main_walk
+transient (MAIN_WALK_TIME in the last CI run):
 
     make main
 
@@ -75,18 +99,20 @@ The project needs the sign-off tool `signoff`, which is installed on the
 machine (`signoff help`). Only a run whose last line reads SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed stands in
 signoff/pending. It also needs xschem, ngspice 45 with its shared library,
-Icarus Verilog and the IHP SG13G2 PDK under PDK_ROOT. Python packages (numpy,
+Icarus Verilog, Magic, Netgen, KLayout (with the klayout module of
+PYTHON_EXE) and the IHP SG13G2 PDK under PDK_ROOT. Python packages (numpy,
 scipy, scikit-rf, pytest, matplotlib) are installed into .venv from PyPI.
 
-## 4. Layout of the project
+## 5. Layout of the project
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells, one block a file |
-| spice/ | hand-written levels above the leaf cells (coil pair, dl_cell, dl, at, trim_top, chain) and the decoder's d_cosim netlist |
+| spice/ | hand-written levels above the leaf cells (coil pair, dl_cell, dl, at_core, trim_top, chain) and the decoder's d_cosim netlist |
+| layout/ | Magic Tcl script of the attenuator core, its GDS post-step and plot script |
 | benches/ | ngspice decks and the Python command benches |
 | python/aligner/ | measurement code: Touchstone, group delay, two-tone delay, step error, P1dB, trim procedure, worst-case pick |
-| tests/ | unit tests of the measurement code, with their cases in tests/cases |
+| tests/ | unit tests of the measurement code, with their cases in tests/cases, and the planted faults in tests/faults |
 | rtl/, tb/ | decoder, its d_cosim wrapper, its self-checking testbench and the level shifter check |
-| signoff/ | sign-off configuration, locked limits copy, pending list |
-| doc/ | design review and design notes |
+| signoff/ | sign-off configurations (aligner.toml, and at.toml for the drawn core), locked limits copy, pending list, and the crossings configuration used outside CI |
+| doc/ | design review, design notes (with the crossings table) and the layout plot |
