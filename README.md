@@ -29,34 +29,43 @@ extraction.
 ## 2. Results
 
 The table below holds the rows measured so far. Every figure comes from the
-sign-off run of .ci/run (`signoff run signoff/aligner.toml`) on the
-schematic, since no layout is drawn yet. The same figures were first printed
-by `signoff sim` runs of each bench. The trim code is searched at 27 C and
-3.3 V for the corner's process and held at the corner's own temperature and
-supply.
+sign-off run of .ci/run (`signoff run signoff/aligner.toml`) at commit
+a01973f. The View column says what was simulated: "extracted" rows run the
+attenuator core from its Magic extraction (capacitance only) and every other
+block from its schematic, and "schematic" rows touch no drawn block. The trim
+code is searched at 27 C and 3.3 V for the corner's process and held at the
+corner's own temperature and supply.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
-|---|---|---|---|---|---|---|
-| delay range, 2 GHz | at least 60 ps | 67.54 | 64.75 | 71.66 | 72.13 | chain_sp |
-| largest delay step, 2 GHz | at most 6 ps | 4.42 | 4.36 | 4.72 | 4.84 | chain_sp |
-| steps not rising | 0 | 0 | 0 | 0 | 0 | chain_sp |
-| S11, 1 to 3 GHz, all listed states | at most -10 dB | -10.12 | -13.16 | -10.19 | **-8.03** | chain_sp |
-| chain loss, 2 GHz, code 16 | at most 6 dB | 3.90 | 4.68 | 3.79 | 3.55 | chain_sp |
-| chain input P1dB, 2 GHz | at least 12 dBm | above 20 | above 20 | above 20 | above 20 | chain_p1db |
-| attenuator RMS step error | at most 0.25 dB | 0.169 | **0.252** | 0.238 | **0.342** | atten_sp |
-| static power | at most 200 uW | 33.8 | | | | chain_power |
-| main function, delay shift 0 to 16 | at least 60 ps | 66.76 | 66.85 | 71.20 | 69.06 | main |
-| main function walk, largest step | at most 6 ps | 4.63 | | | | main_walk |
-| attenuator phase variation (stretch) | at most 4 deg | **5.15** | **4.93** | **4.99** | **5.31** | atten_sp |
-| delay step mismatch sigma (stretch) | at most 0.8 ps | 0.015 | | | | dl_mismatch |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench | View |
+|---|---|---|---|---|---|---|---|
+| delay range, 2 GHz | at least 60 ps | 68.45 | 64.19 | 69.08 | 71.77 | chain_sp | extracted |
+| largest delay step, 2 GHz | at most 6 ps | 5.12 | 5.37 | 4.97 | 5.08 | chain_sp | extracted |
+| steps not rising | 0 | 0 | 0 | 0 | 0 | chain_sp | extracted |
+| S11, 1 to 3 GHz, all listed states | at most -10 dB | -12.12 | **-9.21** | -11.97 | **-9.27** | chain_sp | extracted |
+| chain loss, 2 GHz, code 16 | at most 6 dB | 3.92 | 4.81 | 3.77 | 3.50 | chain_sp | extracted |
+| chain input P1dB, 2 GHz | at least 12 dBm | above 20 | 19.32 | above 20 | above 20 | chain_p1db | extracted |
+| attenuator RMS step error | at most 0.25 dB | 0.142 | 0.139 | 0.186 | 0.178 | atten_sp | extracted |
+| static power | at most 200 uW | 33.8 | | | | chain_power | extracted |
+| main function, delay shift 0 to 16 | at least 60 ps | 67.27 | 65.24 | 68.97 | 68.71 | main | extracted |
+| main function walk, largest step | at most 6 ps | 5.09 | | | | main_walk | extracted |
+| attenuator phase variation (stretch) | at most 4 deg | 3.98 | **4.18** | 3.88 | 3.93 | atten_sp | extracted |
+| delay step mismatch sigma (stretch) | at most 0.8 ps | 0.018 | | | | dl_mismatch | schematic |
+| unit off level one clock after turn-off | at least 99.6 % | 100.0 | 100.0 | 100.0 | 100.0 | dl_drv | schematic |
+| slice capacitance ratio at the reset tap | at least 2.25 | 2.63 | 2.41 | 2.77 | 2.86 | trim_dc | schematic |
+| update-to-valid time | at most 25 us | 19.5 | 21.0 | 20.9 | 18.0 | trim_step | schematic |
 
-Figures in bold miss their limit and stand in signoff/pending with their
-reason. The chain_p1db sweep ends at 20 dBm without reaching 1 dB of
-compression, so its figure is the top of the sweep. The decoder's bench
-(logic_bench) checks 51,256 vectors in Icarus and 64 clocks of the decoder
-driving the 24 level shifters through d_cosim, with no failure. The rows of
-the Verilog-A model, the decoder's reset test and flow, and the planted
-faults are not built yet.
+The last three rows are the project's own. Figures in bold miss their limit
+and stand in signoff/pending with their reason (design notes 1.16 for S11).
+Where the chain_p1db sweep ends at 20 dBm without 1 dB of compression, the
+figure is the top of the sweep. The decoder's bench (logic_bench) checks
+51,256 vectors in Icarus and 64 clocks of the decoder driving the level
+shifters through d_cosim, with no failure. The planted unit-driver fault
+(its n-well back on VDD) fails the unit off-level row at all four corners.
+The rows of the Verilog-A model and of the decoder's reset test and flow are
+not built yet.
+
+The 2 GHz delay at codes 0 and 16 against input power is in the design
+notes (1.15), from main runs at tt.
 
 ## 3. Drawn attenuator core
 
@@ -78,14 +87,23 @@ both pi cells, tests/faults/layout_r2_open.patch) makes LVS fail. The table
 gives the drawn core's figures, from the `signoff run signoff/at.toml` of
 CI.
 
-AT_CORE_TABLE
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| RMS step error, core alone (at most 0.25 dB) | 0.142 dB | 0.139 dB | 0.178 dB |
+| drc, lvs, pex | pass | | |
+| planted layout fault caught by lvs | yes | | |
+
+The core measures 19,173 um2 and carries 701 fF of extracted wiring in all
+(same run). Summed node by node from `signoff extract signoff/at.toml
+at_core`, each line's input, middle and output nodes carry about 34, 66 and
+47 fF (design notes 1.18).
 
 ## 4. Set-up
 
 Two commands do all the set-up from a clone. The main job builds the netlists,
 the drawn core and the decoder, and runs the chain's benches at the typical
 corner, printing the results table. Most of its time is the main_walk
-transient (MAIN_WALK_TIME in the last CI run):
+transient, which took 19 minutes at tt in the last CI run:
 
     make main
 
