@@ -379,6 +379,18 @@ opposite ways in the two halves (top plate on the line in the P half, on the
 switch node in the N half), so the drawn halves differ by about 1.4 fF on the
 output node. This is not mended.
 
+1.19 Gate rating of the short thick-oxide devices (open)
+-------------------------------------------------------
+
+The switches of the attenuator cells (L 0.45 um) and the unit driver's
+devices (L 0.5 um) take VDD on their gates, up to 3.6 V at ff_cold. The
+process specification (section 2.4) rates a thick-oxide gate at 3.3 V at
+27 C only for L of 0.6 um or more. Lengthening the attenuator switches to
+0.6 um would raise Ron x C by at least a third (from the length ratio, an
+estimate that was not simulated), against loss and capacitance budgets that
+are already missed (1.17), so no change is made yet and the case stands in
+the pending list.
+
 2. Crossings outside the sign-off corners
 =========================================
 
