@@ -306,6 +306,17 @@ schematic.
        and 4 dB cells
      - -8.08 dB
 
+With the drawn core extracted (sign-off run of CI) the row reads -12.12,
+-9.21, -11.97 and -9.27 dB at tt, ss_hot, ss_cold and ff_cold. At ss_hot the
+worst state is now attenuation state 8 (the 4 dB cell engaged) at code 0:
+the core alone reflects -10.1 dB in that state at 2 GHz (atten_sp,
+extracted), because the re-centring of 1.17 narrowed the 4 dB cell's shunt
+switch to 6.2 um, so its Ron is most of that arm at ss_hot, and at code 0 the
+line sits at the high end of its window. A 12 um shunt switch with R1
+shortened to keep the arm at tt gave an RMS step error of 0.30 dB at ss_hot
+(scratch probe, schematic with the drawn wiring as fixed loads), so it was
+not taken.
+
 The fixed capacitance on the first node moves the range and the step
 profile but not this reflection, and moving the shunt cells makes it worse.
 The remedy left is to build the 2 dB cell as a matched pi cell, so that only
