@@ -402,6 +402,29 @@ estimate that was not simulated), against loss and capacitance budgets that
 are already missed (1.17), so no change is made yet and the case stands in
 the pending list.
 
+1.20 Decoder route stalled on one pin
+-------------------------------------
+
+With the platform's core margin of 17.5 um, the power ring's via stacks ended
+about 1 um from the die edge, and the CLK pin on Metal3 sat within spacing of
+a VDD stack. Detailed routing took 20 iterations and about three minutes to
+clear that one violation. A core margin of 20 um (flow/config.mk) lets it
+converge in 3 iterations, with no violation left (logic_flow, signoff sim).
+The platform also reads the synthesis period only from a variable named
+clk_period in the SDC, and synthesised for 0 ps under any other name.
+
+1.21 Reset test blind to the delay target register
+--------------------------------------------------
+
+The reset test counts unknown outputs. It caught each output register left
+out of the reset in scratch copies of the RTL (16, 5, 3 and 1 unknown bits
+for TH, AT, TS and CODE_ERR, 25 for a synchronous reset), but not the delay
+target register. Icarus sends an unknown condition of an if statement to its
+else branch, and the thermometer walk is built of such statements, so an
+unknown target never reaches an output. logic_bench does not see it either,
+because each of its resets is followed by a load. The gap is stated in the
+testbench.
+
 2. Crossings outside the sign-off corners
 =========================================
 
