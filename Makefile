@@ -17,9 +17,9 @@ export PDK := ihp-sg13g2
 # Python with the klayout module, for the GDS post-processing and plot
 PYTHON_EXE   ?= /opt/eda/bin/python3
 
-.PHONY: all netlists rtl venv test main clean layout layout-png crossings
+.PHONY: all netlists rtl venv test main clean layout layout-png crossings model
 
-all: netlists rtl layout
+all: netlists rtl layout model
 
 # ---- leaf cells ------------------------------------------------------------
 
@@ -41,6 +41,17 @@ rtl: $(BUILD)/rtl/ctrl.vvp
 $(BUILD)/rtl/ctrl.vvp: $(RTL)
 	@mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -o $@ -s ctrl_cosim $(RTL)
+
+# ---- Verilog-A cell models ------------------------------------------------
+
+MODELS       := $(patsubst model/%.va,$(BUILD)/model/%.osdi,$(wildcard model/*.va))
+
+model: $(MODELS)
+
+# OpenVAF builds for the host CPU by default, so the target is made generic.
+$(BUILD)/model/%.osdi: model/%.va
+	@mkdir -p $(BUILD)/model
+	openvaf --target_cpu generic -o $@ $<
 
 # ---- drawn core ------------------------------------------------------------
 
