@@ -425,6 +425,42 @@ unknown target never reaches an output. logic_bench does not see it either,
 because each of its resets is followed by a load. The gap is stated in the
 testbench.
 
+1.22 Model of the varactor slice fitted at one frequency
+--------------------------------------------------------
+
+With each varactor leaf fitted as a series RC at 2 GHz alone, the model line
+came out 0.43 ps slow at code 0 (line alone, tt, scratch run). The device's
+susceptance falls faster with frequency than such a fit's, and group delay is
+a slope. C and R are now fitted on the susceptance at 1.95 and 2.05 GHz, the
+same pair of points as the delay. The modelled loss then runs about 0.13 dB
+high at code 0.
+
+1.23 Group of four slices is not four slices
+--------------------------------------------
+
+dl_var4 draws four 5 um slices as fingers of one device with shared
+diffusion. At tt it carries 12 % less off capacitance and 4 % less on
+capacitance a slice than dl_var. A model that scaled one slice was 3.3 ps
+slow at code 0, so the model measures each leaf of the line on its own.
+
+1.24 Attenuator model fast by half a picosecond
+-----------------------------------------------
+
+The first attenuator model was 0.56 ps fast against the extracted core
+alone. An on series switch carries about 55 fF across it through its
+bootstrapped gate, the switches' terminal loss had been dropped, and wiring
+across inner nodes of a cell (4.7 fF across the 2 dB shunt switch) had no
+node to land on. The switch model now has Con and a conductance at each
+terminal, and the cells' inner nodes are ports of the Verilog-A modules.
+The attenuator alone then agrees within 0.1 ps and 0.01 dB.
+
+1.25 ngspice crash after loading a model library
+------------------------------------------------
+
+Loading an OSDI library with a circuit in memory made the next remcirc end
+ngspice with a segmentation fault. The model bench removes the transistor
+circuit first, then loads the models and the model deck.
+
 2. Crossings outside the sign-off corners
 =========================================
 
