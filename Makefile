@@ -17,7 +17,7 @@ export PDK := ihp-sg13g2
 # Python with the klayout module, for the GDS post-processing and plot
 PYTHON_EXE   ?= /opt/eda/bin/python3
 
-.PHONY: all netlists rtl venv test main clean layout layout-png crossings model
+.PHONY: all netlists rtl venv test main clean layout layout-png crossings model power-sweep plots
 
 all: netlists rtl layout model
 
@@ -112,6 +112,18 @@ main: venv all
 # markers in the design notes.
 crossings: venv all
 	PATH=$(CURDIR)/.venv/bin:$$PATH $(PYTHON) benches/crossings.py
+
+# ---- records for the datasheet ---------------------------------------------
+
+# The main bench at tt with its tones at five powers, two at a time; the
+# record is written to doc/records/delay_vs_power.csv.
+power-sweep: venv all
+	PATH=$(CURDIR)/.venv/bin:$$PATH $(PYTHON) benches/power_sweep.py
+
+# Datasheet plots from the last full sign-off run and the records.
+plots: venv
+	$(PYTHON) doc/plots.py --signoff $(BUILD)/signoff/aligner/spec/values.csv \
+	  --power doc/records/delay_vs_power.csv
 
 clean:
 	rm -rf $(BUILD)
