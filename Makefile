@@ -17,7 +17,7 @@ export PDK := ihp-sg13g2
 # Python with the klayout module, for the GDS post-processing and plot
 PYTHON_EXE   ?= /opt/eda/bin/python3
 
-.PHONY: all netlists rtl venv test main clean layout layout-png crossings model power-sweep plots
+.PHONY: all netlists rtl venv test main clean layout layout-png crossings model power-sweep plots model-records model-sweeps trim-yield
 
 all: netlists rtl layout model
 
@@ -119,6 +119,18 @@ crossings: venv all
 # record is written to doc/records/delay_vs_power.csv.
 power-sweep: venv all
 	PATH=$(CURDIR)/.venv/bin:$$PATH $(PYTHON) benches/power_sweep.py
+
+# Every state at each sign-off corner and the trim yield over 30 mismatch
+# samples at tt, on the Verilog-A model, two simulations at a time. The
+# whole set runs from one call, so make -j cannot start four simulations.
+model-records: venv all
+	PATH=$(CURDIR)/.venv/bin:$$PATH $(PYTHON) benches/model_records.py all
+
+model-sweeps: venv all
+	PATH=$(CURDIR)/.venv/bin:$$PATH $(PYTHON) benches/model_records.py sweeps
+
+trim-yield: venv all
+	PATH=$(CURDIR)/.venv/bin:$$PATH $(PYTHON) benches/model_records.py yield
 
 # Datasheet plots from the last full sign-off run and the records.
 plots: venv
