@@ -461,6 +461,39 @@ Loading an OSDI library with a circuit in memory made the next remcirc end
 ngspice with a segmentation fault. The model bench removes the transistor
 circuit first, then loads the models and the model deck.
 
+1.26 Delay steps and attenuation through the chain away from reference (open)
+-----------------------------------------------------------------------------
+
+The model's sweep of all 544 states (make model-sweeps, doc/records) shows
+the attenuator and the line interacting. The attenuator's output match
+changes with its state, and the echo between it and the line's input, which
+sits anywhere in the 40 to 60 ohm window, moves the 2 GHz group delay of one
+delay code by 12.9 to 16.3 ps across the 32 attenuation states. The delay
+rows are judged at reference attenuation, where they are met, but away from
+it the largest step reaches 7.32, 6.39, 7.23 and 8.29 ps at tt, ss_hot,
+ss_cold and ff_cold, against 6 ps. The worst steps sit at codes 2 to 4 and
+7 to 8 in attenuation states 5 to 7, 13 to 15, 21 to 23 and 29 to 31. The
+same interaction puts the attenuation step error measured through the whole
+chain at code 16 at 0.67 to 0.79 dB RMS, and its phase variation at 6.0 to
+6.6 deg, where the attenuator alone holds 0.14 to 0.19 dB. The model bench
+of the records checked these on transistors at attenuation state 31 and at
+code 16 over every state: the transistors give largest steps of 7.37, 6.34,
+7.28 and 8.38 ps, and the model agrees within 0.4 ps and 0.01 dB. No remedy
+was tried. A better match at the attenuator's output, or a line whose input
+node stays nearer 50 ohm, would shrink the echo, and both pull against the
+S11 and loss figures of 1.16 and 1.17. The case stands in the pending list.
+
+1.27 Switch model under mismatch
+--------------------------------
+
+The model measures each column of a switch's admittance matrix on its own
+fixture instance. Under mismatch two instances draw differently, and the
+fitted terminal conductances came out at about plus and minus 500 uS, which
+the attenuator cell model rejects as out of range. The trim yield keeps the
+attenuator's devices at their nominal values (mm_ok=0 in those fixtures) and
+draws mismatch only in the varactor units. A model bench run with mismatch
+samples would meet the same rejection.
+
 2. Crossings outside the sign-off corners
 =========================================
 
