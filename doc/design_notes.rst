@@ -474,8 +474,9 @@ it the largest step reaches 7.32, 6.39, 7.23 and 8.29 ps at tt, ss_hot,
 ss_cold and ff_cold, against 6 ps. The worst steps sit at codes 2 to 4 and
 7 to 8 in attenuation states 5 to 7, 13 to 15, 21 to 23 and 29 to 31. The
 same interaction puts the attenuation step error measured through the whole
-chain at code 16 at 0.67 to 0.79 dB RMS, and its phase variation at 6.0 to
-6.6 deg, where the attenuator alone holds 0.14 to 0.19 dB. The model bench
+chain at code 16 at 0.67 to 0.79 dB RMS at the worst frequency (0.43 to
+0.51 dB at 2 GHz), and its phase variation at 6.0 to 6.6 deg, where the
+attenuator alone holds 0.14 to 0.19 dB. The model bench
 of the records checked these on transistors at attenuation state 31 and at
 code 16 over every state: the transistors give largest steps of 7.37, 6.34,
 7.28 and 8.38 ps, and the model agrees within 0.4 ps and 0.01 dB. No remedy
