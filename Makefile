@@ -132,10 +132,14 @@ model-sweeps: venv all
 trim-yield: venv all
 	PATH=$(CURDIR)/.venv/bin:$$PATH $(PYTHON) benches/model_records.py yield
 
-# Datasheet plots from the last full sign-off run and the records.
+# Datasheet plots from the records, and one plot a row of the last full
+# sign-off run into build/plots (not committed).
 plots: venv
-	$(PYTHON) doc/plots.py --signoff $(BUILD)/signoff/aligner/spec/values.csv \
-	  --power doc/records/delay_vs_power.csv
+	$(PYTHON) doc/plots.py --power doc/records/delay_vs_power.csv \
+	  --model-states doc/records/model_states.csv --model-sweeps doc/records/model_sweeps.csv \
+	  --trim-yield doc/records/trim_yield.csv
+	mkdir -p $(BUILD)/plots
+	$(PYTHON) doc/plots.py --signoff $(BUILD)/signoff/aligner/spec/values.csv --out $(BUILD)/plots
 
 clean:
 	rm -rf $(BUILD)
