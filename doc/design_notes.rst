@@ -276,6 +276,10 @@ a tone the attenuator's nodes swing below ground, so the switches' junctions
 conduct. The delay figures therefore hold up to 0 dBm a tone, within
 0.3 ps of the small-signal run.
 
+These runs were made before the attenuator was re-sized, and the two-tone
+reading proved misleading at large signal. The runs on the present design,
+with single tones, are in 1.28.
+
 1.16 Chain S11 at ff_cold (open)
 --------------------------------
 
@@ -494,6 +498,42 @@ the attenuator cell model rejects as out of range. The trim yield keeps the
 attenuator's devices at their nominal values (mm_ok=0 in those fixtures) and
 draws mismatch only in the varactor units. A model bench run with mismatch
 samples would meet the same rejection.
+
+1.28 Delay against input power, one tone against two
+----------------------------------------------------
+
+The main bench was run at tt on the present design (make power-sweep,
+extracted attenuator, trim code 1) with its two tones together, and with one
+tone a run at 1.95 and at 2.05 GHz (main.py --tone-ghz). With one tone, the
+group delay from the two runs' phases at code 0 rises from 179.4 ps at
+-10 dBm to 196.1 ps at 12 dBm, while code 16 holds within 0.3 ps. That is
+the growth the review of the plan expected as off units are driven toward
+inversion, and it takes the range under 60 ps from 6 dBm up (57.3 ps at
+6 dBm, 51.4 ps at 12 dBm). With both tones in one run, the code 0 figure
+falls instead, to 165.0 ps at 12 dBm a tone, and at equal peak swing (two
+tones at 6 dBm against one at 12 dBm) the two readings are 178.1 and
+196.1 ps. The runs show that the two readings part from 6 dBm up, not why.
+A scratch run outside the project showed the off units' S/D nodes following
+the 100 MHz envelope of the two tones, which would give the two tones
+unequal extra phase, but this was not isolated. The datasheet states the
+single-tone figure, and the delay range of the specification holds for
+inputs up to about 0 dBm. No remedy was tried. A stiffer hold of the off
+units' S/D, or an off level further down the foot, would cut the growth,
+at a cost in trim range.
+
+1.29 Thermometer output lost in co-simulation (open)
+----------------------------------------------------
+
+One single-tone run at 9 dBm (2.05 GHz) read code 16 about 2 deg low. A
+rerun with the decoder's outputs probed showed TH14 never rising while TH15
+did, and pairs of outputs moving on one clock, a state the RTL cannot
+reach. The runs are deterministic, so the same run repeats it, and starting
+the tone at 90 deg moved the transient's time steps and gave a clean run.
+The cause in d_cosim or the event handling of ngspice was not found. The
+single-tone mode of the main bench now checks every thermometer output
+against its code in every window and fails otherwise. The CI benches (main,
+main_walk) do not yet carry that check, so a lost unit, about 3 ps at code
+16, would pass there unseen. The case stands in the pending list.
 
 2. Crossings outside the sign-off corners
 =========================================

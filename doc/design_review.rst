@@ -98,13 +98,14 @@ plan and the bench or run that now covers it.
      - medium
      - Delay rows are small-signal, main benches drive -10 dBm, the datasheet
        states delay at codes 0 and 16 against input power.
-     - main run at tt with two tones at -10, 0, 6 and 12 dBm each (main.py
-       --power-dbm, schematic, before the attenuator was re-sized). Two tones
-       at 6 dBm give the peak swing of one 12 dBm tone. Code 0 read 184.9,
-       185.2, 177.7 and 166.8 ps and code 16 251.3 to 250.9 ps, so the range
-       grew from 66.4 to 84.1 ps. Code 0 fell rather than grew, against the
-       review's estimate. At 12 dBm a tone the lowest attenuator node reached
-       -0.62 V. The curve is in the design notes.
+     - make power-sweep: main at tt, extracted attenuator, one tone a run at
+       1.95 and 2.05 GHz and two tones together, -10 to 15 dBm. With one
+       tone, code 0 rises from 179.4 ps at -10 dBm to 196.1 ps at 12 dBm
+       and code 16 holds within 0.3 ps, so the range falls to 51.4 ps; it
+       is under 60 ps from 6 dBm up. The two-tone reading falls instead and
+       is not the line's delay at large signal. The curve is in the
+       datasheet, section 8 (design notes 1.28); the large-signal range
+       stands in the pending list.
    * - DR8
      - The paired slow-cold and fast-hot corners cancel the switch resistance
        spread. At ss, 105 C, 3.0 V the chain loss reached 6.2 to 6.5 dB.
