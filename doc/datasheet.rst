@@ -1,0 +1,833 @@
+==========================================
+incdelay-aligner: delay and amplitude trim
+==========================================
+
+1. Description
+==============
+
+incdelay-aligner is a hard macro on IHP SG13G2 that sets the delay and the
+amplitude of one branch of an integrated Doherty transmitter, from 1 to
+3 GHz. It is placed ahead of the PA driver of the main or the peaking branch,
+so that both branches reach the combiner equal in delay and amplitude. A
+five-cell step attenuator (0.5 dB steps, 32 states) drives, through a 30 pF
+DC block a line, a four-cell lumped delay line whose 16 varactor units give
+17 delay codes over at least 60 ps at 2 GHz. Both ports are differential at
+100 ohm.
+
+The capacitance ratio of a MOS varactor moves with process and temperature.
+A 3-bit rppd resistor string, hung from a replica of the varactor slice, sets
+the level on which an off unit's source and drain sit (V_TRIM), and so sets
+the off capacitance and the delay range. The production trim procedure picks
+the trim code once per part, at 27 C and 3.3 V.
+
+A SystemVerilog decoder on sg13g2_stdcell registers the codes on an update
+strobe at 50 MHz and drives 24 level shifters (VDDL to VDD), which drive the
+attenuator's gate drivers, the units' drivers and the trim tap switches.
+
+.. code-block:: text
+
+    VREF ─► [trim: rppd string, replica nmos, tap tree] ── V_CMA ≈ 1.0 V ──┐  ┌── V_CMD ≈ 2.1 V, V_TRIM
+    INP/INN ─► [at: 8, 4 dB pi; 2, 1, 0.5 dB shunt] ─► DC block 30 pF ─► [dl: 4 pi cells, coil pair
+    100 ohm        ▲ at_drv x 5                                          + 16 graded varactor units] ─► OUTP/OUTN
+                   │                                                     ▲ dl_drv x 16
+             [ls x 24: VDDL to VDD]  ◄──  [ctrl: decoder]  ◄── CLK UPD RST_N DCODE ACODE TCODE
+
+The coil pairs (1.25 nH a coil, k = 0.6, Q of 10 at 2 GHz) lie outside the
+drawn core and are described by the macro's own coil model. The attenuator
+core, with its drivers and level shifters, is drawn. Every other block is
+simulated from its schematic.
+
+2. Pins
+=======
+
+The macro has the pins below. Both RF port pairs carry their own common mode
+and must be AC-coupled outside.
+
+.. list-table:: Pins
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - INP, INN
+     - in
+     - V_CMA (about 1.0 V)
+     - RF input, 100 ohm differential
+   * - OUTP, OUTN
+     - out
+     - V_CMD (about 2.1 V)
+     - RF output into the PA driver, 100 ohm differential
+   * - VDD
+     - supply
+     - 3.0 to 3.6 V
+     - drivers and level shifters
+   * - VDDL
+     - supply
+     - 1.08 to 1.32 V
+     - decoder and level shifter inputs
+   * - VREF
+     - in
+     - 2.5 V through 1 kohm
+     - reference of the trim string (string current only)
+   * - VSS
+     - ground
+     -
+     - one ground, substrate tied
+   * - CLK
+     - in
+     - VDDL
+     - update clock, 50 MHz
+   * - RST_N
+     - in
+     - VDDL, asynchronous, low active
+     - delay code 0, attenuation state 31 (15.5 dB), trim code 4
+   * - UPD
+     - in
+     - VDDL, synchronous
+     - a rising CLK edge with UPD high loads DCODE, ACODE and TCODE
+   * - DCODE[4:0]
+     - in
+     - VDDL
+     - delay code 0 to 16; codes 17 to 31 load as 16 and raise CODE_ERR
+   * - ACODE[4:0]
+     - in
+     - VDDL
+     - attenuation state; bit k switches in the cell of 2^k x 0.5 dB
+   * - TCODE[2:0]
+     - in
+     - VDDL
+     - trim code from the trim procedure
+   * - CODE_ERR
+     - out
+     - VDDL
+     - high while the last loaded DCODE was out of range
+
+3. Operating conditions
+=======================
+
+The figures of section 4 hold over the conditions below. The sign-off
+corners combine them as given in the table of section 4.
+
+.. list-table:: Operating conditions
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - VDD
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - VDDL
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - VREF
+     -
+     - 2.5
+     -
+     - V
+   * - Junction temperature
+     - -40
+     - 27
+     - 105
+     - C
+   * - Frequency
+     - 1
+     -
+     - 3
+     - GHz
+   * - CLK
+     -
+     - 50
+     - 50
+     - MHz
+
+Note that a switch gate on at VDD = 3.6 V sees more than the 3.3 V that the
+process specification (section 2.4) rates for thick-oxide gates, and the
+attenuator switches (L 0.45 um) and the unit drivers (L 0.5 um) are shorter
+than the 0.6 um for which that rating is given. This stress is not yet
+covered (section 14).
+
+4. Electrical characteristics
+=============================
+
+The table gives every row of the specification at each sign-off corner,
+from the sign-off run of CI (`signoff run signoff/aligner.toml`) at commit
+559e316. The delay and match rows are small-signal, at reference
+attenuation unless a row says otherwise, with the trim code that the
+procedure of section 10 picks for the corner's process and holds at the
+corner's temperature and supply. The view column says what was simulated.
+"Extracted" rows run the attenuator core from its Magic extraction
+(capacitance only) and every other block from its schematic. "Schematic"
+rows touch no drawn block. Figures in bold miss their limit.
+
+.. list-table:: Sign-off corners
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD
+     - VDDL
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - typical
+     - 3.3 V
+     - 1.2 V
+     - 27 C
+     - typical
+   * - ss_hot
+     - slow
+     - 3.0 V
+     - 1.08 V
+     - 105 C
+     - worst case
+   * - ss_cold
+     - slow
+     - 3.0 V
+     - 1.08 V
+     - -40 C
+     - worst case
+   * - ff_cold
+     - fast
+     - 3.6 V
+     - 1.32 V
+     - -40 C
+     - best case
+
+.. list-table:: Electrical characteristics
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Bench
+     - View
+   * - delay range, 2 GHz, code 16 minus code 0
+     - at least 60 ps
+     - 68.45
+     - 64.19
+     - 69.08
+     - 71.77
+     - chain_sp
+     - extracted
+   * - largest adjacent delay step, 2 GHz
+     - at most 6 ps
+     - 5.12
+     - 5.37
+     - 4.97
+     - 5.08
+     - chain_sp
+     - extracted
+   * - delay steps not rising
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - chain_sp
+     - extracted
+   * - S11, 1 to 3 GHz, listed states
+     - at most -10 dB
+     - -12.12
+     - **-9.21**
+     - -11.97
+     - **-9.27**
+     - chain_sp
+     - extracted
+   * - chain insertion loss, 2 GHz, code 16
+     - at most 6 dB
+     - 3.92
+     - 4.81
+     - 3.77
+     - 3.50
+     - chain_sp
+     - extracted
+   * - chain input P1dB, 2 GHz, code 16
+     - at least 12 dBm
+     - above 20
+     - 19.32
+     - above 20
+     - above 20
+     - chain_p1db
+     - extracted
+   * - attenuator RMS step error, 32 states, 1 to 3 GHz
+     - at most 0.25 dB
+     - 0.142
+     - 0.139
+     - 0.186
+     - 0.178
+     - atten_sp
+     - extracted
+   * - static power
+     - at most 200 uW
+     - 33.8
+     -
+     -
+     -
+     - chain_power
+     - extracted
+   * - main function: delay shift for one 0 to 16 update
+     - at least 60 ps
+     - 67.27
+     - 65.24
+     - 68.97
+     - 68.71
+     - main
+     - extracted
+   * - main function walk: largest step of 16 updates
+     - at most 6 ps
+     - 5.09
+     -
+     -
+     -
+     - main_walk
+     - extracted
+   * - model against transistors, 2 GHz group delay
+     - at most 1.5 ps
+     - 0.387
+     - 0.399
+     - 0.344
+     - 0.397
+     - model
+     - model and extracted
+   * - attenuator phase variation, 2 GHz (stretch)
+     - at most 4 deg
+     - 3.98
+     - **4.18**
+     - 3.88
+     - 3.93
+     - atten_sp
+     - extracted
+   * - delay step mismatch sigma, before trim (stretch)
+     - at most 0.8 ps
+     - 0.018
+     -
+     -
+     -
+     - dl_mismatch
+     - extracted
+   * - unit off level one clock after turn-off
+     - at least 99.6 %
+     - 100.0
+     - 100.0
+     - 100.0
+     - 100.0
+     - dl_drv
+     - schematic
+   * - slice capacitance ratio at the reset tap
+     - at least 2.25
+     - 2.63
+     - 2.41
+     - 2.77
+     - 2.86
+     - trim_dc
+     - schematic
+   * - update-to-valid time
+     - at most 25 us
+     - 19.5
+     - 21.0
+     - 20.9
+     - 18.0
+     - trim_step
+     - schematic
+
+The last three rows are the macro's own. Where the chain_p1db sweep ends at
+20 dBm without 1 dB of compression, the top of the sweep is given. Static
+power, the walk and the mismatch run are stated at tt only. The mismatch
+sigma comes from 30 fixed-seed samples.
+
+5. Delay against code
+=====================
+
+The 2 GHz group delay rises with the delay code in 17 steps. The table gives
+it at each corner at reference attenuation (chain_sp, same run, extracted
+attenuator).
+
+.. list-table:: Group delay at 2 GHz against delay code in ps (chain_sp, extracted)
+   :header-rows: 1
+
+   * - Code
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - 0
+     - 178.70
+     - 182.45
+     - 180.14
+     - 176.01
+   * - 1
+     - 182.34
+     - 185.75
+     - 183.80
+     - 179.93
+   * - 2
+     - 186.95
+     - 190.11
+     - 188.52
+     - 184.75
+   * - 3
+     - 191.28
+     - 194.14
+     - 193.01
+     - 189.27
+   * - 4
+     - 195.46
+     - 198.00
+     - 197.42
+     - 193.64
+   * - 5
+     - 199.93
+     - 202.33
+     - 201.85
+     - 198.27
+   * - 6
+     - 205.05
+     - 207.71
+     - 206.81
+     - 203.36
+   * - 7
+     - 209.30
+     - 211.64
+     - 211.27
+     - 207.78
+   * - 8
+     - 212.89
+     - 214.56
+     - 214.96
+     - 211.82
+   * - 9
+     - 216.49
+     - 217.52
+     - 218.63
+     - 215.82
+   * - 10
+     - 221.09
+     - 222.13
+     - 223.14
+     - 220.51
+   * - 11
+     - 225.84
+     - 226.91
+     - 227.78
+     - 225.35
+   * - 12
+     - 229.59
+     - 230.08
+     - 231.61
+     - 229.45
+   * - 13
+     - 233.45
+     - 233.40
+     - 235.56
+     - 233.64
+   * - 14
+     - 238.11
+     - 237.95
+     - 240.29
+     - 238.40
+   * - 15
+     - 242.14
+     - 241.50
+     - 244.36
+     - 242.74
+   * - 16
+     - 247.14
+     - 246.64
+     - 249.22
+     - 247.77
+   * - trim code
+     - 1
+     - 0
+     - 0
+     - 3
+
+The delay also moves with the attenuation state, because the attenuator's
+output match changes with its state and the line's input lies anywhere in
+its 40 to 60 ohm window. Over the 32 states the delay of one code spreads by
+12.9 to 16.3 ps, and away from reference attenuation the largest step
+reaches 7.3, 6.4, 7.2 and 8.3 ps at tt, ss_hot, ss_cold and ff_cold (model
+records of section 13, every state). This is over the 6 ps of the
+specification and stands open (section 14).
+
+.. image:: model_delay.png
+   :alt: Group delay at 2 GHz against delay code, model
+
+6. Attenuation against state
+============================
+
+The attenuator alone steps by 0.5 dB a state. Its RMS step error over the 32
+states, at the worst frequency from 1 to 3 GHz, is given in section 4, from
+the extracted core with its own ports. Through the whole chain the echo of
+section 5 adds to it: at code 16 the RMS step error is 0.67 to 0.79 dB at
+the worst frequency and 0.43 to 0.51 dB at 2 GHz, and the phase moves by 6.0
+to 6.6 deg over the states (model records, every corner, within 0.01 dB of
+the transistor chain). This also stands open (section 14).
+
+.. image:: model_attenuation.png
+   :alt: Attenuation at 2 GHz against state, model
+
+7. Input match
+==============
+
+The specification's S11 row covers every delay code at reference
+attenuation and every attenuation state at codes 0 and 16, from 1 to 3 GHz.
+It is met at tt and ss_cold and missed at ss_hot and ff_cold (section 4).
+Over all 544 states the model finds its worst S11 at -12.09, -8.92, -11.84
+and -9.25 dB at tt, ss_hot, ss_cold and ff_cold.
+
+.. image:: model_s11.png
+   :alt: S11 against frequency at codes 0 and 16, model
+
+8. Delay against input power
+============================
+
+Off varactor units sit on the foot of their C-V curve, so a large swing
+drives them toward inversion and code 0 slows down, while code 16, whose
+units are all on, holds. The delay rows are small-signal, and the table gives
+the 2 GHz group delay at codes 0 and 16 against the power of the input tone,
+at tt with trim code 1 (main bench with the decoder acting, extracted
+attenuator, make power-sweep, doc/records/delay_vs_power.csv). The
+single-tone figure is the group delay from the phases of two runs, one tone
+at 1.95 GHz and one at 2.05 GHz.
+
+.. list-table:: Group delay at 2 GHz against input power in ps (main, tt, extracted)
+   :header-rows: 1
+
+   * - Power a tone
+     - Code 0, one tone
+     - Code 16, one tone
+     - Range, one tone
+     - Code 0, two tones
+     - Code 16, two tones
+   * - -10 dBm
+     - 179.4
+     - 247.4
+     - 68.0
+     - 180.7
+     - 248.0
+   * - 0 dBm
+     - 183.7
+     - 247.4
+     - 63.6
+     - 184.0
+     - 248.0
+   * - 6 dBm
+     - 190.1
+     - 247.4
+     - **57.3**
+     - 178.1
+     - 248.0
+   * - 9 dBm
+     - 193.2
+     - 247.4
+     - **54.2**
+     - 171.5
+     - 248.0
+   * - 12 dBm
+     - 196.1
+     - 247.5
+     - **51.4**
+     - 165.0
+     - 247.9
+   * - 15 dBm
+     - 199.1
+     - 247.7
+     - **48.7**
+     - 163.2
+     - 247.7
+
+The range stays within 1 ps of its small-signal value up to -10 dBm and is
+63.6 ps at 0 dBm. From 6 dBm it falls under 60 ps, so the delay range of the
+specification holds for inputs up to about 0 dBm. The gain at code 0 falls by
+0.37 dB from -10 to 12 dBm. With both tones in one run, the code 0 figure
+falls instead, to 165.0 ps at 12 dBm a tone. That figure is read from the
+phase difference of the two tones within one run, and it is not the line's
+delay at large signal (design notes 1.28).
+
+.. image:: delay_vs_power.png
+   :alt: Group delay at codes 0 and 16 against input power, transistors
+
+9. Update timing
+================
+
+A rising CLK edge with UPD high loads the codes. The attenuation state and
+the trim code reach the level shifters one clock later. The delay
+thermometer walks one unit a clock toward the loaded code, so a full update
+from code 0 to 16 takes 16 clocks (320 ns at 50 MHz), and it spreads the
+charge that the units draw from the line common mode and V_TRIM over that
+time.
+
+The main bench strobes a full update from code 0 to 16 and back, with the
+decoder acting through level shifters at each corner (main, same run). The
+table gives the output common-mode excursion, the time for it to settle
+within 10 mV, and the dip of V_TRIM. The update-to-valid time is the time
+after a full update until the off-unit bias V_CMD - V_TRIM is back within
+1 mV of its final value (trim_step, update charge as current pulses).
+
+.. list-table:: Update timing after full strobes
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - output common-mode excursion
+     - 47.0 mV
+     - 42.8 mV
+     - 42.5 mV
+     - 47.4 mV
+   * - settling after 0 to 16
+     - 277.9 ns
+     - 126.6 ns
+     - 124.2 ns
+     - 286.0 ns
+   * - settling after 16 to 0
+     - 292.0 ns
+     - 289.8 ns
+     - 295.7 ns
+     - 295.6 ns
+   * - V_TRIM dip after 16 to 0
+     - 62.8 mV
+     - 62.6 mV
+     - 56.1 mV
+     - 64.6 mV
+   * - lowest attenuator node
+     - 0.85 V
+     - 0.84 V
+     - 0.81 V
+     - 0.87 V
+   * - update-to-valid time (at most 25 us)
+     - 19.5 us
+     - 21.0 us
+     - 20.9 us
+     - 18.0 us
+
+A delay read sooner than the update-to-valid time after a 16 to 0 update
+reads code 0 high, because V_TRIM recovers through the string into its
+decoupling over microseconds (design notes 1.13). The walk through the 16
+single-code updates at tt gives steps of 3.49 to 5.09 ps (main_walk).
+
+10. Trim procedure and yield
+============================
+
+The trim code is chosen once for each part, at 27 C and VDD = 3.3 V, and is
+then held over temperature and supply. The procedure measures the 2 GHz
+group delay at delay codes 0 and 16 at reference attenuation for each of
+the 8 trim codes, and picks the code whose range lies nearest 68 ps without
+going under 60 ps. One check over all 17 codes at the chosen code then lists
+every step over 6 ps and every step that does not rise. The untrimmed range
+(trim code 4, the reset code) and every miss are printed. After a change of
+trim code, or a full update of the delay code, the part must wait for the
+update-to-valid time of section 9 before a delay is measured.
+
+The yield was run on the model over 30 mismatch samples at tt (make
+trim-yield, seeds 1 to 30 of the sign-off tool, doc/records/trim_yield.csv).
+In each sample every varactor unit is measured in a fixture of its own, so
+each slice draws its own mismatch, on and at the off level of each of the 8
+trim codes, with V_TRIM and V_CMD at the levels that the sample's transistor
+chain gives. The procedure then runs on the model.
+
+.. list-table:: Trim yield on the model at tt, 30 mismatch samples
+   :header-rows: 1
+
+   * - Figure
+     - Model
+     - Transistor chain, same runs
+   * - samples with no miss
+     - 30 of 30
+     - 30 of 30
+   * - trim code chosen
+     - 1 in every sample
+     - 1 in every sample
+   * - untrimmed range (trim code 4)
+     - 62.63 to 63.39 ps (sigma 0.19 ps)
+     - 62.70 to 63.47 ps (sigma 0.22 ps)
+   * - trimmed range
+     - 68.19 to 68.51 ps
+     - 68.27 to 68.57 ps
+   * - largest step
+     - 5.08 to 5.13 ps
+     -
+
+The transistor column comes from the same runs, whose transistor chain
+draws its own mismatch, so the two columns are two parts of one population,
+not one part. The attenuator's devices, the line's fixed MIMs and coils and
+the unit drivers are nominal in the model, and process, temperature and
+supply do not vary in this yield. Across the sign-off corners the procedure
+picks trim codes 1, 0, 0 and 3 at tt, ss_hot, ss_cold and ff_cold (model
+bench).
+
+.. image:: trim_yield.png
+   :alt: Trimmed range over 30 mismatch samples, model
+
+11. Decoder
+===========
+
+The decoder (rtl/ctrl.sv) registers DCODE, ACODE and TCODE on a rising CLK
+edge with UPD high. Its outputs are registered: 16 thermometer bits in the
+fill order of the delay line, 5 attenuator bits, 3 trim bits and CODE_ERR.
+RST_N clears it asynchronously to delay code 0, attenuation state 31 and
+trim code 4. The table gives its rows, from the same sign-off run.
+
+.. list-table:: Decoder rows
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Value
+   * - logic_bench
+     - failures, 51,320 vectors
+     - at most 0
+     - 0
+   * - logic_reset
+     - unknown outputs after reset
+     - at most 0
+     - 0
+   * - logic_route
+     - routing and DRC violations
+     - at most 0
+     - 0
+   * - logic_setup_slow
+     - setup slack, slow, 50 MHz
+     - at least 0
+     - 10.82 ns
+   * - logic_hold_slow
+     - hold slack, slow
+     - at least 0
+     - 0.66 ns
+   * - logic_setup_fast
+     - setup slack, fast, 50 MHz
+     - at least 0
+     - 13.78 ns
+   * - logic_hold_fast
+     - hold slack, fast
+     - at least 0
+     - 0.21 ns
+
+The self-checking testbench compares the decoder with a reference model over
+every code, update sequences, resets and codes out of range, and then drives
+the level shifters of the netlist through ngspice's d_cosim and checks every
+shifted output against the same model. The reset test starts with every
+input unknown and counts output bits that are unknown or floating after
+RST_N, over 61 checks. The decoder is built by the kit's stock OpenROAD flow
+on sg13g2_stdcell (flow/run_flow.sh) at 50 MHz with a derate of 0.95 early
+and 1.05 late, repaired at the slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) Liberty corners and timed at each corner on its own. It takes 234
+cells after synthesis and about 4,900 um2 of placed cells after hold repair.
+The flow's DRC count adds the detailed router's violations, antenna
+violations and the kit's minimal DRC deck on the final GDS, without the
+density rules, which judge a filled chip. The flow's LVS target fails as
+installed and is not run.
+
+12. Layout
+==========
+
+The attenuator core, with its five gate drivers and their level shifters, is
+drawn by one Magic Tcl script (layout/at_core.tcl) in 19,173 um2. The P and N
+lines run on Metal5, mirrored about the differential axis. Each cell's
+switches and resistors sit along their line, each switch array has its own
+substrate tie ring, the compensation MIMs sit beside their shunt columns,
+and the level shifters and drivers form a row below. The core passes the
+kit's KLayout DRC and LVS against its schematic, and its extraction carries
+701 fF of wiring capacitance in all (signoff/at.toml, same CI run). The coil
+pairs, the delay line and the trim string are not drawn.
+
+.. image:: at_core_layout.png
+   :alt: Attenuator core layout
+
+13. Model
+=========
+
+A Verilog-A model of the cells (model/dl_cell.va and model/at_cell.va,
+compiled by OpenVAF) is written as their equations: each coil pair as two
+inductors with their coupling, series resistance and winding capacitance,
+each varactor unit as a capacitance and series resistance for its on and off
+state at the held trim level, and each attenuator switch as Ron, Coff and
+the capacitance across an on switch, with the cells' resistors, MIMs and the
+extracted wiring of the core. The model bench takes every parameter from
+simulations of the blocks through the corner's own netlists in the same run,
+and compares the model chain with the transistor chain at all 17 codes at
+reference attenuation, at the trim code that the procedure picks. The table
+gives the worst difference of 2 GHz group delay (limit 1.5 ps).
+
+.. list-table:: Model against transistors (model bench, same run)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - largest 2 GHz group-delay difference, 17 codes
+     - 0.387 ps
+     - 0.399 ps
+     - 0.344 ps
+     - 0.397 ps
+   * - trim code
+     - 1
+     - 0
+     - 0
+     - 3
+
+The model carries the records too long for CI (make model-records): the full
+1 to 3 GHz sweeps of all 544 states at each corner (doc/records/
+model_states.csv and model_sweeps.csv) and the trim yield of section 10.
+Within those runs the model was also compared with transistors at
+attenuation state 31 over every code and at code 16 over every state: within
+0.29 to 0.40 ps of group delay and 0.01 dB of attenuation. A planted fault
+(one slice of a four-slice varactor group drawn at L 0.6 um on one line)
+takes the model's difference to 3.21 to 3.50 ps over the four corners, so
+row model_agreement fails on it (fault run of the same CI).
+
+14. Open items
+==============
+
+The items below are not met, and each stands in the pending list that CI
+prints, with its reason. The design notes give the attempts made on each.
+
+.. list-table:: Open items
+   :header-rows: 1
+
+   * - Item
+     - Best figure
+     - Where it stands
+   * - S11, 1 to 3 GHz (specification row)
+     - -9.21 dB at ss_hot, -9.27 dB at ff_cold
+     - missed after three recorded attempts (design notes 1.16), also at two
+       crossings outside the corners
+   * - attenuator phase variation (stretch row)
+     - 4.18 deg at ss_hot
+     - missed at one corner
+   * - delay step away from reference attenuation
+     - 7.32, 6.39, 7.23 and 8.29 ps (model, every state)
+     - echo between attenuator and line, no remedy tried (design notes 1.26)
+   * - attenuation accuracy through the chain
+     - 0.67 to 0.79 dB RMS at code 16
+     - same echo (design notes 1.26)
+   * - delay range at large signal
+     - 57.3 ps at 6 dBm, 51.4 ps at 12 dBm (one tone)
+     - stated in section 8 (design notes 1.28)
+   * - gate stress of the short thick-oxide devices
+     - L 0.45 and 0.5 um at up to 3.6 V
+     - not resized or rated (design notes 1.19)
+   * - design targets (attenuator loss and capacitance, step error target,
+       chain loss target)
+     - see the design notes 1.17
+     - rows met, targets missed
+
+The decoder's co-simulation lost one thermometer output in one single-tone
+run, which only the single-tone mode of the main bench checks (design notes
+1.29).

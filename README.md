@@ -28,11 +28,13 @@ extraction.
 
 ## 2. Results
 
-The table below holds the rows measured so far. Every figure comes from the
+The datasheet (doc/datasheet.rst) describes the macro in full. The table
+below holds every row of the specification. Every figure comes from the
 sign-off run of .ci/run (`signoff run signoff/aligner.toml`) at commit
-a01973f. The View column says what was simulated: "extracted" rows run the
+559e316. The View column says what was simulated: "extracted" rows run the
 attenuator core from its Magic extraction (capacitance only) and every other
-block from its schematic, and "schematic" rows touch no drawn block. The trim
+block from its schematic, "schematic" rows touch no drawn block, and the
+model row compares the Verilog-A model with the extracted chain. The trim
 code is searched at 27 C and 3.3 V for the corner's process and held at the
 corner's own temperature and supply.
 
@@ -48,8 +50,14 @@ corner's own temperature and supply.
 | static power | at most 200 uW | 33.8 | | | | chain_power | extracted |
 | main function, delay shift 0 to 16 | at least 60 ps | 67.27 | 65.24 | 68.97 | 68.71 | main | extracted |
 | main function walk, largest step | at most 6 ps | 5.09 | | | | main_walk | extracted |
+| model against transistors, 2 GHz delay | at most 1.5 ps | 0.387 | 0.399 | 0.344 | 0.397 | model | model, extracted |
+| decoder bench failures | 0 | 0 | | | | logic_bench | RTL, schematic ls |
+| decoder unknown outputs after reset | 0 | 0 | | | | logic_reset | RTL |
+| decoder route violations | 0 | 0 | | | | logic_flow | routed |
+| decoder setup / hold slack, slow | at least 0 ns | 10.82 / 0.66 | | | | logic_flow | routed |
+| decoder setup / hold slack, fast | at least 0 ns | 13.78 / 0.21 | | | | logic_flow | routed |
 | attenuator phase variation (stretch) | at most 4 deg | 3.98 | **4.18** | 3.88 | 3.93 | atten_sp | extracted |
-| delay step mismatch sigma (stretch) | at most 0.8 ps | 0.018 | | | | dl_mismatch | schematic |
+| delay step mismatch sigma (stretch) | at most 0.8 ps | 0.018 | | | | dl_mismatch | extracted |
 | unit off level one clock after turn-off | at least 99.6 % | 100.0 | 100.0 | 100.0 | 100.0 | dl_drv | schematic |
 | slice capacitance ratio at the reset tap | at least 2.25 | 2.63 | 2.41 | 2.77 | 2.86 | trim_dc | schematic |
 | update-to-valid time | at most 25 us | 19.5 | 21.0 | 20.9 | 18.0 | trim_step | schematic |
@@ -57,15 +65,22 @@ corner's own temperature and supply.
 The last three rows are the project's own. Figures in bold miss their limit
 and stand in signoff/pending with their reason (design notes 1.16 for S11).
 Where the chain_p1db sweep ends at 20 dBm without 1 dB of compression, the
-figure is the top of the sweep. The decoder's bench (logic_bench) checks
-51,256 vectors in Icarus and 64 clocks of the decoder driving the level
-shifters through d_cosim, with no failure. The planted unit-driver fault
-(its n-well back on VDD) fails the unit off-level row at all four corners.
-The rows of the Verilog-A model and of the decoder's reset test and flow are
-not built yet.
+figure is the top of the sweep. The decoder's bench checks 51,256 vectors in
+Icarus and 64 clocks of the decoder driving the level shifters through
+d_cosim. The four planted faults are caught in the same run: the unit
+driver's n-well on VDD fails the unit off-level row, one short varactor
+slice moves the model's difference to 3.21 to 3.50 ps, the trim select left
+out of the decoder's reset fails the reset test, and an open R2 link fails
+the drawn core's LVS.
 
-The 2 GHz delay at codes 0 and 16 against input power is in the design
-notes (1.15), from main runs at tt.
+The records too long for CI run on the model (`make model-records`): every
+one of the 544 states at each corner, and the trim yield over 30 mismatch
+samples at tt (30 of 30 without a miss). The sweep of every state shows the
+attenuator and the line interacting away from reference attenuation, with
+delay steps up to 8.29 ps and an attenuation step error through the chain of
+up to 0.79 dB RMS; both stand open (design notes 1.26). The delay at codes 0
+and 16 against input power (`make power-sweep`) is in the datasheet, section
+8: with one tone the range falls under 60 ps from 6 dBm up.
 
 ## 3. Drawn attenuator core
 
@@ -118,7 +133,10 @@ machine (`signoff help`). Only a run whose last line reads SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed stands in
 signoff/pending. It also needs xschem, ngspice 45 with its shared library,
 Icarus Verilog, Magic, Netgen, KLayout (with the klayout module of
-PYTHON_EXE) and the IHP SG13G2 PDK under PDK_ROOT. Python packages (numpy,
+PYTHON_EXE), OpenVAF, OpenROAD with Yosys and the stock OpenROAD flow under
+FLOW_HOME, and the IHP SG13G2 PDK under PDK_ROOT. Longer records are make
+targets outside CI: `make model-records`, `make power-sweep`, `make
+crossings`, and `make plots` for the datasheet's plots. Python packages (numpy,
 scipy, scikit-rf, pytest, matplotlib) are installed into .venv from PyPI.
 
 ## 5. Layout of the project
@@ -131,6 +149,8 @@ scipy, scikit-rf, pytest, matplotlib) are installed into .venv from PyPI.
 | benches/ | ngspice decks and the Python command benches |
 | python/aligner/ | measurement code: Touchstone, group delay, two-tone delay, step error, P1dB, trim procedure, worst-case pick |
 | tests/ | unit tests of the measurement code, with their cases in tests/cases, and the planted faults in tests/faults |
-| rtl/, tb/ | decoder, its d_cosim wrapper, its self-checking testbench and the level shifter check |
-| signoff/ | sign-off configurations (aligner.toml, and at.toml for the drawn core), locked limits copy, pending list, and the crossings configuration used outside CI |
-| doc/ | design review, design notes (with the crossings table) and the layout plot |
+| model/ | Verilog-A models of the delay cell, varactor unit and attenuator cells, compiled by OpenVAF (`make model`) |
+| rtl/, tb/ | decoder, its d_cosim wrapper, its self-checking testbench, the level shifter check and the reset test |
+| flow/ | script, settings and constraints of the decoder's run through the stock OpenROAD flow |
+| signoff/ | sign-off configurations (aligner.toml, and at.toml for the drawn core), locked limits copy, pending list, and the configurations used outside CI (crossings, records) |
+| doc/ | datasheet, design review, design notes (with the crossings table), plots and their script, and the generated records of runs too long for CI (doc/records) |
