@@ -167,7 +167,7 @@ bench copies it there, and "unable to open" is an error in the benches'
 ngspice sessions.
 
 1.12 String levels in the macro's first operating point
--------------------------------------------------------
+--------------------------------------------------------
 
 In a probe of the macro transient with only V_TRIM preset (schematic, run
 by hand, not kept), V_CMD started at
@@ -395,7 +395,7 @@ switch node in the N half), so the drawn halves differ by about 1.4 fF on the
 output node. This is not mended.
 
 1.19 Gate rating of the short thick-oxide devices (open)
--------------------------------------------------------
+--------------------------------------------------------
 
 The switches of the attenuator cells (L 0.45 um) and the unit driver's
 devices (L 0.5 um) take VDD on their gates, up to 3.6 V at ff_cold. The
