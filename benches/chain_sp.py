@@ -27,9 +27,7 @@ def main():
     # ---- trim search at the production condition --------------------------
     # The code is searched once for the process, at 27 C and 3.3 V, and then
     # held at the corner's temperature and supply, as a shipped part is.
-    core.at_production()
-    chosen, ranges, trim_misses = trim.search(lambda t, code: core.delay_ps(code, REFERENCE_ATTEN, t)[0])
-    trim.report(ranges, chosen, trim_misses, print)
+    chosen, ranges, trim_misses = core.production_trim(REFERENCE_ATTEN)
     window_production = off_bias(core, chosen)
 
     # ---- seventeen codes at the corner ------------------------------------

@@ -12,7 +12,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "python"))
 
 import numpy as np  # noqa: E402
 
-from aligner import chain, trim, twotone  # noqa: E402
+from aligner import chain, twotone  # noqa: E402
 from aligner.errors import MeasurementError  # noqa: E402
 
 AMPLITUDE = 0.1414   # each tone -10 dBm available from 100 ohm differential
@@ -38,9 +38,7 @@ def tone_amplitude(power_dbm):
 def search_trim(corner):
     """Production search at 27 C and 3.3 V, then the string's levels at the corner's own condition."""
     core = chain.Core(corner, chain.core_deck(corner), "main_trim.log")
-    core.at_production()
-    chosen, ranges, misses = trim.search(lambda t, code: core.delay_ps(code, 0, t)[0])
-    trim.report(ranges, chosen, misses, print)
+    chosen, _, _ = core.production_trim(0)
     core.at_corner()
     core.set_codes(0, 0, chosen)
     # The decoder's outputs are unknown in the first operating point, and the string's

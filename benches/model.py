@@ -21,9 +21,7 @@ def main():
     # ---- trim search at the production condition ----------------------------
     # Searched for the process at 27 C and 3.3 V, then held at the corner's
     # temperature and supply, as for the chain's own rows.
-    core.at_production()
-    chosen, ranges, trim_misses = trim.search(lambda t, code: core.delay_ps(code, REFERENCE_ATTEN, t)[0])
-    trim.report(ranges, chosen, trim_misses, print)
+    chosen, ranges, trim_misses = core.production_trim(REFERENCE_ATTEN)
 
     # ---- transistor chain at the corner -------------------------------------
     core.at_corner()

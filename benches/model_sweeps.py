@@ -155,9 +155,7 @@ def main():
     # ---- trim search on transistors -----------------------------------------
     # As in the model bench: searched at 27 C and 3.3 V, then held at the
     # corner's temperature and supply.
-    core.at_production()
-    chosen, ranges, trim_misses = trim.search(lambda t, code: core.delay_ps(code, REFERENCE_ATTEN, t)[0])
-    trim.report(ranges, chosen, trim_misses, print)
+    chosen, ranges, trim_misses = core.production_trim(REFERENCE_ATTEN)
 
     # ---- transistors at the corner --------------------------------------------
     core.at_corner()

@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from . import rf, touchstone, twotone
+from . import rf, touchstone, trim, twotone
 from .errors import MeasurementError
 from .session import Session
 
@@ -126,6 +126,22 @@ def core_deck(corner, ports=True, extra=""):
     return "\n".join(lines)
 
 
+def four_port(session, corner, analysis, state, name=None):
+    """Four-port sweep of a loaded circuit, returned as the differential two-port."""
+    session.run(analysis)
+    frequency = session.vector("frequency").real
+    s = np.zeros((len(frequency), 4, 4), complex)
+    for i in range(4):
+        for j in range(4):
+            s[:, i, j] = session.vector(f"s_{i + 1}_{j + 1}")
+    session.command("destroy all")
+    if not np.all(np.isfinite(s)):
+        raise MeasurementError(f"non-finite S-parameters in {state}")
+    if name:
+        touchstone.write(str(corner.folder / name), frequency, s)
+    return rf.differential(rf.network(frequency, s))
+
+
 class Core:
     """A loaded core testbench with its controls, supplies and temperature under program control."""
 
@@ -171,19 +187,15 @@ class Core:
         self.state = (delay, atten, trim)
 
     def sweep(self, name=None):
-        """Four-port sweep of the present state, returned as the differential two-port."""
-        self.session.run(SWEEP)
-        frequency = self.session.vector("frequency").real
-        s = np.zeros((len(frequency), 4, 4), complex)
-        for i in range(4):
-            for j in range(4):
-                s[:, i, j] = self.session.vector(f"s_{i + 1}_{j + 1}")
-        self.session.command("destroy all")
-        if not np.all(np.isfinite(s)):
-            raise MeasurementError(f"non-finite S-parameters in state {self.state}")
-        if name:
-            touchstone.write(str(self.corner.folder / name), frequency, s)
-        return rf.differential(rf.network(frequency, s))
+        return four_port(self.session, self.corner, SWEEP, f"state {self.state}", name)
+
+    def production_trim(self, atten=0):
+        """Trim code searched at 27 C and 3.3 V for the process, as a shipped part is; the
+        session is left at that condition."""
+        self.at_production()
+        chosen, ranges, misses = trim.search(lambda code, delay: self.delay_ps(delay, atten, code)[0])
+        trim.report(ranges, chosen, misses, print)
+        return chosen, ranges, misses
 
     def delay_ps(self, delay, atten, trim, name=None):
         self.set_codes(delay, atten, trim)

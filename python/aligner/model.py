@@ -8,7 +8,7 @@ import re
 
 import numpy as np
 
-from . import chain, rf, touchstone
+from . import chain, rf
 from .errors import MeasurementError
 
 ROOT = chain.ROOT
@@ -747,19 +747,7 @@ class ModelChain:
         self.state = (delay, atten)
 
     def sweep(self, name=None, analysis=chain.SWEEP):
-        """Four-port sweep of the present state, returned as the differential two-port."""
-        self.session.run(analysis)
-        frequency = self.session.vector("frequency").real
-        s = np.zeros((len(frequency), 4, 4), complex)
-        for i in range(4):
-            for j in range(4):
-                s[:, i, j] = self.session.vector(f"s_{i + 1}_{j + 1}")
-        self.session.command("destroy all")
-        if not np.all(np.isfinite(s)):
-            raise MeasurementError(f"non-finite S-parameters in model state {self.state}")
-        if name:
-            touchstone.write(str(self.corner.folder / name), frequency, s)
-        return rf.differential(rf.network(frequency, s))
+        return chain.four_port(self.session, self.corner, analysis, f"model state {self.state}", name)
 
     def delay_ps(self, delay, atten, name=None):
         self.set_codes(delay, atten)
