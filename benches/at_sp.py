@@ -17,6 +17,10 @@ STEP_DB = 0.5
 LINE_REFLECTION = 0.224      # the delay line's own window, -13 dB
 F_MID = 2e9
 
+# The 1 and 0.5 dB shunt-only cells (bits 1 and 0) share the output node, so
+# state 3 is the most shunt-only conductance that any node carries.
+SHUNT_ONLY_STATE = 3
+
 
 def load_state(folder, state):
     path = os.path.join(folder, f"at_sp_{state}")
@@ -45,18 +49,24 @@ def figures(nets):
     c_side = 2 * np.imag(y.sum()) / (2 * np.pi * freq[mid])
 
     bound = np.abs(s11) + np.abs(s21) ** 2 * LINE_REFLECTION / (1 - np.abs(s22) * LINE_REFLECTION)
+    s11_state = np.abs(s11[:, band]).max(axis=1)
+    s22_state = np.abs(s22[:, band]).max(axis=1)
     return {
         "il_ref_db": -gain_db[0, mid],
         "rms_step_error_db": rms[band].max(),
         "rms_step_error_2g_db": rms[mid],
         "step_error_max_db": np.abs(error[:, band]).max(),
         "phase_var_deg": phase.max() - phase.min(),
-        "s11_max_db": 20 * np.log10(np.abs(s11[:, band]).max()),
-        "s11_ref_db": 20 * np.log10(np.abs(s11[0, band]).max()),
-        "s22_max_db": 20 * np.log10(np.abs(s22[:, band]).max()),
+        "s11_max_db": 20 * np.log10(s11_state.max()),
+        "s11_worst_state": int(np.argmax(s11_state)),
+        "s11_ref_db": 20 * np.log10(s11_state[0]),
+        "s22_max_db": 20 * np.log10(s22_state.max()),
+        "s22_worst_state": int(np.argmax(s22_state)),
+        "s22_ref_db": 20 * np.log10(s22_state[0]),
         "s11_cascade_bound_db": 20 * np.log10(bound[:, band].max()),
         "c_side_ff": c_side * 1e15,
         "range_db": gain_db[0, mid] - gain_db[-1, mid],
+        "shunt_only_db": gain_db[0, mid] - gain_db[SHUNT_ONLY_STATE, mid],
     }, error, s11
 
 

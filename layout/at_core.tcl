@@ -4,30 +4,33 @@
 
 # ---- sizes, um (total width, fingers, length) --------------------------------
 # Switched pi cells: series switch, series arm switch, shunt switch, arm
-# resistors, MIM side across each R1 half (0 for none)
-set pi8(s)   {260  26 0.45}
-set pi8(r)   {56   6  0.45}
-set pi8(h)   {17.3 2  0.45}
-set pi8(r1)  {4    0.8097}
-set pi8(r2)  {10   0.9429}
-set pi8(c1)  1.36
-set pi4(s)   {260  26 0.45}
-set pi4(r)   {83.9 8  0.45}
-set pi4(h)   {6.2  2  0.45}
-set pi4(r1)  {4    1.502}
-set pi4(r2)  {16   0.5}
-set pi4(c1)  8.51
+# resistors, MIM side across each R1 half (0 for none). The 2 dB cell has no
+# arm switch: its R2 stands across the series switch.
+set pi8(s)   {260  26   0.45}
+set pi8(r)   {57   6    0.45}
+set pi8(h)   {18.1 2    0.45}
+set pi8(r1)  {4    0.865}
+set pi8(r2)  {10   1.025}
+set pi8(c1)  4.73
+set pi4(s)   {260  26   0.45}
+set pi4(r)   {87.2 8    0.45}
+set pi4(h)   {10   2    0.45}
+set pi4(r1)  {4    1.825}
+set pi4(r2)  {19.2 0.5}
+set pi4(c1)  9.34
+set pi2(s)   {112.3 13   0.45}
+set pi2(h)   {60   6    0.45}
+set pi2(r1)  {2    2.08}
+set pi2(r2)  {13.5 0.5}
+set pi2(c1)  7.63
 
 # Shunt-only cells: switch, arm resistor (w l), MIM across each arm half
-set sh2(h)   {89.4 8  0.45}
-set sh2(r1)  {4    1.032}
-set sh2(c1)  9.43
-set sh1(h)   {44.6 4  0.45}
-set sh1(r1)  {2    1.077}
-set sh1(c1)  1.58
-set sh05(h)  {16.7 2  0.45}
-set sh05(r1) {2    2.576}
-set sh05(c1) 1.36
+set sh1(h)   {61.7 6    0.45}
+set sh1(r1)  {2    1.305}
+set sh1(c1)  1.36
+set sh05(h)  {42   4    0.45}
+set sh05(r1) {2    3.13}
+set sh05(c1) 4.78
 
 # Gate and line-bias resistors (w l)
 set rgate    {0.5  23.08}
@@ -324,32 +327,32 @@ proc shunt {x0 h r1 rg {flip 0} {c1 0}} {
     lassign [dict get $rn a] x y
     wire m1 $x $y $x $ys 0.6
 
-    # MIM across each arm resistor, beside the column. As in the schematic,
-    # the top plate is on the line in the P half and on the switch in the N half.
+    # MIM across each arm resistor, beside the column, top plate on the line
+    # in both halves so that the halves load the line alike
     if {$c1 > 0} {
         set dir [expr {$flip ? -1 : 1}]
         set plate [expr {$c1 + 1.2}]
         lassign [dict get $rp b] xb ybp
         lassign [dict get $rn b] xb ybn
         set xm [expr {$xb + $dir * (1.3 + $plate / 2.0)}]
+        set top [expr {max($c1 - 0.4, 1.64)}]
 
         set ym [expr {$yd - 0.3 + $plate / 2.0}]
         mim $xm $ym $c1
         stack $xb $yd 1 5
         wire m5 $xb $yd $xm $yd 0.6
-        set yv [expr {max($ybp + 0.3, $ym + $plate / 2.0 - 1.62)}]
+        set yv [expr {max($ybp + 0.3, $ym + $c1 / 2.0 + 1.42)}]
         lappend ::late [list via5 $xb $yv] [list wire m6 $xb $yv $xm $yv 1.64] \
-            [list wire m6 $xm $ym $xm $yv 1.64]
+            [list wire m6 $xm $ym $xm $yv $top]
 
         set ym [expr {$ys + 0.3 - $plate / 2.0}]
         mim $xm $ym $c1
         stack $xb $ys 1 5
-        set yb [expr {min($ybn - 0.3, $ym - $plate / 2.0 + 0.3)}]
-        wire m5 $xb $yb $xm $yb 0.6
-        set y1 [expr {min($yb - 0.3, $ym - $plate / 2.0)}]
-        patch m5 $xm [expr {($ym + $y1) / 2.0}] $plate [expr {$ym - $y1}]
+        wire m5 $xb $ys $xm $ys 0.6
+        set yv [expr {min($ybn - 0.3, $ym - $c1 / 2.0 - 1.42)}]
+        lappend ::late [list via5 $xb $yv] [list wire m6 $xb $yv $xm $yv 1.64] \
+            [list wire m6 $xm $ym $xm $yv $top]
         set reach [expr {$xm + $dir * ($plate / 2.0 + 1.64)}]
-        lappend ::late [list via5 $xb $ys] [list wire m6 $xb $ys $xm $ys 1.64]
     }
 
     # substrate ring around switch and arms
@@ -408,6 +411,36 @@ proc series {x0 v0 cell sy} {
         top [expr {$vr + max($urr, $w2) + 1.0}] right [expr {$xb + 1.0}]]
 }
 
+# Series block of the bridged cell: the series switch as in series, with R2
+# above it from the input strap to the output strap and no arm switch.
+proc bridged {x0 v0 cell sy} {
+    upvar #0 $cell size
+    lassign $size(s) ts nfs ls
+    lassign $size(r2) w2 l2
+    set wfs [grid [expr {double($ts) / $nfs}]]
+    set urs [expr {$nfs * ($ls + 0.38)}]
+
+    set ox [expr {$x0 + $wfs + 2.1}]
+    place $ox [expr {$sy * $v0}] -1 $sy 1
+    set ms [mos hvn $ts $nfs $ls]
+    lassign [dict get $ms dl] xi yi
+    lassign [dict get $ms sl] xo yo
+
+    set vr [expr {$v0 + $urs + 3.0}]
+    place [expr {$xi + 0.6}] [expr {$sy * $vr}] 1 $sy 1
+    set r2 [rppd $w2 $l2]
+    lassign [dict get $r2 b] xb yb
+
+    wire m1 $xi [expr {$sy * ($v0 - 0.15)}] $xi [expr {$sy * ($vr + $w2)}] 0.6
+    set yj [expr {$sy * ($v0 + $urs + 1.5)}]
+    wire m1 $xo [expr {$sy * ($v0 - 0.15)}] $xo $yj 0.6
+    wire m1 $xb [expr {$sy * ($vr + 0.3)}] $xb $yj 0.6
+    wire m1 $xb $yj $xo $yj 0.6
+
+    return [dict create in $xi out $xo gs [dict get $ms g] \
+        top [expr {$vr + $w2 + 1.0}] right [expr {max($xb, $xo) + 1.0}]]
+}
+
 # ---- connections ---------------------------------------------------------------
 # Gate pad to the gate end of a lane resistor, on metal2
 proc gate_route {pad end} {
@@ -453,13 +486,19 @@ proc pi_cell {x0 cell v0 vline bit} {
     set xs [expr {$xa + $lane}]
     set xb [expr {$xa + 2 * $lane + 1.0}]
     set right 0
+    set armed [info exists size(r)]
     foreach sy {1 -1} {
-        set block [series $xb $v0 $cell $sy]
+        if {$armed} {
+            set block [series $xb $v0 $cell $sy]
+            set rr [lane_res $xr [lindex [dict get $block gr] 1] $sy]
+            gate_route [dict get $block gr] [dict get $rr b]
+        } else {
+            set block [bridged $xb $v0 $cell $sy]
+        }
         set rs [lane_res $xs [lindex [dict get $block gs] 1] $sy]
-        set rr [lane_res $xr [lindex [dict get $block gr] 1] $sy]
         gate_route [dict get $block gs] [dict get $rs b]
-        gate_route [dict get $block gr] [dict get $rr b]
-        set side($sy) [dict create block $block rs $rs rr $rr]
+        set side($sy) [dict create block $block rs $rs]
+        if {$armed} {dict set side($sy) rr $rr}
         set right [expr {max($right, [dict get $block right], [dict get $block out] + 0.6)}]
     }
     foreach sy {1 -1} {
@@ -479,10 +518,13 @@ proc pi_cell {x0 cell v0 vline bit} {
         set xi [dict get $block in]
         set xo [dict get $block out]
         # strap stacks kept clear of the bus jogs that cross the block
-        set jogs [list [lindex [dict get $side($sy) rs a] 1] [lindex [dict get $side($sy) rr a] 1] \
-            [lindex $ag 1] [lindex $bg 1]]
+        set jogs [list [lindex [dict get $side($sy) rs a] 1] [lindex $ag 1] [lindex $bg 1] \
+            [lindex [dict get $block gs] 1]]
+        if {$armed} {lappend jogs [lindex [dict get $side($sy) rr a] 1]}
+        lassign $size(s) ts nfs ls
+        set ymid [expr {$sy * ($v0 + $nfs * ($ls + 0.38) / 2.0)}]
         foreach dv {-3 0 3} {
-            set y [expr {$yl + $dv}]
+            set y [expr {$ymid + $dv}]
             set clear 1
             foreach jog $jogs {
                 if {abs($jog - $y) < 1.0} {set clear 0}
@@ -496,7 +538,7 @@ proc pi_cell {x0 cell v0 vline bit} {
         wire m5 [expr {$x0 - 0.5}] $yl $xi $yl $line_width
         wire m5 $xo $yl [expr {$xshu + 1.5}] $yl $line_width
         to_bus ser$bit [dict get $side($sy) rs a] $xser
-        to_bus shu$bit [dict get $side($sy) rr a] $xshu
+        if {$armed} {to_bus shu$bit [dict get $side($sy) rr a] $xshu}
     }
     to_bus shu$bit $ag $xshu
     to_bus shu$bit $bg $xshu
@@ -540,16 +582,16 @@ proc tag {name layer x y} {
 }
 
 proc core {} {
-    global pi8 pi4 rgate line_width rail_vss rail_vdd slice_width buses
+    global pi8 pi4 pi2 rgate line_width rail_vss rail_vdd slice_width buses
 
     # series blocks clear of the shunt columns and their gate resistors
     set v0 0
-    foreach cell {pi8 pi4 sh2 sh1 sh05} {
+    foreach cell {pi8 pi4 pi2 sh1 sh05} {
         upvar #0 $cell size
         lassign $size(h) total nf l
         set v0 [expr {max($v0, $total / $nf / 2.0 + 2.1 + 0.66 + [lindex $size(r1) 1] + 2.0)}]
     }
-    foreach cell {pi8 pi4} {
+    foreach cell {pi8 pi4 pi2} {
         upvar #0 $cell size
         lassign $size(s) total nf l
         set v0 [expr {max($v0, [lindex $rgate 1] + 1.6 - $nf * ($l + 0.38))}]
@@ -566,7 +608,7 @@ proc core {} {
         wire m5 0 [expr {$sy * $vline}] 3.0 [expr {$sy * $vline}] $line_width
     }
     set x [pi_cell [expr {$x + 1.0}] pi4 $v0 $vline 3]
-    set x [shunt_cell [expr {$x + 1.0}] sh2 $vline 2]
+    set x [pi_cell [expr {$x + 1.0}] pi2 $v0 $vline 2]
     set x [shunt_cell [expr {$x + 1.0}] sh1 $vline 1]
     set x [shunt_cell [expr {$x + 1.0}] sh05 $vline 0]
     lappend vcma [bias [expr {$x + 1.0}] $vline]
@@ -582,11 +624,14 @@ proc core {} {
         foreach point $points {set bottom [expr {min($bottom, [lindex $point 1])}]}
     }
     set bottom [expr {min($bottom, -$vline - $line_width)}]
-    foreach cell {pi8 pi4} {
+    foreach cell {pi8 pi4 pi2} {
         upvar #0 $cell size
         lassign $size(s) ts nfs ls
-        lassign $size(r) tr nfr lr
-        set arm [expr {max($nfr * ($lr + 0.38), [lindex $size(r2) 0])}]
+        set arm [lindex $size(r2) 0]
+        if {[info exists size(r)]} {
+            lassign $size(r) tr nfr lr
+            set arm [expr {max($nfr * ($lr + 0.38), $arm)}]
+        }
         set bottom [expr {min($bottom, -($v0 + $nfs * ($ls + 0.38) + 3.0 + $arm + 1.0))}]
     }
 

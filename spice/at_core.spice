@@ -22,8 +22,8 @@ XD0   H0 H0B SER0 SHU0 VDD VSS                 at_drv
 
 * ---- cells, from the input ---------------------------------------------------
 X8    INP  INN  N1P  N1N  SER4 SHU4 VSS        at_pi8
-X4    N1P  N1N  OUTP OUTN SER3 SHU3 VSS        at_pi4
-X2    OUTP OUTN SHU2 VSS                       at_sh2
+X4    N1P  N1N  N2P  N2N  SER3 SHU3 VSS        at_pi4
+X2    N2P  N2N  OUTP OUTN SER2 SHU2 VSS        at_pi2
 X1    OUTP OUTN SHU1 VSS                       at_sh1
 X05   OUTP OUTN SHU0 VSS                       at_sh05
 

@@ -46,6 +46,16 @@ PI_CELL = {
     "nodes": ("inp", "inn", "outp", "outn", "mp", "mn", "xa", "ya", "xb", "yb"),
     "module": "at_pi",
 }
+BRIDGED_CELL = {
+    "ports": ("inp", "inn", "outp", "outn", "ser", "shu", "vss"),
+    "switches": {"ser": ("gsp", "inp", "outp"), "shin": ("gha", "xa", "ya"), "shout": ("ghb", "xb", "yb")},
+    "mirrors": {"ser": ("gsn", "inn", "outn")},
+    "resistors": {"r1": [("inp", "xa"), ("ya", "inn"), ("outp", "xb"), ("yb", "outn")],
+                  "r2": [("inp", "outp"), ("inn", "outn")]},
+    "mims": {"cmim": [("inp", "xa"), ("ya", "inn"), ("outp", "xb"), ("yb", "outn")]},
+    "nodes": ("inp", "inn", "outp", "outn", "xa", "ya", "xb", "yb"),
+    "module": "at_pi_bridged",
+}
 SHUNT_CELL = {
     "ports": ("p", "n", "shu", "vss"),
     "switches": {"sw": ("gh", "x", "y")},
@@ -55,7 +65,8 @@ SHUNT_CELL = {
     "nodes": ("p", "n", "x", "y"),
     "module": "at_shunt",
 }
-AT_CELLS = {"at_pi8": PI_CELL, "at_pi4": PI_CELL, "at_sh2": SHUNT_CELL, "at_sh1": SHUNT_CELL, "at_sh05": SHUNT_CELL}
+AT_CELLS = {"at_pi8": PI_CELL, "at_pi4": PI_CELL, "at_pi2": BRIDGED_CELL, "at_sh1": SHUNT_CELL, "at_sh05": SHUNT_CELL}
+AT_MODELS = {"at_pi": "atpi", "at_pi_bridged": "atbridged", "at_shunt": "atshunt"}
 SWITCH_FIELDS = ("ron", "con", "coff", "ca_on", "ga_on", "ca_off", "ga_off", "cb_on", "gb_on", "cb_off", "gb_off")
 MOS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
 
@@ -564,7 +575,8 @@ class Model:
     def deck(self):
         v = self.values
         lines = [f"* aligner model chain, corner {self.corner.name}",
-                 ".model dlcell dl_cell", ".model dlunit dl_unit", ".model atpi at_pi", ".model atshunt at_shunt",
+                 ".model dlcell dl_cell", ".model dlunit dl_unit",
+                 *[f".model {name} {module}" for module, name in AT_MODELS.items()],
                  "", "* controls, 1 V for on",
                  *[f"vth{k} th{k} 0 dc 0" for k in range(16)], *[f"vat{k} at{k} 0 dc 0" for k in range(5)],
                  "", "* attenuator cells"]
@@ -578,8 +590,7 @@ class Model:
                     params += [f"{role}={found['r']:.6e}", f"{role}_cbody={found['cbody']:.6e}"]
                 else:
                     params.append(f"{role}={found:.6e}")
-            model_name = "atpi" if module == "at_pi" else "atshunt"
-            lines.append(f"n{name} {' '.join(nodes)} {cell_control} {model_name} " + " ".join(params))
+            lines.append(f"n{name} {' '.join(nodes)} {cell_control} {AT_MODELS[module]} " + " ".join(params))
 
         lines += ["", "* attenuator wiring"]
         lines += [f"cw{k} {a} {b} {farad:.6e}" for k, (a, b, farad) in enumerate(self.wiring)]
