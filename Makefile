@@ -17,7 +17,7 @@ export PDK := ihp-sg13g2
 # Python with the klayout module, for the GDS post-processing and plot
 PYTHON_EXE   ?= /opt/eda/bin/python3
 
-.PHONY: all netlists rtl venv test main clean layout layout-png crossings model power-sweep plots model-records model-sweeps trim-yield
+.PHONY: all netlists rtl venv test main clean layout layout-png crossings model power-sweep plots model-records model-sweeps trim-yield line-design
 
 all: netlists rtl layout model
 
@@ -112,6 +112,16 @@ main: venv all
 # markers in the design notes.
 crossings: venv all
 	PATH=$(CURDIR)/.venv/bin:$$PATH $(PYTHON) benches/crossings.py
+
+# ---- delay line design -------------------------------------------------------
+
+# The ABCD search of the line's coil, node MIMs, unit placement, grading and
+# fill order over the 32 attenuation states and the four corners. Its inputs
+# come from ngspice at each corner (the extracted core's 32 states, the slices
+# on and over a grid of off levels, the kit's capacitors and the trim string);
+# it rewrites spice/dl.spice.
+line-design: venv all
+	PATH=$(CURDIR)/.venv/bin:$$PATH $(PYTHON) benches/line_design.py --write
 
 # ---- records for the datasheet ---------------------------------------------
 

@@ -22,11 +22,12 @@ vt2b     t2b      0        dc 0
 xtop vref vcmd vcma vtrim t0 t0b t1 t1b t2 t2b vdd 0 trim_top
 
 * ---- update charge, 20 ns pulses ------------------------------------------
-* 16 to 0 at 1 us: the units' S/D nodes rise to VTRIM, drawing 12 pC from it
+* 16 to 0 at 1 us: the units' S/D nodes rise to VTRIM, drawing 16 pC from it
+* (10 pC into the slices, 6 pC into the units' 0.3 pF S/D decoupling MIMs)
 * and pushing 4 pC a line into VCMD. 0 to 16 at 41 us: the lines fall and
-* draw 4 pC a line from VCMD. The 1 pC on VCMA is an assumed attenuator
-* gate charge.
-itrim    vtrim    0        pulse(0 600u 1u 1n 1n 19n 1)
+* draw 4 pC a line from VCMD; the S/D MIMs then discharge to VSS, not VTRIM.
+* The 1 pC on VCMA is an assumed attenuator gate charge.
+itrim    vtrim    0        pulse(0 800u 1u 1n 1n 19n 1)
 icmdoff  0        vcmd     pulse(0 400u 1u 1n 1n 19n 1)
 icmdon   vcmd     0        pulse(0 400u 41u 1n 1n 19n 1)
 icma     vcma     0        pulse(0 50u 1u 1n 1n 19n 1)

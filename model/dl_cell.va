@@ -14,9 +14,9 @@ module dl_cell(ap, an, bp, bn);
   inout ap, an, bp, bn;
   electrical ap, an, bp, bn, xp, xn;
 
-  (* type="instance" *) parameter real lcoil = 1.25e-9 from (0:inf);
+  (* type="instance" *) parameter real lcoil = 1.625e-9 from (0:inf);
   (* type="instance" *) parameter real kcoil = 0.6     from [0:1);
-  (* type="instance" *) parameter real rcoil = 2.5     from (0:inf);
+  (* type="instance" *) parameter real rcoil = 3.267   from (0:inf);
   (* type="instance" *) parameter real cside = 40e-15  from [0:inf);
   (* type="instance" *) parameter real cfix  = 0.0     from [0:inf);
 

@@ -379,17 +379,24 @@ class Model:
             elif element.model == "dl_drv":
                 # The driver holds the units' S/D, a virtual ground of the differential mode.
                 continue
+            elif all(node(net) == "0" for net in element.nodes[:2]):
+                # decoupling between AC grounds
+                continue
             else:
                 self.passive(element, [node(net) for net in element.nodes], {}, self.levels["vcmd"])
 
+        # A unit may sit on two adjacent nodes under one driver: each node's share is a model
+        # unit of its own on the same control.
         for sd, group in units.items():
-            lines = {(element.nodes[0], element.nodes[1]) for element in group}
-            if len(lines) != 1:
-                raise MeasurementError(f"unit on {sd} spans nodes {sorted(lines)}")
-            p, n = lines.pop()
+            lines = sorted({(element.nodes[0], element.nodes[1]) for element in group})
+            if len(lines) > 2:
+                raise MeasurementError(f"unit on {sd} spans nodes {lines}, more than two")
             unit_control = control(levels, sd, {element.name for element in group})
-            leaves = {leaf: sum(element.model == leaf for element in group) for leaf in VARACTORS}
-            self.units.append((f"unit_{sd}", (node(p), node(n)), unit_control, leaves))
+            for k, (p, n) in enumerate(lines):
+                members = [element for element in group if (element.nodes[0], element.nodes[1]) == (p, n)]
+                leaves = {leaf: sum(element.model == leaf for element in members) for leaf in VARACTORS}
+                name = f"unit_{sd}" if len(lines) == 1 else f"unit_{sd}_{k}"
+                self.units.append((name, (node(p), node(n)), unit_control, leaves))
         for leaf in VARACTORS:
             for state, sd_level in (("on", 0.0), ("off", self.levels["vtrim"])):
                 self.fixtures.varactor(("varactor", leaf, state), leaf, self.levels["vcmd"], sd_level)

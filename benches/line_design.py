@@ -1,0 +1,617 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# line_design.py  grading and placement of the delay line units
+# ---------------------------------------------------------------------------
+
+import argparse
+import itertools
+import os
+import pathlib
+import pickle
+import re
+import subprocess
+import sys
+
+import numpy as np
+from scipy import optimize
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+
+from aligner import ladder, model  # noqa: E402
+from aligner.errors import MeasurementError  # noqa: E402
+from aligner.session import Session  # noqa: E402
+
+CONFIG = "signoff/aligner.toml"
+OUT = ROOT / "build" / "line_design"
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+PRODUCTION = ("--at", "temp=27", "--at", "vdd=3.3")
+SWEEP = "lin 41 1e9 3e9"
+OFF_LEVELS = np.round(np.arange(0.40, 1.2001, 0.01), 3)
+STATES = 32
+TARGET_PS = 68.0
+FLOOR_PS = 60.0
+PORT_C = 1e-9
+TRIM_CODES = 8
+
+# search space
+INDUCTANCES = (2.6e-9,)
+MARGINS = (0.12,)
+L0_SLICES = (4,)
+LEVEL_TT = 0.80
+
+LEVELS = ["build/xschem/dl_var.spice", "build/xschem/dl_var4.spice", "build/xschem/trim.spice",
+          "build/xschem/tsel_drv.spice", "spice/trim_top.spice"]
+
+
+# ===========================================================================
+# ngspice inputs
+# ===========================================================================
+
+def signoff_run(corner, production):
+    """The attenuator's own bench at the corner, which leaves its header and extracted core."""
+    label = f"{corner}_production" if production else corner
+    folder = OUT / label
+    command = ["signoff", "sim", CONFIG, "atten_sp", "--corner", corner, "-j", "1", "--out", str(folder)]
+    if production:
+        command += list(PRODUCTION)
+    environment = dict(os.environ, PATH=f"{ROOT / '.venv' / 'bin'}:{os.environ['PATH']}")
+    done = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+    (OUT / f"{label}.log").write_text(done.stdout + done.stderr)
+    runs = sorted((folder / "spec" / "atten_sp").glob("*/run.sp"))
+    if done.returncode != 0 or len(runs) != 1:
+        raise MeasurementError(f"signoff sim atten_sp at {label} failed, see {OUT / (label + '.log')}")
+    return runs[0].parent
+
+
+def header_of(run_folder):
+    """The corner's model lines and condition, as the sign-off tool wrote them."""
+    lines = []
+    for line in (run_folder / "run.sp").read_text().splitlines():
+        if line.startswith(".include cells.spice"):
+            break
+        lines.append(line)
+    if not any(line.startswith(".temp") for line in lines) or not any(".lib" in line for line in lines):
+        raise MeasurementError(f"{run_folder / 'run.sp'} has no corner header")
+    text = "\n".join(lines)
+    temp = float(re.search(r"^\.temp\s+(\S+)", text, re.M).group(1))
+    vdd = float(re.search(r"^\.param vdd=(\S+)", text, re.M).group(1))
+    return lines, temp, vdd
+
+
+def attenuator_deck(header, cells, vcma):
+    lines = ["* attenuator core, 32 states", *header[1:], f".include {cells}",
+             *[f"v{k} p{k} 0 dc 0 ac 1 portnum {k} z0 50" for k in range(1, 5)],
+             f"cc1 p1 inp {PORT_C}", f"cc2 p2 outp {PORT_C}", f"cc3 p3 inn {PORT_C}", f"cc4 p4 outn {PORT_C}",
+             "vdd vdd 0 {vdd}", "vddl vddl 0 {vddl}", f"vcm vcms 0 {vcma:.5g}", "rcm vcms vcma 500",
+             "ccm vcma 0 20p", *[f"va{k} a{k} 0 0" for k in range(5)],
+             "xdut inp inn outp outn a0 a1 a2 a3 a4 vcma vdd vddl 0 at_core",
+             ".option method=gear reltol=1e-4", ".end"]
+    return "\n".join(lines)
+
+
+def attenuator_sweeps(session, header, cells, vcma, vddl):
+    """Half-circuit ABCD of the core in each state, its 1 nF port capacitors taken off."""
+    session.command("remcirc", check=False)
+    session.load(attenuator_deck(header, cells, vcma))
+    found = {}
+    for state in range(STATES):
+        for k in range(5):
+            session.command(f"alter va{k} dc={vddl if state >> k & 1 else 0}")
+        session.run(f"sp {SWEEP}")
+        frequency = session.vector("frequency").real
+        s = np.zeros((len(frequency), 4, 4), complex)
+        for i in range(4):
+            for j in range(4):
+                s[:, i, j] = session.vector(f"s_{i + 1}_{j + 1}")
+        session.command("destroy all")
+        # differential mode of INP/INN to OUTP/OUTN, 100 ohm, which is the 50 ohm half circuit
+        p = [0, 2, 1, 3]
+        s = s[:, p][:, :, p]
+        sdd = 0.5 * np.array([[s[:, 0, 0] - s[:, 0, 1] - s[:, 1, 0] + s[:, 1, 1],
+                               s[:, 0, 2] - s[:, 0, 3] - s[:, 1, 2] + s[:, 1, 3]],
+                              [s[:, 2, 0] - s[:, 2, 1] - s[:, 3, 0] + s[:, 3, 1],
+                               s[:, 2, 2] - s[:, 2, 3] - s[:, 3, 2] + s[:, 3, 3]]]).transpose(2, 0, 1)
+        port = ladder.series(1 / (1j * 2 * np.pi * frequency * PORT_C))
+        inverse = np.linalg.inv(port)
+        found[state] = inverse @ ladder.from_s(sdd) @ inverse
+    return frequency, found
+
+
+def fixture_deck(header):
+    """Slices on and over a grid of off levels under V_CMD, the kit's capacitors and the string."""
+    lines = ["* line part fixtures", *header[1:], *[f".include {ROOT / name}" for name in LEVELS],
+             "vdd vdd 0 dc {vdd}", "vrefs vrefs 0 dc {vref}", "rref vrefs vref 1k",
+             "vt0 t0 0 dc 0", "vt0b t0b 0 dc {vdd}", "vt1 t1 0 dc 0", "vt1b t1b 0 dc {vdd}",
+             "vt2 t2 0 dc {vdd}", "vt2b t2b 0 dc 0",
+             "xtop vref vcmd vcma vtrim t0 t0b t1 t1b t2 t2b vdd 0 trim_top"]
+    probes = {}
+
+    def varactor(name, leaf, level):
+        # gates at V_CMD, S/D at V_CMD - level, driven differentially
+        lines.extend([f"e{name}g {name}g 0 vcmd 0 1",
+                      f"v{name}p {name}g {name}p dc 0 ac 1",
+                      f"v{name}n {name}g {name}n dc 0 ac 1 180",
+                      f"e{name}s {name}e 0 vcmd 0 1"])
+        if level is None:
+            lines.append(f"v{name}o {name}s 0 dc 0")
+        else:
+            lines.append(f"v{name}o {name}e {name}s dc {level:.4f}")
+        lines.append(f"x{name} {name}p {name}n {name}s 0 {leaf}")
+        probes[(leaf, level)] = f"v{name}p"
+
+    for leaf in ladder.LEAVES:
+        varactor(f"{leaf}on", leaf, None)
+        for k, level in enumerate(OFF_LEVELS):
+            varactor(f"{leaf}off{k}", leaf, level)
+
+    for name, element in (("ma", "cap_cmim w=20e-6 l=20e-6"), ("mb", "cap_cmim w=60e-6 l=60e-6"),
+                          ("cp", "cparasitic c=100e-15")):
+        lines += [f"v{name} {name} 0 dc 0 ac 1", f"x{name} {name} 0 {element}"]
+        probes[name] = f"v{name}"
+    lines += ["e_b bdc 0 vcmd 0 1", "v_b bdc bp dc 0 ac 1", "xbias bp bdc 0 rppd w=0.5e-6 l=10e-6 b=0"]
+    probes["bias"] = "v_b"
+    lines += [".option method=gear reltol=1e-4", ".end"]
+    return "\n".join(lines), probes
+
+
+def fixtures(session, header):
+    deck, probes = fixture_deck(header)
+    session.command("remcirc", check=False)
+    session.load(deck)
+    session.run("op")
+    string = {"vcmd": float(session.vector("vcmd").real[0]), "vcma": float(session.vector("vcma").real[0])}
+    string["taps"] = [string["vcmd"] - float(session.vector(f"xtop.xtrim.tap{k}").real[0])
+                      for k in range(TRIM_CODES)]
+    session.command("destroy all")
+    session.run(f"ac {SWEEP}")
+    frequency = session.vector("frequency").real
+    current = {key: -np.asarray(session.vector(f"{probe}#branch"), complex) for key, probe in probes.items()}
+    session.command("destroy all")
+    w = 2 * np.pi * frequency
+    k = ladder.index_of(frequency, ladder.F0)
+    # MIM area and perimeter terms from two squares
+    ca, cb = (current[name][k].imag / w[k] for name in ("ma", "mb"))
+    sa, sb = 20e-6, 60e-6
+    perimeter = (ca * sb ** 2 - cb * sa ** 2) / (4 * sa * sb ** 2 - 4 * sb * sa ** 2)
+    area = (ca - 4 * sa * perimeter) / sa ** 2
+    # a side of the differential drive is the line's admittance to the virtual ground
+    slice_on = {leaf: current[(leaf, None)] for leaf in ladder.LEAVES}
+    slice_off = {leaf: np.array([current[(leaf, level)] for level in OFF_LEVELS]) for leaf in ladder.LEAVES}
+    # the bias resistor's far end sits on V_CMD, an AC ground
+    return frequency, slice_on, slice_off, (area, perimeter), current["cp"][k].imag / w[k] / 100e-15, \
+        current["bias"], string
+
+
+class Condition:
+    def __init__(self, corner, production, session):
+        self.corner = corner
+        self.production = production
+        run = signoff_run(corner, production)
+        header, self.temp, self.vdd = header_of(run)
+        vddl = float(re.search(r"^\.param vddl=(\S+)", "\n".join(header), re.M).group(1))
+        frequency, on, off, mim, cpar, bias, self.string = fixtures(session, header)
+        f_att, attenuator = attenuator_sweeps(session, header, run / "cells.spice", self.string["vcma"], vddl)
+        if not np.allclose(frequency, f_att):
+            raise MeasurementError("the fixtures and the attenuator ran on different sweeps")
+        self.parts = ladder.Parts(frequency, on, off, OFF_LEVELS, mim, cpar, bias, attenuator, 15e-15 * cpar)
+
+    @property
+    def label(self):
+        return f"{self.corner} at 27 C, 3.3 V" if self.production else f"{self.corner} at {self.temp:g} C, {self.vdd:g} V"
+
+    def tap_level(self, tap):
+        """Off level at a trim position; fractional positions interpolate between taps."""
+        taps = self.string["taps"]
+        k = min(int(tap), TRIM_CODES - 2)
+        t = tap - k
+        return (1 - t) * taps[k] + t * taps[k + 1] + getattr(self, "shift", 0.0)
+
+
+# ===========================================================================
+# reading and writing the line
+# ===========================================================================
+
+def read_line():
+    """The line as spice/dl.spice and its cells have it."""
+    dl = model.subckt(model.read_spice(ROOT / "spice" / "dl.spice"), "dl")
+    coil = model.subckt(model.read_spice(ROOT / "spice" / "coil_pair.spice"), "coil_pair")
+    cell = model.subckt(model.read_spice(ROOT / "spice" / "dl_cell.spice"), "dl_cell")
+    lcoil, kcoil = (model.value(coil.params[name], {}) for name in ("lcoil", "kcoil"))
+    cside = model.value(coil.params["cside"], {})
+
+    def node(net):
+        name = net.lower()
+        if name in ("inp", "inn"):
+            return "in"
+        return name[:-1] if name[-1] in "pn" else name
+
+    fixed, units, order, bottom_on_line = {}, {}, {}, None
+    for element in dl.elements:
+        if element.model == "dl_cell":
+            params = {**cell.params, **element.params}
+            side = model.value(params["wfix"], {}) if "wfix" in params else 0.0
+            fixed[node(element.nodes[2])] = side
+        elif element.model in ladder.LEAVES:
+            sd = element.nodes[2]
+            unit = units.setdefault(sd, {})
+            where = node(element.nodes[0])
+            unit[where] = unit.get(where, 0) + (4 if element.model == "dl_var4" else 1)
+        elif element.model == "dl_drv":
+            order[element.nodes[1]] = int(re.sub(r"\D", "", element.nodes[0]))
+        elif element.model == "cparasitic" and "bot" in element.name:
+            if element.nodes[0].startswith("inp"):
+                bottom_on_line = False
+            elif element.nodes[0].startswith("l0"):
+                bottom_on_line = True
+    if sorted(order.values()) != list(range(16)) or set(order) != set(units):
+        raise MeasurementError("dl.spice does not hold 16 units with one driver each")
+    ordered = [units[sd] for sd in sorted(units, key=lambda sd: order[sd])]
+    return ladder.Line(lcoil, kcoil, fixed, ordered, cside=cside, bottom_on_line=bool(bottom_on_line))
+
+
+# ===========================================================================
+# evaluation
+# ===========================================================================
+
+class Result:
+    pass
+
+
+def delays(parts, line, atten_states, off_level):
+    """Group delay in ps at every code for each state, shaped (states, 17)."""
+    f = parts.frequency
+    pick = [ladder.index_of(f, ladder.F0 - ladder.HALF_SPAN), ladder.index_of(f, ladder.F0 + ladder.HALF_SPAN)]
+    out = np.zeros((len(atten_states), 17))
+    for code in range(17):
+        line_m = line.abcd(parts, code, off_level)
+        for i, atten in enumerate(atten_states):
+            s = ladder.to_s(ladder.cascade(ladder.coupling(f[pick]), parts.attenuator[atten][pick],
+                                           ladder.shunt(1j * parts.omega[pick] * parts.wire), line_m[pick],
+                                           ladder.coupling(f[pick])))
+            out[i, code] = -np.angle(s[1, 1, 0] / s[0, 1, 0]) / (2 * np.pi * (f[pick][1] - f[pick][0])) * 1e12
+    return out
+
+
+def trim_position(parts, line, condition, fine=28):
+    """Trim position (fractional tap) whose range at reference attenuation is nearest the target."""
+    positions = np.linspace(0, TRIM_CODES - 1, fine)
+    ranges = []
+    for tap in positions:
+        d = delays(parts, line, [0], condition.tap_level(tap))[0]
+        ranges.append(d[16] - d[0])
+    ranges = np.array(ranges)
+    above = ranges >= FLOOR_PS
+    if not above.any():
+        return positions[int(np.argmax(ranges))], positions, ranges
+    choice = np.where(above, np.abs(ranges - TARGET_PS), np.inf)
+    return positions[int(np.argmin(choice))], positions, ranges
+
+
+def discrete_trim(line, production):
+    """Trim code as the production procedure picks it, from the string's own taps."""
+    ranges = []
+    for code in range(TRIM_CODES):
+        d = delays(production.parts, line, [0], production.tap_level(code))[0]
+        ranges.append(d[16] - d[0])
+    above = [code for code in range(TRIM_CODES) if ranges[code] >= FLOOR_PS]
+    if not above:
+        return int(np.argmax(ranges)), ranges
+    return min(above, key=lambda code: (abs(ranges[code] - TARGET_PS), code)), ranges
+
+
+def evaluate(line, production, corner_condition, tap=None, full=True):
+    """Figures of the line at one corner after trim (continuous unless tap is given)."""
+    r = Result()
+    if tap is None:
+        tap, r.positions, r.ranges = trim_position(production.parts, line, production)
+    r.tap = tap
+    parts = corner_condition.parts
+    level = corner_condition.tap_level(tap)
+    r.level = level
+    states = list(range(STATES)) if full else [0]
+    d = delays(parts, line, states, level)
+    r.delays = d
+    r.range = float((d[:, 16] - d[:, 0]).min())
+    steps = np.diff(d, axis=1)
+    r.step_max = float(steps.max())
+    r.step_min = float(steps.min())
+    r.step_ratio = float((steps.max(axis=1) / steps.mean(axis=1)).max())
+    r.reference_steps = steps[0]
+    # match: every code at reference, every state at codes 0 and 16
+    f = parts.frequency
+    band = (f >= 1e9 * (1 - 1e-9)) & (f <= 3e9 * (1 + 1e-9))
+    s11, s22 = -np.inf, -np.inf
+    keys = [(code, 0) for code in range(17)] + ([(code, a) for code in (0, 16) for a in range(1, STATES)] if full else [])
+    for code, atten in keys:
+        s = ladder.chain_s(parts, line, code, atten, level)
+        s11 = max(s11, float(ladder.db(s[band, 0, 0]).max()))
+        s22 = max(s22, float(ladder.db(s[band, 1, 1]).max()))
+    r.s11, r.s22 = s11, s22
+    k = ladder.index_of(f, ladder.F0)
+    r.loss = float(-ladder.db(ladder.chain_s(parts, line, 16, 0, level)[k, 1, 0]))
+    line_alone = ladder.to_s(line.abcd(parts, 16, level))
+    r.line_loss = float(-ladder.db(line_alone[k, 1, 0]))
+    atten_c = ladder.attenuator_output_c(parts, 0)
+    r.nodes = {}
+    r.window_miss = 0.0
+    for node in ladder.NODES:
+        low, high = ladder.window(line.inductance, node)
+        pair = []
+        for code in (0, 16):
+            c = line.capacitance(parts, node, code, level, atten_c)
+            pair.append((c, ladder.impedance(line.inductance, node, c)))
+            r.window_miss = max(r.window_miss, (low - c) / low, (c - high) / high)
+        r.nodes[node] = pair
+    return r
+
+
+def report(label, r, out=print):
+    out(f"{label}: trim position {r.tap:.2f}, off level {r.level * 1e3:.1f} mV, least range {r.range:.2f} ps, "
+        f"steps {r.step_min:.2f} to {r.step_max:.2f} ps (largest/mean {r.step_ratio:.2f}), "
+        f"S11 {r.s11:.2f} dB, S22 {r.s22:.2f} dB, chain loss {r.loss:.2f} dB, line loss {r.line_loss:.2f} dB")
+    out("  reference delays (ps): " + " ".join(f"{x:.2f}" for x in r.delays[0]))
+    out("  node  C code 0 (fF)  Z (ohm)   C code 16 (fF)  Z (ohm)")
+    for node, ((c0, z0), (c16, z16)) in r.nodes.items():
+        out(f"  {node:4s}  {c0 * 1e15:13.1f}  {z0:7.1f}   {c16 * 1e15:14.1f}  {z16:7.1f}")
+
+
+# ===========================================================================
+# the search
+# ===========================================================================
+
+def plan_nodes(parts, inductance, level, margin, l0_slices):
+    """Slices and fixed MIM side of each node, so that it spans its window less a margin at each end."""
+    k = ladder.index_of(parts.frequency, ladder.F0)
+    w = parts.omega[k]
+    swing = (parts.slice_on["dl_var4"][k] - parts.off("dl_var4", level)[k]).imag / w / 4
+    c_off = parts.off("dl_var4", level)[k].imag / w / 4
+    slices, fixed = {"l0": l0_slices}, {"l0": 0.0}
+    for node in ladder.NODES[1:]:
+        low, high = ladder.window(inductance, node)
+        c0, c16 = low * (1 + margin), high * (1 - margin)
+        n = int(round((c16 - c0) / swing))
+        own = parts.cparasitic * (20e-15 * (1 if node in ladder.ENDS else 2) + 10e-15) + n * c_off
+        area, perimeter = parts.mim
+        extra = max(c0 - own, 0.0)
+        side = (-4 * perimeter + np.sqrt(16 * perimeter ** 2 + 4 * area * extra)) / (2 * area)
+        slices[node], fixed[node] = n, round(float(side) * 1e8) / 1e8
+    return slices, fixed
+
+
+def split(total, weights):
+    """Integer shares of total in proportion to weights, largest remainders first."""
+    raw = np.asarray(weights, float) / np.sum(weights) * total
+    share = np.floor(raw).astype(int)
+    for k in np.argsort(-(raw - share))[:total - share.sum()]:
+        share[k] += 1
+    return [int(x) for x in share]
+
+
+def units_of(slices, weights, cell_order):
+    """Sixteen units in fill order. Unit u belongs to cell cell_order[u % 4], and each node's
+    slices are shared among the units of its two cells in proportion to their weights."""
+    cells = [cell_order[u % 4] for u in range(16)]
+    units = [{} for _ in range(16)]
+    for i, node in enumerate(ladder.NODES):
+        touching = [u for u in range(16) if cells[u] in (i - 1, i)]
+        for u, n in zip(touching, split(slices[node], [weights[u] for u in touching])):
+            if n:
+                units[u][node] = n
+    return units
+
+
+def node_gains(parts, line, level, states, probe=2):
+    """Delay a slice adds at each node at each code, averaged over the given attenuation states."""
+    base = delays(parts, line, states, level).mean(axis=0)
+    gains = np.zeros((len(ladder.NODES), 16))
+    for i, node in enumerate(ladder.NODES):
+        probed = ladder.Line(line.lcoil, line.kcoil, line.fixed, [{node: probe}] + line.units)
+        with_probe = delays(parts, probed, states, level).mean(axis=0)
+        gains[i] = (with_probe[1:] - base[:-1]) / probe
+    return gains
+
+
+def allocate(slices, cells, gains):
+    """Slices of each unit on its cell's two nodes, node totals held, steps made equal on the
+    linearised gains; least squares with the totals as heavily weighted rows."""
+    variables = [(u, i) for u in range(16) for i in (cells[u], cells[u] + 1)]
+    rows, target = [], []
+    total = sum(slices[node] * gains[i].mean() for i, node in enumerate(ladder.NODES))
+    for u in range(16):
+        rows.append([gains[i, u] if v == u else 0.0 for v, i in variables])
+        target.append(total / 16)
+    for i, node in enumerate(ladder.NODES):
+        rows.append([30.0 if j == i else 0.0 for _, j in variables])
+        target.append(30.0 * slices[node])
+    found = optimize.lsq_linear(np.array(rows), np.array(target), bounds=(0, np.inf)).x
+    units = [{} for _ in range(16)]
+    for i, node in enumerate(ladder.NODES):
+        members = [k for k, (_, j) in enumerate(variables) if j == i]
+        for k, n in zip(members, split(slices[node], [max(found[k], 1e-9) for k in members])):
+            if n:
+                units[variables[k][0]][node] = n
+    return units
+
+
+def grade(parts, inductance, fixed, slices, cell_order, level, rounds=5):
+    """Units of a fill order of the cells, graded on the step profile over the attenuation states.
+
+    The gains weight reference attenuation three times, and the round kept is the one whose
+    largest step over all 32 states is least.
+    """
+    cells = [cell_order[u % 4] for u in range(16)]
+    states = [0, 0, 0] + list(range(0, STATES, 3))
+    line = ladder.Line(inductance / 1.6, 0.6, fixed, units_of(slices, [1.0] * 16, cell_order))
+    best = None
+    for _ in range(rounds):
+        steps = np.diff(delays(parts, line, range(STATES), level), axis=1)
+        score = steps.max() + 10 * (steps.min() <= 0)
+        if best is None or score < best[0]:
+            best = (score, line)
+        line = ladder.Line(line.lcoil, line.kcoil, fixed, allocate(slices, cells, node_gains(parts, line, level, states)))
+    return best[1]
+
+
+def design(conditions, inductances, margins, l0_options, level_tt, out=print):
+    """Search of coil, node margins, L0 slices, fill order of the cells and grading."""
+    production, typical = conditions["tt"]
+    parts = typical.parts
+    candidates = []
+    for inductance, margin, l0_slices in itertools.product(inductances, margins, l0_options):
+        slices, fixed = plan_nodes(parts, inductance, level_tt, margin, l0_slices)
+        for cell_order in itertools.permutations(range(4)):
+            line = grade(parts, inductance, fixed, slices, cell_order, level_tt)
+            r = evaluate(line, production, typical, tap=None, full=True)
+            candidates.append((cost([r]), line, (inductance, margin, l0_slices, cell_order), r))
+    candidates.sort(key=lambda item: item[0])
+    out(f"searched {len(candidates)} lines at tt; best ten:")
+    for c, line, key, r in candidates[:10]:
+        out(f"  cost {c:7.2f}  L(1+k) {key[0] * 1e9:.2f} nH margin {key[1]:.2f} L0 slices {key[2]} "
+            f"cells {key[3]}: range {r.range:.2f}, step {r.step_min:.2f} to {r.step_max:.2f}, "
+            f"S11 {r.s11:.2f}, S22 {r.s22:.2f}, line loss {r.line_loss:.2f}, window {r.window_miss:+.3f}")
+    # the best few are judged at every corner
+    judged = []
+    for c, line, key, r in candidates[:6]:
+        results = [evaluate(line, *conditions[corner]) for corner in conditions]
+        judged.append((cost(results), line, key, results))
+    judged.sort(key=lambda item: item[0])
+    return judged[0]
+
+
+def cost(results):
+    """Scalar to minimise over the corners; the window and the rows come first."""
+    total = 0.0
+    for r in results:
+        total += 400 * max(0.0, r.window_miss + 0.02)
+        total += 10 * max(0.0, 64.0 - r.range)
+        total += 20 * max(0.0, r.step_max - 5.0) + 2 * max(0.0, r.step_ratio - 1.2)
+        total += 50 * max(0.0, 0.5 - r.step_min)
+        total += 5 * max(0.0, r.s11 + 12.0) + 5 * max(0.0, r.s22 + 12.5)
+        total += 1.0 * r.line_loss
+    return total
+
+
+def write_line(line, path, command):
+    """spice/dl.spice from a line, with the units in fill order."""
+    out = ["* ---------------------------------------------------------------------------",
+           "* dl.spice  four-cell varactor delay line with its DC block",
+           "* ---------------------------------------------------------------------------",
+           "",
+           f"* Generated by benches/line_design.py ({command}); edit the design script, not this file.",
+           "* Unit k is switched by thermometer bit k. Each unit is a dl_drv and its 5 um",
+           "* slices, laid as dl_var4 groups of four and single dl_var slices, on one or",
+           "* two adjacent nodes of its cell. Groups are repeated rather than given m=,",
+           "* which ngspice can drop on a subcircuit.",
+           "",
+           ".subckt dl INP INN OUTP OUTN " + " ".join(f"U{k}" for k in range(16)),
+           "+ VCMD VTRIM VSS",
+           "",
+           "* ---- DC block, 30 pF a line -------------------------------------------------",
+           "* The first terminal of cap_cmim is its top plate, so the bottom plate and its",
+           "* estimated load to substrate sit on the line side.",
+           f"xblkp  INP  L0P  cap_cmim    w={line.block_side * 1e6:g}u  l={line.block_side * 1e6:g}u  m=1",
+           f"xblkn  INN  L0N  cap_cmim    w={line.block_side * 1e6:g}u  l={line.block_side * 1e6:g}u  m=1",
+           f"xbotp  L0P  VSS  cparasitic  c={line.bottom_plate * 1e15:g}f",
+           f"xbotn  L0N  VSS  cparasitic  c={line.bottom_plate * 1e15:g}f",
+           "",
+           "* ---- line common mode, 5 kohm from VCMD at both ends ----------------------",
+           "xbias0p  L0P  VCMD  VSS  rppd  w=0.5e-6  l=10e-6  b=0  m=1",
+           "xbias0n  L0N  VCMD  VSS  rppd  w=0.5e-6  l=10e-6  b=0  m=1",
+           "xbias4p  OUTP  VCMD  VSS  rppd  w=0.5e-6  l=10e-6  b=0  m=1",
+           "xbias4n  OUTN  VCMD  VSS  rppd  w=0.5e-6  l=10e-6  b=0  m=1",
+           "",
+           "* ---- V_TRIM decoupling beside the units ------------------------------------",
+           "* MIM, because a long MOS decoupling capacitor has lost most of its",
+           "* capacitance to channel resistance by 1 GHz.",
+           "xdect  VTRIM  VSS  cap_cmim  w=50u  l=50u  m=1",
+           "",
+           "* ---- cells ------------------------------------------------------------------",
+           "* Each cell carries the fixed MIM of its output node; L0 has none, since the",
+           "* attenuator's output and the DC block's bottom plate already load it.",
+           ]
+    for k, node in enumerate(ladder.NODES[1:], start=1):
+        a, b = ladder.NODES[k - 1].upper(), node.upper()
+        side = line.fixed.get(node, 0.0)
+        out.append(f"xcell{k}  {a}P  {a}N  {b}P  {b}N  VSS  dl_cell  wfix={side * 1e6:.2f}u")
+    out += ["", "* ---- varactor units, in thermometer order ---------------------------------"]
+    for k, unit in enumerate(line.units):
+        where = ", ".join(f"{node.upper()} {n}" for node, n in sorted(unit.items(), key=lambda x: ladder.NODES.index(x[0])))
+        out += ["", f"* unit {k}: {where} slices", f"xdrv{k}  U{k}  SD{k}  VTRIM  VSS  dl_drv"]
+        j = 0
+        for node, n in sorted(unit.items(), key=lambda x: ladder.NODES.index(x[0])):
+            leaves = line.leaves(n)
+            for leaf in ("dl_var4", "dl_var"):
+                for _ in range(leaves[leaf]):
+                    out.append(f"xvar{k}_{j}  {node.upper()}P  {node.upper()}N  SD{k}  VSS  {leaf}")
+                    j += 1
+    out.append(".ends dl")
+    path.write_text("\n".join(out) + "\n")
+
+
+def load_conditions(corners, reuse):
+    """Both conditions of each corner, from ngspice or from the last run's record."""
+    OUT.mkdir(parents=True, exist_ok=True)
+    record = OUT / "conditions.pickle"
+    if reuse:
+        if not record.is_file():
+            raise MeasurementError(f"no record of a previous run in {record}")
+        conditions = pickle.loads(record.read_bytes())
+        missing = [corner for corner in corners if corner not in conditions]
+        if missing:
+            raise MeasurementError(f"the record holds no run at {', '.join(missing)}")
+        return conditions
+    session = Session(str(OUT / "ngspice.log"))
+    session.kit(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    conditions = {corner: (Condition(corner, True, session), Condition(corner, False, session))
+                  for corner in corners}
+    record.write_bytes(pickle.dumps(conditions))
+    return conditions
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("--check", action="store_true", help="figures of the line as it stands, no search")
+    parser.add_argument("--reuse", action="store_true", help="the last run's ngspice inputs, no new runs")
+    parser.add_argument("--write", action="store_true", help="write the chosen line to spice/dl.spice")
+    parser.add_argument("--shift", type=float, default=0.0, help="offset of every trim tap's off level, V")
+    args = parser.parse_args()
+    corners = args.corners.split(",")
+    conditions = load_conditions(corners, args.reuse)
+    for corner in corners:
+        for condition in conditions[corner]:
+            s = condition.string
+            print(f"{condition.label}: V_CMD {s['vcmd']:.4f} V, V_CMA {s['vcma']:.4f} V, off levels at taps (mV) "
+                  + " ".join(f"{x * 1e3:.1f}" for x in s["taps"]), flush=True)
+
+    for pair in conditions.values():
+        for condition in pair:
+            condition.shift = args.shift
+
+    if args.check:
+        line = read_line()
+    else:
+        cost_value, line, key, _ = design({corner: conditions[corner] for corner in corners},
+                                          INDUCTANCES, MARGINS, L0_SLICES, LEVEL_TT)
+        print(f"chosen: L(1+k) {key[0] * 1e9:.2f} nH, node margin {key[1]:.2f}, L0 slices {key[2]}, "
+              f"cell fill order {key[3]}, cost {cost_value:.2f}")
+        for k, unit in enumerate(line.units):
+            print(f"  unit {k}: " + ", ".join(f"{node} {n}" for node, n in unit.items()))
+        print("  fixed MIM sides (um): " + ", ".join(f"{node} {side * 1e6:.2f}" for node, side in line.fixed.items()))
+        if args.write:
+            write_line(line, ROOT / "spice" / "dl.spice", "make line-design")
+    for corner in corners:
+        production, at_corner = conditions[corner]
+        tap, ranges = discrete_trim(line, production)
+        print(f"{corner}: range at trim codes 0 to 7 (ps, production condition): "
+              + " ".join(f"{x:.2f}" for x in ranges) + f", chosen code {tap}")
+        report(corner, evaluate(line, production, at_corner, tap=tap, full=not args.check))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"line_design failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,83 @@
+# ---------------------------------------------------------------------------
+# test_ladder.py  ABCD cascade and impedance window of the line
+# ---------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from aligner import ladder
+from aligner.errors import MeasurementError
+
+
+def test_series_inductor_delay_and_sign():
+    # S21 = 2 R / (2 R + j w L) between R terminations: delay (L / 2R) / (1 + (w L / 2R)^2)
+    inductance, r = 4e-9, 50.0
+    frequency = np.arange(1e9, 3.01e9, 50e6)
+    s = ladder.to_s(ladder.series(1j * 2 * np.pi * frequency * inductance), r)
+    w = 2 * np.pi * 2e9
+    expected = (inductance / (2 * r)) / (1 + (w * inductance / (2 * r)) ** 2)
+    assert ladder.group_delay(frequency, s[:, 1, 0]) == pytest.approx(expected, rel=2e-3)
+    assert ladder.group_delay(frequency, np.conj(s[:, 1, 0])) == pytest.approx(-expected, rel=2e-3)
+
+
+def test_matched_lc_ladder_delay():
+    # pi sections with half shunts at the ends, well below cutoff: sections x sqrt(LC)
+    inductance, capacitance, sections = 5e-9, 2e-12, 4
+    z0 = math.sqrt(inductance / capacitance)
+    frequency = np.array([50e6, 100e6, 150e6])
+    w = 2 * np.pi * frequency
+    half = ladder.shunt(1j * w * capacitance / 2)
+    section = ladder.cascade(half, ladder.series(1j * w * inductance), half)
+    total = ladder.cascade(*[section] * sections)
+    s21 = ladder.to_s(total, z0)[:, 1, 0]
+    found = ladder.group_delay(frequency, s21, f0=100e6, half_span=50e6)
+    assert found == pytest.approx(sections * math.sqrt(inductance * capacitance), rel=2e-3)
+
+
+def test_s_and_abcd_round_trip():
+    frequency = np.array([1e9, 2e9])
+    w = 2 * np.pi * frequency
+    m = ladder.cascade(ladder.shunt(1j * w * 0.4e-12), ladder.series(3 + 1j * w * 2e-9),
+                       ladder.shunt(1j * w * 0.7e-12 + 1e-3))
+    assert np.allclose(ladder.from_s(ladder.to_s(m)), m)
+
+
+def test_node_in_and_out_of_window():
+    inductance = 2.0e-9
+    # interior: L/3600 to L/1600, about 0.556 to 1.25 pF
+    assert ladder.in_window(inductance, "l2", 0.8e-12)
+    assert not ladder.in_window(inductance, "l2", 0.5e-12)
+    assert not ladder.in_window(inductance, "l2", 1.3e-12)
+    # end node: half of it, so 0.8 pF is a 35 ohm half node
+    assert ladder.in_window(inductance, "l0", 0.4e-12)
+    assert not ladder.in_window(inductance, "l0", 0.8e-12)
+    assert ladder.impedance(inductance, "l0", 0.8e-12) == pytest.approx(35.36, abs=0.01)
+    assert ladder.impedance(inductance, "l1", 0.8e-12) == pytest.approx(50.0, abs=0.01)
+
+
+def test_unit_on_two_nodes_must_be_adjacent():
+    ladder.Line(1.6e-9, 0.6, {}, [{"l1": 4, "l2": 4}])
+    with pytest.raises(MeasurementError):
+        ladder.Line(1.6e-9, 0.6, {}, [{"l1": 4, "l3": 4}])
+
+
+def test_missing_attenuator_state_fails():
+    frequency = np.array([1.95e9, 2e9, 2.05e9])
+    y = np.zeros(3, complex)
+    parts = ladder.Parts(frequency, {"dl_var": y, "dl_var4": y}, {"dl_var": np.array([y, y]), "dl_var4": np.array([y, y])},
+                         [0.5, 0.6], (1.5e-3, 4e-11), 1.0, y, {0: ladder.series(np.zeros(3))}, 15e-15)
+    line = ladder.Line(1.6e-9, 0.6, {}, [])
+    with pytest.raises(MeasurementError):
+        ladder.chain_s(parts, line, 0, 5, 0.55)
+    with pytest.raises(MeasurementError):
+        parts.off("dl_var4", 0.9)
+
+
+def test_no_attenuator_at_all_fails():
+    frequency = np.array([2e9])
+    y = np.zeros(1, complex)
+    with pytest.raises(MeasurementError):
+        ladder.Parts(frequency, {"dl_var": y}, {"dl_var": np.array([y, y])}, [0.5, 0.6], (1.5e-3, 4e-11), 1.0,
+                     y, {}, 15e-15)
