@@ -56,8 +56,12 @@ def one_tone(deck, frequency_hz, phase_deg):
 
 def check_thermometer(time, wave, windows, codes, vddl):
     """Every window must see the decoder's outputs at its code's thermometer."""
+    if len(windows) != len(codes):
+        raise MeasurementError(f"{len(windows)} windows for {len(codes)} codes")
     for end, code in zip(windows, codes):
         inside = (time >= (end - chain.WINDOW_NS) * 1e-9) & (time <= end * 1e-9)
+        if not inside.any():
+            raise MeasurementError(f"no time point in the window ending at {end:g} ns")
         wrong = [k for k, node in enumerate(THERMOMETER)
                  if not (np.all(wave[node][inside] > 0.9 * vddl) if k < code
                          else np.all(wave[node][inside] < 0.1 * vddl))]
@@ -182,7 +186,7 @@ def main():
             print(f"small signal at code {code}: group delay {delay:.2f} ps, "
                   f"S21 phase at {args.tone_ghz:g} GHz {phase:.3f} deg")
         deck = one_tone(deck, args.tone_ghz * 1e9, args.tone_phase_deg)
-    probes = PROBES if args.tone_ghz is None else PROBES + THERMOMETER
+    probes = PROBES + THERMOMETER
     core.reload(deck)
     session = core.session
     session.command("save " + " ".join(f"v({node})" for node in probes))
@@ -192,9 +196,11 @@ def main():
     v_in, v_out = wave["sp1"] - wave["sn1"], wave["outp_port"] - wave["outn_port"]
     print(f"transient: {len(time)} time points to {stop:.0f} ns")
 
+    # A lost co-simulation output must fail the run rather than bend a delay.
     codes = [0] + [code for _, code in strobes]
+    check_thermometer(time, wave, windows, codes, corner.vddl)
+    print(f"decoder outputs match the code in all {len(windows)} windows")
     if args.tone_ghz is not None:
-        check_thermometer(time, wave, windows, codes, corner.vddl)
         tone_windows(args.tone_ghz * 1e9, time, v_in, v_out, windows, codes, reference, chosen)
         session.close()
         return

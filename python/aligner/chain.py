@@ -23,6 +23,10 @@ STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 # blocks are AC-coupled; VREF through 1 kohm.
 COUPLING = "50p"
 SWEEP = "sp lin 41 1e9 3e9"
+# 2 GHz group delay alone: the two points of its central difference and the centre
+GROUP_DELAY_SWEEP = "sp lin 3 1.95e9 2.05e9"
+PORTS = ("INP", "OUTP", "INN", "OUTN")
+TOP = "xdut"
 PRODUCTION = {"temp": 27.0, "vdd": 3.3, "vddl": 1.2}
 
 
@@ -94,11 +98,16 @@ def print_figures(figures):
         print(f"{name} = {value:.4g}")
 
 
+def core_nodes():
+    """Connections of the core instance in the core testbench, in the order of its ports."""
+    return (["inp", "inn", "outp", "outn"] + [f"th{k}" for k in range(16)] + [f"at{k}" for k in range(5)]
+            + [f"ts{k}" for k in range(3)] + ["vdd", "vddl", "0", "vref"])
+
+
 def core_deck(corner, ports=True, extra=""):
     """The analog core with every control held by a DC source at VDDL or VSS."""
     controls = [f"vth{k} th{k} 0 dc 0" for k in range(16)] + [f"vat{k} at{k} 0 dc 0" for k in range(5)] + \
                [f"vts{k} ts{k} 0 dc 0" for k in range(3)]
-    nodes = " ".join([f"th{k}" for k in range(16)] + [f"at{k}" for k in range(5)] + [f"ts{k}" for k in range(3)])
     lines = [
         "* aligner core testbench",
         includes(corner),
@@ -107,21 +116,12 @@ def core_deck(corner, ports=True, extra=""):
         "* controls",
         *controls,
         "",
-        f"xdut inp inn outp outn {nodes} vdd vddl 0 vref aligner_core",
+        f"{TOP} {' '.join(core_nodes())} aligner_core",
     ]
     if ports:
-        lines += [
-            "",
-            "* ports: INP, OUTP, INN, OUTN",
-            "vp1 p1 0 dc 0 ac 1 portnum 1 z0 50",
-            "vp2 p2 0 dc 0 ac 1 portnum 2 z0 50",
-            "vp3 p3 0 dc 0 ac 1 portnum 3 z0 50",
-            "vp4 p4 0 dc 0 ac 1 portnum 4 z0 50",
-            f"cc1 p1 inp {COUPLING}",
-            f"cc2 p2 outp {COUPLING}",
-            f"cc3 p3 inn {COUPLING}",
-            f"cc4 p4 outn {COUPLING}",
-        ]
+        lines += ["", "* ports: " + ", ".join(PORTS)]
+        lines += [f"vp{k} p{k} 0 dc 0 ac 1 portnum {k} z0 50" for k in range(1, 5)]
+        lines += [f"cc{k} p{k} {name.lower()} {COUPLING}" for k, name in enumerate(PORTS, start=1)]
     lines += [extra, ".option method=gear reltol=1e-4", ".end"]
     return "\n".join(lines)
 
@@ -138,7 +138,7 @@ def four_port(session, corner, analysis, state, name=None):
     if not np.all(np.isfinite(s)):
         raise MeasurementError(f"non-finite S-parameters in {state}")
     if name:
-        touchstone.write(str(corner.folder / name), frequency, s)
+        touchstone.write(str(corner.folder / name), frequency, s, PORTS)
     return rf.differential(rf.network(frequency, s))
 
 
@@ -186,21 +186,84 @@ class Core:
             self.session.command(f"alter vts{k} dc={high if trim >> k & 1 else 0}")
         self.state = (delay, atten, trim)
 
-    def sweep(self, name=None):
-        return four_port(self.session, self.corner, SWEEP, f"state {self.state}", name)
+    def sweep(self, name=None, analysis=SWEEP):
+        return four_port(self.session, self.corner, analysis, f"state {self.state}", name)
 
     def production_trim(self, atten=0):
         """Trim code searched at 27 C and 3.3 V for the process, as a shipped part is; the
         session is left at that condition."""
         self.at_production()
-        chosen, ranges, misses = trim.search(lambda code, delay: self.delay_ps(delay, atten, code)[0])
+        chosen, ranges, misses = trim.search(
+            lambda code, delay: self.delay_ps(delay, atten, code, analysis=GROUP_DELAY_SWEEP)[0])
         trim.report(ranges, chosen, misses, print)
         return chosen, ranges, misses
 
-    def delay_ps(self, delay, atten, trim, name=None):
+    def delay_ps(self, delay, atten, trim, name=None, analysis=SWEEP):
         self.set_codes(delay, atten, trim)
-        network = self.sweep(name)
+        network = self.sweep(name, analysis)
         return rf.group_delay(network) * 1e12, network
+
+    def parameter(self, expression):
+        self.session.command(f"let probe = {expression}")
+        value = float(self.session.vector("probe").real[0])
+        self.session.command("destroy all")
+        if not np.isfinite(value):
+            raise MeasurementError(f"{expression} is not a number")
+        return value
+
+    def node_capacitance(self, line, states, f0=2e9):
+        """Capacitance a side of each line node and each coil's inductance a side, in given states.
+
+        Every coil of the line is raised to 1 H for the run, so each node stands alone at f0 on its
+        own DC path, and its differential admittance is read from a one-point AC run with all the
+        node probes driven at once. The bench's coupling capacitors are raised to 1 uF, so that the
+        ports load the end nodes as plain 50 ohm without reactance of their own. Everything is
+        restored afterwards. Returns {state: {label: farad}} and the inductances in line order.
+        """
+        if not states:
+            raise MeasurementError("no state to measure the line nodes in")
+        inductors = [name for _, names, _ in line.coils for name in names]
+        saved = {name: self.parameter(f"@{name}[inductance]") for name in inductors}
+        coupling = {f"cc{k}": self.parameter(f"@cc{k}[capacitance]") for k in range(1, len(PORTS) + 1)}
+        found = {}
+        try:
+            for name in inductors:
+                self.session.command(f"alter {name} inductance=1")
+            for k in range(1, len(PORTS) + 1):
+                self.session.command(f"alter cc{k} capacitance=1e-6")
+                self.session.command(f"alter vp{k} acmag=0")
+            for k in range(len(line.nodes)):
+                self.session.command(f"alter iline{k} acmag=1")
+            omega = 2 * np.pi * f0
+            for state in states:
+                self.set_codes(*state)
+                self.session.run(f"ac lin 1 {f0:g} {f0:g}")
+                found[state] = {}
+                for label, positive, negative in line.nodes:
+                    voltage = self.session.vector(positive)[0] - self.session.vector(negative)[0]
+                    if not np.isfinite(voltage) or voltage == 0:
+                        raise MeasurementError(f"node {label} in state {state}: voltage {voltage}")
+                    found[state][label] = 2 * (1 / voltage).imag / omega
+                # with every coil at 1 H the coupling's mutual inductance equals its coefficient
+                coefficients = [self.parameter(f"@{name}[k]") for _, _, name in line.coils]
+                self.session.command("destroy all")
+        finally:
+            for name, value in saved.items():
+                self.session.command(f"alter {name} inductance={value:.9g}")
+            for name, value in coupling.items():
+                self.session.command(f"alter {name} capacitance={value:.9g}")
+            for k in range(1, len(PORTS) + 1):
+                self.session.command(f"alter vp{k} acmag=1")
+            for k in range(len(line.nodes)):
+                self.session.command(f"alter iline{k} acmag=0")
+            self.state = None
+        side = []
+        for (path, (first, second), _), k in zip(line.coils, coefficients):
+            if not 0 < k < 1:
+                raise MeasurementError(f"coil pair {path}: coupling {k} is not between 0 and 1")
+            # the N coil is wound against the P coil, so the differential mode adds the mutual inductance
+            side.append((saved[first] + saved[second]) / 2 + k * np.sqrt(saved[first] * saved[second]))
+        return found, side
 
     def node(self, name):
         """DC voltage of a node from an operating point."""
@@ -208,6 +271,144 @@ class Core:
         value = float(self.session.vector(name).real[0])
         self.session.command("destroy all")
         return value
+
+
+# ===========================================================================
+# line nodes from the netlist
+# ===========================================================================
+
+class Subcircuit:
+    """Ports, instances (name, connections, model) and other elements of one .subckt."""
+
+    def __init__(self, name, ports):
+        self.name = name
+        self.ports = ports
+        self.instances = []
+        self.elements = []
+
+
+def spice_lines(text):
+    """Logical lines of a SPICE file in lower case, comments dropped and continuations joined."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].strip().lower()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def read_subcircuits(paths):
+    subcircuits, current = {}, None
+    for path in paths:
+        with open(path) as stream:
+            for line in spice_lines(stream.read()):
+                words = line.split()
+                if words[0] == ".subckt":
+                    ports = [word for word in words[2:] if "=" not in word and word != "params:"]
+                    current = Subcircuit(words[1], ports)
+                    subcircuits[current.name] = current
+                elif words[0] == ".ends":
+                    current = None
+                elif current is not None and words[0].startswith("x"):
+                    connections = [word for word in words[1:] if "=" not in word]
+                    current.instances.append((words[0], connections[:-1], connections[-1]))
+                elif current is not None and not words[0].startswith("."):
+                    current.elements.append((words[0], words[1:]))
+    return subcircuits
+
+
+class Line:
+    """Nodes and coils of the delay line, in flattened ngspice names, in order from input to output.
+
+    The line is found as the chain of subcircuits that hold inductors (the coil pairs), each with its
+    ports in the order A+, A-, B+, B-. nodes holds (label, positive, negative); coils holds, for
+    each coil pair, the names of its inductors and of their coupling.
+    """
+
+    def __init__(self, subcircuits, top_model, top_nodes, top=TOP):
+        found = []
+        self._walk(subcircuits, top_model, [top], dict(zip(subcircuits[top_model].ports, top_nodes)), found)
+        if len(found) < 2:
+            raise MeasurementError(f"found {len(found)} coil pairs in {top_model}, not a line")
+        by_start = {}
+        for path, ends, inductors, couplings in found:
+            if len(inductors) != 2 or len(couplings) != 1:
+                raise MeasurementError(f"coil pair {'.'.join(path)} holds {len(inductors)} inductors and "
+                                       f"{len(couplings)} couplings, not two and one")
+            if ends[:2] in by_start:
+                raise MeasurementError(f"two coil pairs start at {ends[0]}")
+            by_start[ends[:2]] = (path, ends, inductors, couplings[0])
+        ends_b = {entry[1][2:] for entry in by_start.values()}
+        starts = [start for start in by_start if start not in ends_b]
+        if len(starts) != 1:
+            raise MeasurementError(f"the coil pairs do not form one line: {len(starts)} free ends")
+        pair, self.nodes, self.coils = starts[0], [], []
+        while pair in by_start:
+            path, ends, inductors, coupling = by_start.pop(pair)
+            self.nodes.append((self._label(pair[0]), *pair))
+            self.coils.append((".".join(path), inductors, coupling))
+            pair = ends[2:]
+        self.nodes.append((self._label(pair[0]), *pair))
+        if by_start:
+            raise MeasurementError(f"coil pairs off the line: {', '.join('.'.join(e[0]) for e in by_start.values())}")
+
+    @staticmethod
+    def _label(node):
+        leaf = node.split(".")[-1]
+        return (leaf[:-1] if leaf.endswith("p") else leaf).upper()
+
+    def _walk(self, subcircuits, model, path, ports, found):
+        subcircuit = subcircuits[model]
+
+        def where(node):
+            return ports.get(node, node if node == "0" else ".".join(path + [node]))
+
+        inductors = [name for name, _ in subcircuit.elements if name.startswith("l")]
+        if inductors:
+            if len(subcircuit.ports) < 4:
+                raise MeasurementError(f"coil subcircuit {model} has fewer than four ports")
+            ends = tuple(where(node) for node in subcircuit.ports[:4])
+            flat = ".".join(path)
+            found.append((path, ends, [f"l.{flat}.{name}" for name in inductors],
+                          [f"k.{flat}.{name}" for name, _ in subcircuit.elements if name.startswith("k")]))
+            return
+        for name, connections, child in subcircuit.instances:
+            if child not in subcircuits:
+                continue
+            if len(connections) != len(subcircuits[child].ports):
+                raise MeasurementError(f"{'.'.join(path + [name])}: {len(connections)} connections for "
+                                       f"{len(subcircuits[child].ports)} ports of {child}")
+            self._walk(subcircuits, child, path + [name],
+                       dict(zip(subcircuits[child].ports, map(where, connections))), found)
+
+
+def core_line(corner):
+    """The delay line of the core testbench, read from the netlists that the deck includes."""
+    return Line(read_subcircuits([corner.netlist] + [str(ROOT / name) for name in LEVELS]), "aligner_core",
+                core_nodes())
+
+
+def line_probes(line):
+    """Current sources across each line node, idle until node_capacitance drives them."""
+    return "\n".join(["* line node probes"] + [f"iline{k} {negative} {positive} dc 0 ac 0"
+                                                for k, (_, positive, negative) in enumerate(line.nodes)])
+
+
+def node_impedance(line, side_inductance, capacitance):
+    """sqrt(L/C) of each node, L being half of each neighbouring coil's inductance a side summed,
+    so that an end node takes sqrt(L/2C)."""
+    impedance = {}
+    for k, (label, _, _) in enumerate(line.nodes):
+        neighbours = [side_inductance[j] for j in (k - 1, k) if 0 <= j < len(side_inductance)]
+        value = capacitance[label]
+        if not np.isfinite(value) or value <= 0:
+            raise MeasurementError(f"node {label}: capacitance {value} is not positive")
+        impedance[label] = float(np.sqrt(sum(neighbours) / 2 / value))
+    return impedance
 
 
 # ===========================================================================

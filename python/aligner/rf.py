@@ -42,17 +42,22 @@ def s_db(network, port_out, port_in):
     return 20 * np.log10(np.abs(network.s[:, port_out, port_in]))
 
 
+def reflection_max_db(network, port, f_low=1e9, f_high=3e9):
+    """Largest |S(port, port)| in dB over a band of one sweep."""
+    band = (network.f >= f_low * (1 - 1e-9)) & (network.f <= f_high * (1 + 1e-9))
+    if not band.any():
+        raise MeasurementError("no point of the sweep lies in the band")
+    value = float(np.max(s_db(network, port, port)[band]))
+    if not np.isfinite(value):
+        raise MeasurementError(f"reflection at port {port + 1} is not finite")
+    return value
+
+
 def worst_s11_db(networks, f_low=1e9, f_high=3e9):
     """Worst input match in dB over a band and over a set of sweeps."""
     if not networks:
         raise MeasurementError("no sweep to judge S11 on")
-    worst = -np.inf
-    for network in networks:
-        band = (network.f >= f_low * (1 - 1e-9)) & (network.f <= f_high * (1 + 1e-9))
-        if not band.any():
-            raise MeasurementError("no point of the sweep lies in the band")
-        worst = max(worst, float(np.max(s_db(network, 0, 0)[band])))
-    return worst
+    return max(reflection_max_db(network, 0, f_low, f_high) for network in networks)
 
 
 def insertion_loss_db(network, f0=2e9):
