@@ -20,8 +20,8 @@ set pi4(r2)  {19.2 0.5}
 set pi4(c1)  9.34
 set pi2(s)   {112.3 13   0.45}
 set pi2(h)   {60   6    0.45}
-set pi2(r1)  {2    2.08}
-set pi2(r2)  {13.5 0.5}
+set pi2(r1)  {2    1.766}
+set pi2(r2)  {17.3 0.5}
 set pi2(c1)  7.63
 
 # Shunt-only cells: switch, arm resistor (w l), MIM across each arm half

@@ -19,11 +19,11 @@ C {iopin.sym} -300 -250 0 0 {name=p11 lab=SHU}
 C {lab_pin.sym} -300 -250 0 0 {name=l12 sig_type=std_logic lab=SHU}
 C {iopin.sym} -300 -280 0 0 {name=p13 lab=VSS}
 C {lab_pin.sym} -300 -280 0 0 {name=l14 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R2P w=13.5e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R2P w=17.3e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l15 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 0 30 0 0 {name=l16 sig_type=std_logic lab=OUTP}
-T {R2 14.8 ohm across the bypass, no arm switch: its loss in the reference state is R2 and Ron in parallel (Design of Programmable Phase Shifters and Attenuators in 130nm CMOS Technology, section 3.2, eq. 3.11)} -40 50 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=R2N w=13.5e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {R2 11.6 ohm across the bypass, no arm switch: its loss in the reference state is R2 and Ron in parallel (Design of Programmable Phase Shifters and Attenuators in 130nm CMOS Technology, section 3.2, eq. 3.11)} -40 50 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=R2N w=17.3e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -30 0 0 {name=l17 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 200 30 0 0 {name=l18 sig_type=std_logic lab=OUTN}
 T {R2 of line N} 160 50 0 0 0.25 0.25 {}
@@ -49,10 +49,10 @@ C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=RGSN w=0.5e-6 l=23.08e-6 model=rppd body
 C {lab_pin.sym} 1000 -30 0 0 {name=l29 sig_type=std_logic lab=SER}
 C {lab_pin.sym} 1000 30 0 0 {name=l30 sig_type=std_logic lab=GSN}
 T {gate bootstrap 12 kohm, above 10 kohm at ff_cold} 960 50 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R1AP w=2e-6 l=2.08e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R1AP w=2e-6 l=1.766e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=l31 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 1200 30 0 0 {name=l32 sig_type=std_logic lab=XA}
-T {half of R1 609.0 ohm, with the shunt Ron (Design of Programmable Phase Shifters and Attenuators in 130nm CMOS Technology, section 3.2, eq. 3.10)} 1160 50 0 0 0.25 0.25 {}
+T {half of R1 527.6 ohm, with the shunt Ron (Design of Programmable Phase Shifters and Attenuators in 130nm CMOS Technology, section 3.2, eq. 3.10)} 1160 50 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 0 0 0 {name=MHA l=0.45u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X ad=11.4p as=14.4p pd=62.28u ps=82.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1420 -30 0 0 {name=l33 sig_type=std_logic lab=XA}
@@ -60,7 +60,7 @@ C {lab_pin.sym} 1420 30 0 0 {name=l34 sig_type=std_logic lab=YA}
 C {lab_pin.sym} 1380 0 0 0 {name=l35 sig_type=std_logic lab=GHA}
 C {lab_pin.sym} 1420 0 0 0 {name=l36 sig_type=std_logic lab=VSS}
 T {shunt 60 um at the virtual ground, no RF swing} 1360 50 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=R1AN w=2e-6 l=2.08e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=R1AN w=2e-6 l=1.766e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -30 0 0 {name=l37 sig_type=std_logic lab=YA}
 C {lab_pin.sym} 1600 30 0 0 {name=l38 sig_type=std_logic lab=INN}
 T {other half of R1} 1560 50 0 0 0.25 0.25 {}
@@ -68,10 +68,10 @@ C {sg13g2_pr/rppd.sym} 1800 0 0 0 {name=RGHA w=0.5e-6 l=23.08e-6 model=rppd body
 C {lab_pin.sym} 1800 -30 0 0 {name=l39 sig_type=std_logic lab=SHU}
 C {lab_pin.sym} 1800 30 0 0 {name=l40 sig_type=std_logic lab=GHA}
 T {gate bootstrap 12 kohm, above 10 kohm at ff_cold} 1760 50 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 2000 0 0 0 {name=R1BP w=2e-6 l=2.08e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 0 0 0 {name=R1BP w=2e-6 l=1.766e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 -30 0 0 {name=l41 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 2000 30 0 0 {name=l42 sig_type=std_logic lab=XB}
-T {half of R1 609.0 ohm, as R1AP} 1960 50 0 0 0.25 0.25 {}
+T {half of R1 527.6 ohm, as R1AP} 1960 50 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2200 0 0 0 {name=MHB l=0.45u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X ad=11.4p as=14.4p pd=62.28u ps=82.88u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 2220 -30 0 0 {name=l43 sig_type=std_logic lab=XB}
@@ -79,7 +79,7 @@ C {lab_pin.sym} 2220 30 0 0 {name=l44 sig_type=std_logic lab=YB}
 C {lab_pin.sym} 2180 0 0 0 {name=l45 sig_type=std_logic lab=GHB}
 C {lab_pin.sym} 2220 0 0 0 {name=l46 sig_type=std_logic lab=VSS}
 T {shunt at the virtual ground, as MHA} 2160 50 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 2400 0 0 0 {name=R1BN w=2e-6 l=2.08e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2400 0 0 0 {name=R1BN w=2e-6 l=1.766e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 -30 0 0 {name=l47 sig_type=std_logic lab=YB}
 C {lab_pin.sym} 2400 30 0 0 {name=l48 sig_type=std_logic lab=OUTN}
 T {other half of R1} 2360 50 0 0 0.25 0.25 {}
