@@ -521,8 +521,8 @@ inputs up to about 0 dBm. No remedy was tried. A stiffer hold of the off
 units' S/D, or an off level further down the foot, would cut the growth,
 at a cost in trim range.
 
-1.29 Thermometer output lost in co-simulation (open)
-----------------------------------------------------
+1.29 Thermometer output lost in co-simulation
+---------------------------------------------
 
 One single-tone run at 9 dBm (2.05 GHz) read code 16 about 2 deg low. A
 rerun with the decoder's outputs probed showed TH14 never rising while TH15
@@ -531,9 +531,153 @@ reach. The runs are deterministic, so the same run repeats it, and starting
 the tone at 90 deg moved the transient's time steps and gave a clean run.
 The cause in d_cosim or the event handling of ngspice was not found. The
 single-tone mode of the main bench now checks every thermometer output
-against its code in every window and fails otherwise. The CI benches (main,
-main_walk) do not yet carry that check, so a lost unit, about 3 ps at code
-16, would pass there unseen. The case stands in the pending list.
+against its code in every window and fails otherwise. main and main_walk now
+carry the same check (benches/main.py), so a lost output fails the run
+instead of bending a figure. The cause of the lost output is still not
+known.
+
+1.30 Matched 2 dB cell
+----------------------
+
+With the 2, 1 and 0.5 dB cells all shunt-only, attenuation state 7 put
+3.5 dB of conductance across the attenuator's output node, which alone
+reflects about -9.6 dB, and the chain's S11 missed at ff_cold (1.16). The
+2 dB cell is now a matched pi cell (xschem/at_pi2.sch) in which R2 is placed
+directly across the series switch, with no arm switch, so its reference
+state loses only R2 in parallel with Ron. A third 260 um bypass of the kind
+the 8 and 4 dB cells use would have cost about 1.4 dB at ss_hot. The cells
+now run pi8, pi4, pi2, sh1, sh05 from the input, and the output node carries
+at most 1.56 dB of shunt-only conductance (ff_cold, atten_sp, extracted).
+
+The bridged cell's step falls by 0.39 to 0.46 dB from ff_cold to ss_hot,
+because the reference state's R2 in parallel with Ron rises with Ron while
+the attenuating state has no Ron in series to follow it. Shunt switches of
+60 um took out the shunt arm's part of that drift, and the rest was centred
+between the corners. R2 was then lowered from 14.8 to 11.6 ohm with R1
+re-centred, which gained 0.1 dB of chain S11 and 0.1 dB of loss. The 4 dB
+cell's shunt switch went from 6.2 to 10 um and every size was re-fitted over
+the four corners with the drawn wiring.
+
+.. list-table:: Extracted core alone after the change (atten_sp, signoff sim, one corner a run)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - RMS step error, worst frequency
+     - 0.175 dB
+     - 0.222 dB
+     - 0.223 dB
+     - 0.149 dB
+   * - Phase variation, 2 GHz
+     - 3.70 deg
+     - 3.57 deg
+     - 4.22 deg
+     - 3.63 deg
+   * - Reference loss, 2 GHz
+     - 2.26 dB
+     - 3.19 dB
+     - 2.28 dB
+     - 1.72 dB
+   * - Capacitance a side
+     - 739 fF
+     - 765 fF
+     - 748 fF
+     - 716 fF
+   * - S11, worst state
+     - -10.55 dB
+     - -9.75 dB
+     - -10.43 dB
+     - -10.83 dB
+
+The third bypass, the wider shunt switches and their wiring add about 140 fF
+a side. The first drawing of the new cell failed the kit's DRC on rules
+M2.b, TM1.b and MIM.e. The straps now meet the line at each switch's own
+strap centre, clear of the series gate route, and the MIM's top-plate link
+is the full plate width. In every cell the compensation MIMs now have their
+top plate on the line in both halves, which mends the mirrored halves of
+1.18.
+
+1.31 Core reflection set by the bypass resistance (open)
+--------------------------------------------------------
+
+At ss_hot the core alone reflects up to -9.75 dB (state 8, and -9.7 dB in
+its reference state), so no line behind it can bring the chain under
+-10 dB there. In the reference state the three bypassed cells put about
+35 ohm of series resistance in each line at ss_hot (two 260 um bypasses at
+3.51 kohm um, and R2 in parallel with the 2 dB cell's switch). Its
+differential input impedance is 157 - 40j ohm at 1 GHz and 106 - 71j ohm at
+3 GHz. The attempts below were screened by resizing devices in the extracted
+netlist with the drawn wiring held, and judged on the chain by the ABCD
+cascade of benches/line_design.py over all 32 states. The built case agreed
+with the full benches within 0.02 dB.
+
+.. list-table:: Attempts on the core's match at ss_hot (chain S11 by ABCD cascade)
+   :header-rows: 1
+
+   * - Attempt
+     - Chain S11 at ss_hot
+     - Result
+   * - pi8 bypass at 208 and 312 um
+     - -9.03 and -8.87 dB
+     - the 208 um case adds 0.21 dB of loss and 0.33 dB of step error
+   * - pi4 bypass at 208 and 312 um
+     - -8.81 and -9.10 dB
+     - rejected
+   * - pi2 switch at 90 and 135 um
+     - -8.97 and -9.05 dB
+     - rejected
+   * - shunt and arm switches at a tenth of their width, no wiring on the line
+     - -9.73 dB (core alone -10.51 dB)
+     - a bound, not a design
+   * - all drawn wiring removed
+     - core alone -9.95 dB
+     - a bound; the position of a capacitance barely matters
+   * - arm switches at 0.7 of their width, re-centred
+     - not judged
+     - the 8 and 4 dB bits 0.7 dB off at ss_hot
+   * - shunt switches at 0.6 of their width
+     - 0.03 to 0.04 dB better
+     - step error 0.24 to 0.25 dB at ss_hot
+   * - 2 dB cell R2 at 11.6 ohm, R1 re-centred
+     - -9.16 dB
+     - built
+
+Wider bypasses lose on capacitance what they gain on resistance, since the
+switch's Ron x C is fixed by the device. The row needs a lower-resistance
+bypass path: more gate drive than VDD - V_CMA at 3.0 V, an isolated-body
+switch, or fewer series switches in the reference path. None of these fits
+inside the attenuator as the specification draws it, so the s11 row stands
+in the pending list with its best figure. The chain's S22 at ss_hot misses
+for the same reason.
+
+1.32 Every code in every state on transistors
+---------------------------------------------
+
+chain_sp now measures the 2 GHz group delay of all 17 codes in all 32
+attenuation states after the trim search, and judges the delay rows over
+every state. The states outside the S11 row's own take three points (1.95,
+2.0 and 2.05 GHz), and the bench costs about 8 minutes a corner in place of
+1, mostly operating points (0.3 to 0.9 s a state, about two thirds of them
+with gmin stepping). Nodesets made it slower and gminsteps=0 much slower.
+
+Each line node's capacitance is read with every coil of the line raised to
+1 H and the bench's coupling capacitors to 1 uF, from one AC run at 2 GHz.
+The ports then load the end nodes as plain 50 ohm, and the attenuator's
+output is counted on L0. A probe first placed on xdut.xdl.outp loaded without
+error but sat on a new, floating node, because the line's OUTP is a port of
+the core; names are now resolved through the hierarchy. ngspice has no
+coefficient parameter on a coupling, and @k.NAME[k] reads 0 before the first
+analysis and the mutual inductance after it, so k is read while the coils
+are at 1 H.
+
+The old Touchstone writer passed a comment to a scikit-rf call that takes
+none, so any caller giving a comment would have crashed. Every Touchstone
+file of the benches and records now carries its port order in a comment
+line (1 INP, 2 OUTP, 3 INN, 4 OUTN), and the project's reader of that line
+(touchstone.port_order) fails on a file without one.
 
 2. Crossings outside the sign-off corners
 =========================================
