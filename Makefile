@@ -119,9 +119,10 @@ crossings: venv all
 # fill order over the 32 attenuation states and the four corners. Its inputs
 # come from ngspice at each corner (the extracted core's 32 states, the slices
 # on and over a grid of off levels, the kit's capacitors and the trim string);
-# it rewrites spice/dl.spice.
+# it rewrites spice/dl.spice, then runs chain_sp at tt on transistors and prints
+# the two side by side, state by state and node by node.
 line-design: venv all
-	PATH=$(CURDIR)/.venv/bin:$$PATH $(PYTHON) benches/line_design.py --write
+	PATH=$(CURDIR)/.venv/bin:$$PATH $(PYTHON) benches/line_design.py --write --chain
 
 # ---- records for the datasheet ---------------------------------------------
 

@@ -9,6 +9,7 @@ import os
 import pathlib
 import pickle
 import re
+import shutil
 import subprocess
 import sys
 
@@ -36,9 +37,13 @@ TRIM_CODES = 8
 
 # search space
 INDUCTANCES = (2.6e-9,)
-MARGINS = (0.12,)
-L0_SLICES = (4,)
-LEVEL_TT = 0.80
+MARGINS = (0.10,)
+L0_SLICES = (0,)
+LEVEL_TT = 0.76
+REFINED = 4
+UNIT_MAX = 16
+Z_FLOOR = 41.0
+Z_CEILING = 59.0
 
 LEVELS = ["build/xschem/dl_var.spice", "build/xschem/dl_var4.spice", "build/xschem/trim.spice",
           "build/xschem/tsel_drv.spice", "spice/trim_top.spice"]
@@ -258,34 +263,33 @@ class Result:
     pass
 
 
+def narrow(parts):
+    """The parts at the group delay's two points and F0 alone, kept with the parts."""
+    if getattr(parts, "narrowed", None) is None:
+        f = parts.frequency
+        keep = [ladder.index_of(f, ladder.F0 - ladder.HALF_SPAN), ladder.index_of(f, ladder.F0),
+                ladder.index_of(f, ladder.F0 + ladder.HALF_SPAN)]
+        parts.narrowed = ladder.Parts(
+            f[keep], {leaf: y[keep] for leaf, y in parts.slice_on.items()},
+            {leaf: y[:, keep] for leaf, y in parts.slice_off.items()}, parts.off_levels, parts.mim,
+            parts.cparasitic, parts.bias[keep], {state: m[keep] for state, m in parts.attenuator.items()},
+            parts.wire)
+        parts.narrowed.stack = np.array([parts.narrowed.attenuator[state] for state in range(STATES)])
+    return parts.narrowed
+
+
 def delays(parts, line, atten_states, off_level):
     """Group delay in ps at every code for each state, shaped (states, 17)."""
-    f = parts.frequency
-    pick = [ladder.index_of(f, ladder.F0 - ladder.HALF_SPAN), ladder.index_of(f, ladder.F0 + ladder.HALF_SPAN)]
-    out = np.zeros((len(atten_states), 17))
-    for code in range(17):
-        line_m = line.abcd(parts, code, off_level)
-        for i, atten in enumerate(atten_states):
-            s = ladder.to_s(ladder.cascade(ladder.coupling(f[pick]), parts.attenuator[atten][pick],
-                                           ladder.shunt(1j * parts.omega[pick] * parts.wire), line_m[pick],
-                                           ladder.coupling(f[pick])))
-            out[i, code] = -np.angle(s[1, 1, 0] / s[0, 1, 0]) / (2 * np.pi * (f[pick][1] - f[pick][0])) * 1e12
-    return out
-
-
-def trim_position(parts, line, condition, fine=28):
-    """Trim position (fractional tap) whose range at reference attenuation is nearest the target."""
-    positions = np.linspace(0, TRIM_CODES - 1, fine)
-    ranges = []
-    for tap in positions:
-        d = delays(parts, line, [0], condition.tap_level(tap))[0]
-        ranges.append(d[16] - d[0])
-    ranges = np.array(ranges)
-    above = ranges >= FLOOR_PS
-    if not above.any():
-        return positions[int(np.argmax(ranges))], positions, ranges
-    choice = np.where(above, np.abs(ranges - TARGET_PS), np.inf)
-    return positions[int(np.argmin(choice))], positions, ranges
+    small = narrow(parts)
+    f = small.frequency
+    ends = [0, 2]
+    port = ladder.coupling(f[ends])
+    wire = ladder.shunt(1j * small.omega[ends] * small.wire)
+    line_m = line.abcd_codes(small, off_level)[:, ends]
+    atten = small.stack[list(atten_states)][:, ends]
+    total = port @ atten[:, None] @ wire @ line_m[None] @ port
+    s21 = ladder.to_s(total)[..., 1, 0]
+    return -np.angle(s21[..., 1] / s21[..., 0]) / (2 * np.pi * (f[2] - f[0])) * 1e12
 
 
 def discrete_trim(line, production):
@@ -300,16 +304,14 @@ def discrete_trim(line, production):
     return min(above, key=lambda code: (abs(ranges[code] - TARGET_PS), code)), ranges
 
 
-def evaluate(line, production, corner_condition, tap=None, full=True):
-    """Figures of the line at one corner after trim (continuous unless tap is given)."""
+def evaluate(line, production, corner_condition, tap):
+    """Figures of the line at one corner at a trim code, over every attenuation state."""
     r = Result()
-    if tap is None:
-        tap, r.positions, r.ranges = trim_position(production.parts, line, production)
     r.tap = tap
     parts = corner_condition.parts
     level = corner_condition.tap_level(tap)
     r.level = level
-    states = list(range(STATES)) if full else [0]
+    states = list(range(STATES))
     d = delays(parts, line, states, level)
     r.delays = d
     r.range = float((d[:, 16] - d[:, 0]).min())
@@ -322,7 +324,7 @@ def evaluate(line, production, corner_condition, tap=None, full=True):
     f = parts.frequency
     band = (f >= 1e9 * (1 - 1e-9)) & (f <= 3e9 * (1 + 1e-9))
     s11, s22 = -np.inf, -np.inf
-    keys = [(code, 0) for code in range(17)] + ([(code, a) for code in (0, 16) for a in range(1, STATES)] if full else [])
+    keys = [(code, 0) for code in range(17)] + [(code, a) for code in (0, 16) for a in range(1, STATES)]
     for code, atten in keys:
         s = ladder.chain_s(parts, line, code, atten, level)
         s11 = max(s11, float(ladder.db(s[band, 0, 0]).max()))
@@ -332,17 +334,18 @@ def evaluate(line, production, corner_condition, tap=None, full=True):
     r.loss = float(-ladder.db(ladder.chain_s(parts, line, 16, 0, level)[k, 1, 0]))
     line_alone = ladder.to_s(line.abcd(parts, 16, level))
     r.line_loss = float(-ladder.db(line_alone[k, 1, 0]))
-    atten_c = ladder.attenuator_output_c(parts, 0)
     r.nodes = {}
     r.window_miss = 0.0
     for node in ladder.NODES:
         low, high = ladder.window(line.inductance, node)
         pair = []
         for code in (0, 16):
-            c = line.capacitance(parts, node, code, level, atten_c)
+            c = line.capacitance(parts, node, code, level)
             pair.append((c, ladder.impedance(line.inductance, node, c)))
             r.window_miss = max(r.window_miss, (low - c) / low, (c - high) / high)
         r.nodes[node] = pair
+    impedances = [z for pair in r.nodes.values() for _, z in pair]
+    r.z_min, r.z_max = min(impedances), max(impedances)
     return r
 
 
@@ -371,7 +374,7 @@ def plan_nodes(parts, inductance, level, margin, l0_slices):
         low, high = ladder.window(inductance, node)
         c0, c16 = low * (1 + margin), high * (1 - margin)
         n = int(round((c16 - c0) / swing))
-        own = parts.cparasitic * (20e-15 * (1 if node in ladder.ENDS else 2) + 10e-15) + n * c_off
+        own = 20e-15 * (1 if node in ladder.ENDS else 2) + parts.cparasitic * 10e-15 + n * c_off
         area, perimeter = parts.mim
         extra = max(c0 - own, 0.0)
         side = (-4 * perimeter + np.sqrt(16 * perimeter ** 2 + 4 * area * extra)) / (2 * area)
@@ -401,93 +404,259 @@ def units_of(slices, weights, cell_order):
     return units
 
 
-def node_gains(parts, line, level, states, probe=2):
-    """Delay a slice adds at each node at each code, averaged over the given attenuation states."""
-    base = delays(parts, line, states, level).mean(axis=0)
-    gains = np.zeros((len(ladder.NODES), 16))
+def state_gains(parts, line, level, probe=2):
+    """Delay that switching one slice on adds at each node, code and attenuation state, shaped
+    (nodes, states, 16): a probe unit on from code 1 against the same probe left off."""
+    gains = np.zeros((len(ladder.NODES), STATES, 16))
     for i, node in enumerate(ladder.NODES):
-        probed = ladder.Line(line.lcoil, line.kcoil, line.fixed, [{node: probe}] + line.units)
-        with_probe = delays(parts, probed, states, level).mean(axis=0)
-        gains[i] = (with_probe[1:] - base[:-1]) / probe
+        first = ladder.Line(line.lcoil, line.kcoil, line.fixed, [{node: probe}] + line.units, cside=line.cside,
+                            bottom_on_line=line.bottom_on_line)
+        last = ladder.Line(line.lcoil, line.kcoil, line.fixed, line.units + [{node: probe}], cside=line.cside,
+                           bottom_on_line=line.bottom_on_line)
+        on = delays(parts, first, range(STATES), level)
+        off = delays(parts, last, range(STATES), level)
+        gains[i] = (on[:, 1:17] - off[:, :16]) / probe
     return gains
 
 
-def allocate(slices, cells, gains):
-    """Slices of each unit on its cell's two nodes, node totals held, steps made equal on the
-    linearised gains; least squares with the totals as heavily weighted rows."""
+def minimax_allocate(slices, cells, gains, current=None, reach=None, floor=1.0, seconds=20):
+    """Slices of each unit on its cell's two nodes, node totals held, the largest linearised step
+    over every state at every judge made least: a mixed-integer program in whole slices, each
+    unit's count kept within reach of the current one where both are given."""
     variables = [(u, i) for u in range(16) for i in (cells[u], cells[u] + 1)]
-    rows, target = [], []
-    total = sum(slices[node] * gains[i].mean() for i, node in enumerate(ladder.NODES))
-    for u in range(16):
-        rows.append([gains[i, u] if v == u else 0.0 for v, i in variables])
-        target.append(total / 16)
-    for i, node in enumerate(ladder.NODES):
-        rows.append([30.0 if j == i else 0.0 for _, j in variables])
-        target.append(30.0 * slices[node])
-    found = optimize.lsq_linear(np.array(rows), np.array(target), bounds=(0, np.inf)).x
+    count = len(variables) + 1
+    rows = []
+    for g in gains:
+        for u in range(16):
+            block = np.zeros((STATES, count))
+            for k, (v, i) in enumerate(variables):
+                if v == u:
+                    block[:, k] = g[i, :, u]
+            rows.append(block)
+    steps = np.vstack(rows)
+    below = steps.copy()
+    below[:, -1] = -1.0
+    equal = np.array([[1.0 if j == i else 0.0 for _, j in variables] + [0.0] for i in range(len(ladder.NODES))])
+    # the driver bench drives the heaviest unit the line may hold
+    heaviest = np.array([[1.0 if v == u else 0.0 for v, _ in variables] + [0.0] for u in range(16)])
+    totals = np.array([slices[node] for node in ladder.NODES], float)
+    constraints = [optimize.LinearConstraint(below, -np.inf, 0.0),
+                   optimize.LinearConstraint(steps[:, :-1] @ np.eye(count)[:-1], floor, np.inf),
+                   optimize.LinearConstraint(equal, totals, totals),
+                   optimize.LinearConstraint(heaviest, 0.0, UNIT_MAX)]
+    objective = np.zeros(count)
+    objective[-1] = 1.0
+    integrality = np.ones(count)
+    integrality[-1] = 0
+    low, high = np.zeros(count), np.full(count, np.inf)
+    if current is not None and reach is not None:
+        for k, (u, i) in enumerate(variables):
+            held = current[u].get(ladder.NODES[i], 0)
+            low[k], high[k] = max(0, held - reach), held + reach
+    found = optimize.milp(objective, constraints=constraints, integrality=integrality,
+                          bounds=optimize.Bounds(low, high), options={"time_limit": seconds})
+    if found.x is None:
+        return None
     units = [{} for _ in range(16)]
-    for i, node in enumerate(ladder.NODES):
-        members = [k for k, (_, j) in enumerate(variables) if j == i]
-        for k, n in zip(members, split(slices[node], [max(found[k], 1e-9) for k in members])):
-            if n:
-                units[variables[k][0]][node] = n
+    for k, (u, i) in enumerate(variables):
+        n = int(round(found.x[k]))
+        if n:
+            units[u][ladder.NODES[i]] = n
     return units
 
 
-def grade(parts, inductance, fixed, slices, cell_order, level, rounds=5):
-    """Units of a fill order of the cells, graded on the step profile over the attenuation states.
-
-    The gains weight reference attenuation three times, and the round kept is the one whose
-    largest step over all 32 states is least.
-    """
+def grade_minimax(judges, inductance, fixed, slices, cell_order, rounds=8):
+    """Units of a fill order of the cells, graded on the linearised step profile over every state
+    at every judge. The first round is free; later ones move each unit by a few slices at most
+    around the best line so far, and the reach shrinks when a round does not improve it."""
     cells = [cell_order[u % 4] for u in range(16)]
-    states = [0, 0, 0] + list(range(0, STATES, 3))
     line = ladder.Line(inductance / 1.6, 0.6, fixed, units_of(slices, [1.0] * 16, cell_order))
-    best = None
+    best = (step_score(line, judges), line)
+    reach = None
     for _ in range(rounds):
-        steps = np.diff(delays(parts, line, range(STATES), level), axis=1)
-        score = steps.max() + 10 * (steps.min() <= 0)
-        if best is None or score < best[0]:
-            best = (score, line)
-        line = ladder.Line(line.lcoil, line.kcoil, fixed, allocate(slices, cells, node_gains(parts, line, level, states)))
+        gains = [state_gains(parts, best[1], level) for parts, level, _ in judges]
+        units = minimax_allocate(slices, cells, gains, best[1].units, reach)
+        if units is not None and all(units):
+            line = ladder.Line(line.lcoil, line.kcoil, fixed, units)
+            score = step_score(line, judges)
+            if score < best[0] - 1e-3:
+                best = (score, line)
+                reach = 3 if reach is None else reach
+                continue
+        reach = 3 if reach is None else reach - 1
+        if reach < 1:
+            break
     return best[1]
 
 
+def match_codes(parts, line, level, atten=0):
+    """Worst S11 and S22 over 1 to 3 GHz at each code in one attenuation state, in dB."""
+    f = parts.frequency
+    port = ladder.coupling(f)
+    wire = ladder.shunt(1j * parts.omega * parts.wire)
+    s = ladder.to_s(port @ parts.attenuator[atten] @ wire @ line.abcd_codes(parts, level) @ port)
+    return ladder.db(s[..., 0, 0]).max(axis=1), ladder.db(s[..., 1, 1]).max(axis=1)
+
+
+def step_score(line, judges, soft=0.15):
+    """Soft largest step over every state and code at each judge, worst judge first. A judge is
+    (parts, off level, floor): the intermediate codes' match at reference may not rise above the
+    floor, which is the end codes' match over every state or -10.5 dB, whichever is higher."""
+    scores = []
+    for parts, level, floor in judges:
+        steps = np.diff(delays(parts, line, range(STATES), level), axis=1)
+        top = steps.max()
+        smooth = top + soft * np.log(np.exp((steps - top) / soft).sum())
+        s11, s22 = match_codes(parts, line, level)
+        smooth += 10 * max(0.0, s11.max() - floor[0]) + 10 * max(0.0, s22.max() - floor[1])
+        scores.append(smooth + 30 * max(0.0, 1.0 - steps.min()))
+    return max(scores) + 0.2 * sum(scores)
+
+
+def judge(line, production, corner_condition):
+    """A refine judge at one corner: its parts, the trimmed off level and the match floor."""
+    tap, _ = discrete_trim(line, production)
+    parts, level = corner_condition.parts, corner_condition.tap_level(tap)
+    ends = [match_codes(parts, line, level, atten) for atten in range(STATES)]
+    floor = [max(-10.5, max(float(m[which][[0, 16]].max()) for m in ends)) for which in (0, 1)]
+    return parts, level, floor
+
+
+def anneal(line, cells, judges, moves=3000, start=0.3, end=0.005, seed=7):
+    """Annealing on the grading with the moves of refine, drawn at random with a fixed seed; the
+    best line met is returned."""
+    random = np.random.default_rng(seed)
+    units = [dict(unit) for unit in line.units]
+    cells = list(cells)
+
+    def build(candidate):
+        return ladder.Line(line.lcoil, line.kcoil, line.fixed, candidate, cside=line.cside,
+                           bottom_on_line=line.bottom_on_line)
+
+    score = step_score(build(units), judges)
+    best = (score, units, list(cells))
+    for move in range(moves):
+        temperature = start * (end / start) ** (move / moves)
+        trial, trial_cells = [dict(unit) for unit in units], list(cells)
+        if random.random() < 0.7:
+            a = int(random.integers(16))
+            node = ladder.NODES[cells[a] + int(random.integers(2))]
+            if not trial[a].get(node, 0):
+                continue
+            i = ladder.NODES.index(node)
+            sharing = [u for u in range(16) if u != a and i in (cells[u], cells[u] + 1)]
+            b = sharing[int(random.integers(len(sharing)))]
+            trial[a][node] -= 1
+            if not trial[a][node]:
+                del trial[a][node]
+            if not trial[a]:
+                continue
+            trial[b][node] = trial[b].get(node, 0) + 1
+            if sum(trial[b].values()) > UNIT_MAX:
+                continue
+        else:
+            a, b = (int(x) for x in random.choice(16, 2, replace=False))
+            trial[a], trial[b] = trial[b], trial[a]
+            trial_cells[a], trial_cells[b] = trial_cells[b], trial_cells[a]
+        value = step_score(build(trial), judges)
+        if value < score or random.random() < np.exp((score - value) / temperature):
+            score, units, cells = value, trial, trial_cells
+            if score < best[0]:
+                best = (score, units, list(cells))
+    return build(best[1]), best[2]
+
+
+def refine(line, cells, judges, sweeps=12, out=print):
+    """Local search on the grading: one slice moved between two units on a node they share, or two
+    units swapped in the fill order, kept where the score over every state at every judge falls.
+    The moves keep each node's total, so codes 0 and 16, the range, the match and the trim stay."""
+    units = [dict(unit) for unit in line.units]
+    cells = list(cells)
+
+    def build(candidate):
+        return ladder.Line(line.lcoil, line.kcoil, line.fixed, candidate, cside=line.cside,
+                           bottom_on_line=line.bottom_on_line)
+
+    best = step_score(build(units), judges)
+    for sweep in range(sweeps):
+        improved = False
+        for i, node in enumerate(ladder.NODES):
+            sharing = [u for u in range(16) if i in (cells[u], cells[u] + 1)]
+            for a, b in itertools.permutations(sharing, 2):
+                if units[a].get(node, 0) == 0:
+                    continue
+                trial = [dict(unit) for unit in units]
+                trial[a][node] -= 1
+                if not trial[a][node]:
+                    del trial[a][node]
+                trial[b][node] = trial[b].get(node, 0) + 1
+                if not trial[a] or sum(trial[b].values()) > UNIT_MAX:
+                    continue
+                score = step_score(build(trial), judges)
+                if score < best - 1e-4:
+                    best, units, improved = score, trial, True
+        for a, b in itertools.combinations(range(16), 2):
+            trial = list(units)
+            trial[a], trial[b] = trial[b], trial[a]
+            score = step_score(build(trial), judges)
+            if score < best - 1e-4:
+                best, units, improved = score, trial, True
+                cells[a], cells[b] = cells[b], cells[a]
+        out(f"    refine sweep {sweep + 1}: score {best:.3f}", flush=True)
+        if not improved:
+            break
+    return build(units), cells
+
+
 def design(conditions, inductances, margins, l0_options, level_tt, out=print):
-    """Search of coil, node margins, L0 slices, fill order of the cells and grading."""
+    """Search of coil, node margins, L0 slices, fill order of the cells and grading.
+
+    Every fill order of the cells is graded by the mixed-integer program at every corner; the
+    best few are annealed and refined on the exact step profile over every attenuation state at
+    every corner, and judged at every corner after trim.
+    """
     production, typical = conditions["tt"]
     parts = typical.parts
     candidates = []
     for inductance, margin, l0_slices in itertools.product(inductances, margins, l0_options):
         slices, fixed = plan_nodes(parts, inductance, level_tt, margin, l0_slices)
+        out("node slices: " + ", ".join(f"{node} {n}" for node, n in slices.items()), flush=True)
+        graded = []
         for cell_order in itertools.permutations(range(4)):
-            line = grade(parts, inductance, fixed, slices, cell_order, level_tt)
-            r = evaluate(line, production, typical, tap=None, full=True)
-            candidates.append((cost([r]), line, (inductance, margin, l0_slices, cell_order), r))
+            start = ladder.Line(inductance / 1.6, 0.6, fixed, units_of(slices, [1.0] * 16, cell_order))
+            # the trim and the end codes do not move with the grading, so one set of judges serves
+            judges = [judge(start, *conditions[corner]) for corner in conditions]
+            line = grade_minimax(judges, inductance, fixed, slices, cell_order)
+            graded.append((step_score(line, judges), cell_order, line, judges))
+        graded.sort(key=lambda item: item[0])
+        for score, cell_order, line, judges in graded[:REFINED]:
+            cells = [cell_order[u % 4] for u in range(16)]
+            line, cells = anneal(line, cells, judges)
+            line, _ = refine(line, cells, judges, out=lambda *a, **k: None)
+            results = [evaluate(line, production_of, at_corner, tap=discrete_trim(line, production_of)[0])
+                       for production_of, at_corner in conditions.values()]
+            key = (inductance, margin, l0_slices, cell_order)
+            candidates.append((cost(results), line, key, results))
+            worst = {name: max(getattr(r, name) for r in results) for name in ("step_max", "s11", "s22", "loss")}
+            out(f"  cost {candidates[-1][0]:7.2f}  L(1+k) {inductance * 1e9:.2f} nH margin {margin:.2f} "
+                f"L0 slices {l0_slices} cells {cell_order} (graded {score:.2f}, annealed "
+                f"{step_score(line, judges):.2f}): least range {min(r.range for r in results):.2f}, "
+                f"largest step {worst['step_max']:.2f}, smallest {min(r.step_min for r in results):.2f}, "
+                f"S11 {worst['s11']:.2f}, S22 {worst['s22']:.2f}, loss {worst['loss']:.2f}, "
+                f"nodes {min(r.z_min for r in results):.1f} to {max(r.z_max for r in results):.1f} ohm", flush=True)
     candidates.sort(key=lambda item: item[0])
-    out(f"searched {len(candidates)} lines at tt; best ten:")
-    for c, line, key, r in candidates[:10]:
-        out(f"  cost {c:7.2f}  L(1+k) {key[0] * 1e9:.2f} nH margin {key[1]:.2f} L0 slices {key[2]} "
-            f"cells {key[3]}: range {r.range:.2f}, step {r.step_min:.2f} to {r.step_max:.2f}, "
-            f"S11 {r.s11:.2f}, S22 {r.s22:.2f}, line loss {r.line_loss:.2f}, window {r.window_miss:+.3f}")
-    # the best few are judged at every corner
-    judged = []
-    for c, line, key, r in candidates[:6]:
-        results = [evaluate(line, *conditions[corner]) for corner in conditions]
-        judged.append((cost(results), line, key, results))
-    judged.sort(key=lambda item: item[0])
-    return judged[0]
+    return candidates[0]
 
 
 def cost(results):
     """Scalar to minimise over the corners; the window and the rows come first."""
     total = 0.0
     for r in results:
-        total += 400 * max(0.0, r.window_miss + 0.02)
+        total += 20 * max(0.0, Z_FLOOR - r.z_min) + 20 * max(0.0, r.z_max - Z_CEILING)
         total += 10 * max(0.0, 64.0 - r.range)
-        total += 20 * max(0.0, r.step_max - 5.0) + 2 * max(0.0, r.step_ratio - 1.2)
+        total += r.step_max + 20 * max(0.0, r.step_max - 5.5) + 100 * max(0.0, r.step_max - 6.0)
         total += 50 * max(0.0, 0.5 - r.step_min)
-        total += 5 * max(0.0, r.s11 + 12.0) + 5 * max(0.0, r.s22 + 12.5)
+        total += 5 * max(0.0, r.s11 + 10.5) + 5 * max(0.0, r.s22 + 10.5) + 20 * max(0.0, r.loss - 5.5)
         total += 1.0 * r.line_loss
     return total
 
@@ -535,6 +704,9 @@ def write_line(line, path, command):
         side = line.fixed.get(node, 0.0)
         out.append(f"xcell{k}  {a}P  {a}N  {b}P  {b}N  VSS  dl_cell  wfix={side * 1e6:.2f}u")
     out += ["", "* ---- varactor units, in thermometer order ---------------------------------"]
+    if not line.slices_on("l0"):
+        out += ["* No unit reaches L0, because the attenuator's output seen through the DC block",
+                "* already holds that node near the low end of its impedance window."]
     for k, unit in enumerate(line.units):
         where = ", ".join(f"{node.upper()} {n}" for node, n in sorted(unit.items(), key=lambda x: ladder.NODES.index(x[0])))
         out += ["", f"* unit {k}: {where} slices", f"xdrv{k}  U{k}  SD{k}  VTRIM  VSS  dl_drv"]
@@ -547,6 +719,45 @@ def write_line(line, path, command):
                     j += 1
     out.append(".ends dl")
     path.write_text("\n".join(out) + "\n")
+
+
+def chain_agreement(line, conditions, corner="tt", out=print):
+    """chain_sp on transistors at a corner against the ABCD, state by state and node by node."""
+    folder = OUT / f"chain_sp_{corner}"
+    # signoff refuses a folder it did not write, and a stale log must never be read
+    shutil.rmtree(folder, ignore_errors=True)
+    command = ["signoff", "sim", CONFIG, "chain_sp", "--corner", corner, "-j", "1", "--out", str(folder)]
+    environment = dict(os.environ, PATH=f"{ROOT / '.venv' / 'bin'}:{os.environ['PATH']}")
+    done = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+    (OUT / f"chain_sp_{corner}.log").write_text(done.stdout + done.stderr)
+    log = folder / "spec" / "chain_sp" / corner / "command.log"
+    if not log.is_file():
+        raise MeasurementError(f"chain_sp at {corner} left no log, see {OUT / f'chain_sp_{corner}.log'}")
+    text = log.read_text()
+    chosen = re.search(r"chosen code (\d+)", text)
+    rows = re.findall(r"^\s+state\s+(\d+)\s+range\s+(\S+)\s+largest\s+(\S+) at", text, re.M)
+    nodes = re.findall(r"^\s+(L\d|OUT)\s+code\s+0:\s+(\S+) fF.*code 16:\s+(\S+) fF", text, re.M)
+    if not chosen or len(rows) != STATES or len(nodes) != len(ladder.NODES):
+        raise MeasurementError(f"{log} holds no trim code, state table or node table")
+    production, at_corner = conditions[corner]
+    tap = int(chosen.group(1))
+    level = at_corner.tap_level(tap)
+    d = delays(at_corner.parts, line, range(STATES), level)
+    ranges, largest = d[:, 16] - d[:, 0], np.diff(d, axis=1).max(axis=1)
+    out(f"agreement with chain_sp on transistors at {corner}, trim code {tap}: range and largest step (ps), "
+        "chain_sp / ABCD")
+    worst_range, worst_step = 0.0, 0.0
+    for state, chain_range, chain_step in rows:
+        state, chain_range, chain_step = int(state), float(chain_range), float(chain_step)
+        worst_range = max(worst_range, abs(chain_range - ranges[state]))
+        worst_step = max(worst_step, abs(chain_step - largest[state]))
+        out(f"  state {state:2d}  range {chain_range:6.2f} / {ranges[state]:6.2f}"
+            f"  largest {chain_step:5.2f} / {largest[state]:5.2f}")
+    out(f"  largest difference: range {worst_range:.2f} ps, step {worst_step:.2f} ps")
+    out("  node capacitance a side at codes 0 and 16 (fF), chain_sp / ABCD")
+    for (label, c0, c16), node in zip(nodes, ladder.NODES):
+        ours = [line.capacitance(at_corner.parts, node, code, level) * 1e15 for code in (0, 16)]
+        out(f"  {label:4s}  {float(c0):7.1f} / {ours[0]:7.1f}   {float(c16):7.1f} / {ours[1]:7.1f}")
 
 
 def load_conditions(corners, reuse):
@@ -576,6 +787,7 @@ def main():
     parser.add_argument("--reuse", action="store_true", help="the last run's ngspice inputs, no new runs")
     parser.add_argument("--write", action="store_true", help="write the chosen line to spice/dl.spice")
     parser.add_argument("--shift", type=float, default=0.0, help="offset of every trim tap's off level, V")
+    parser.add_argument("--chain", action="store_true", help="run chain_sp at tt and print its agreement")
     args = parser.parse_args()
     corners = args.corners.split(",")
     conditions = load_conditions(corners, args.reuse)
@@ -606,7 +818,9 @@ def main():
         tap, ranges = discrete_trim(line, production)
         print(f"{corner}: range at trim codes 0 to 7 (ps, production condition): "
               + " ".join(f"{x:.2f}" for x in ranges) + f", chosen code {tap}")
-        report(corner, evaluate(line, production, at_corner, tap=tap, full=not args.check))
+        report(corner, evaluate(line, production, at_corner, tap))
+    if args.chain:
+        chain_agreement(line, conditions)
 
 
 if __name__ == "__main__":

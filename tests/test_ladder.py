@@ -81,3 +81,46 @@ def test_no_attenuator_at_all_fails():
     with pytest.raises(MeasurementError):
         ladder.Parts(frequency, {"dl_var": y}, {"dl_var": np.array([y, y])}, [0.5, 0.6], (1.5e-3, 4e-11), 1.0,
                      y, {}, 15e-15)
+
+
+def flat_parts(frequency, on=20e-15, off=8e-15):
+    w = 2 * np.pi * frequency
+    slice_on = {"dl_var": 1j * w * on, "dl_var4": 4j * w * on}
+    slice_off = {"dl_var": np.array([1j * w * off] * 2), "dl_var4": np.array([4j * w * off] * 2)}
+    through = {0: ladder.series(np.zeros(len(frequency)))}
+    return ladder.Parts(frequency, slice_on, slice_off, [0.5, 0.9], (1.5e-3, 4e-11), 1.0,
+                        np.zeros(len(frequency), complex), through, 15e-15)
+
+
+def test_codes_at_once_match_code_by_code():
+    frequency = np.array([1.95e9, 2e9, 2.05e9])
+    parts = flat_parts(frequency)
+    units = [{"l1": 3 + k % 3, "l2": 1} if k % 2 else {"l3": 2, "out": 5 - k % 4} for k in range(16)]
+    line = ladder.Line(1.6e-9, 0.6, {"l1": 15e-6, "out": 9e-6}, units)
+    stacked = line.abcd_codes(parts, 0.7)
+    assert stacked.shape == (17, 3, 2, 2)
+    for code in (0, 1, 7, 16):
+        assert np.allclose(stacked[code], line.abcd(parts, code, 0.7))
+    # every unit on adds exactly its on-off difference to each node
+    extra = sum(unit.get("out", 0) for unit in units) * 12e-15
+    assert line.capacitance(parts, "out", 16, 0.7) - line.capacitance(parts, "out", 0, 0.7) == \
+        pytest.approx(extra, rel=1e-9)
+
+
+def test_first_node_sees_block_and_attenuator_in_series():
+    # a through attenuator leaves Z0 behind the DC block, so L0 gains Im(1 / (Z_block + Z0 || wire))
+    frequency = np.array([1.95e9, 2e9, 2.05e9])
+    parts = flat_parts(frequency)
+    line = ladder.Line(1.6e-9, 0.6, {}, [])
+    w = 2 * np.pi * 2e9
+    behind = 1 / ladder.Z0 + 1j * w * parts.wire
+    block = 0.055 + 1 / (1j * w * parts.mim_c(line.block_side))
+    own = line.cside / 2 + line.bottom_plate
+    expected = own + (1 / (block + 1 / behind)).imag / w
+    assert line.capacitance(parts, "l0", 0, 0.7) == pytest.approx(expected, rel=1e-9)
+    # 30 pF in series with 50 ohm looks like 1 / (w^2 C R^2), about 84 fF, beside the 15 fF wire
+    assert expected - own == pytest.approx(84e-15 + 15e-15, abs=3e-15)
+    # the output port is a plain resistance and adds nothing
+    assert line.capacitance(parts, "out", 0, 0.7) == pytest.approx(line.cside / 2 + line.wire, rel=1e-9)
+    with pytest.raises(MeasurementError):
+        line.capacitance(parts, "l0", 0, 0.7, atten=3)

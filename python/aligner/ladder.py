@@ -200,7 +200,8 @@ class Line:
         """Admittance a side of a node's own parts at a delay code."""
         w = parts.omega
         y = np.zeros_like(w, complex)
-        c = parts.cparasitic * self.cside / 2 * (1 if node in ENDS else 2)
+        # the coil pair's winding capacitance is its own model's, not an estimated wire load
+        c = self.cside / 2 * (1 if node in ENDS else 2)
         if node != "l0":
             c += parts.cparasitic * self.wire
         if node in self.fixed and self.fixed[node] > 0:
@@ -219,17 +220,64 @@ class Line:
                     y += count * (parts.slice_on[leaf] if k < code else parts.off(leaf, off_level))
         return y
 
-    def capacitance(self, parts, node, code, off_level, atten_c=0.0):
-        """Capacitance a side of a node at F0, the attenuator's output counted on L0."""
+    def open_admittance(self, parts, node, code, off_level, atten=0):
+        """Admittance a side of a node with both of its coils open, as the chain bench measures it.
+
+        L0 also carries the DC block in series with the attenuator's output (input port on Z0, the
+        state given) and OUT the output port's Z0.
+        """
+        w = parts.omega
+        y = self.node_admittance(parts, node, code, off_level)
+        if node == "l0":
+            behind = attenuator_output(parts, atten) + 1j * w * parts.wire
+            if not self.bottom_on_line:
+                behind = behind + 1j * w * parts.cparasitic * self.bottom_plate
+            y = y + 1 / (self.block_impedance(parts) + 1 / behind)
+        elif node == "out":
+            y = y + 1 / Z0
+        return y
+
+    def capacitance(self, parts, node, code, off_level, atten=0):
+        """Capacitance a side of a node at F0 with its coils open."""
         k = index_of(parts.frequency, F0)
-        c = self.node_admittance(parts, node, code, off_level)[k].imag / parts.omega[k]
-        return c + (atten_c if node == "l0" else 0.0)
+        return self.open_admittance(parts, node, code, off_level, atten)[k].imag / parts.omega[k]
+
+    def block_impedance(self, parts):
+        return 0.055 + 1 / (1j * parts.omega * parts.mim_c(self.block_side))
+
+    def node_codes(self, parts, node, off_level):
+        """Admittance a side of a node's own parts at every code, shaped (units + 1, frequencies)."""
+        fixed = Line(self.lcoil, self.kcoil, self.fixed, [], self.block_side, self.bottom_plate, self.wire,
+                     self.cside, self.q, self.bottom_on_line).node_admittance(parts, node, 0, off_level)
+        on, off = [], []
+        for unit in self.units:
+            counts = self.leaves(unit.get(node, 0))
+            on.append(sum(n * parts.slice_on[leaf] for leaf, n in counts.items()))
+            off.append(sum(n * parts.off(leaf, off_level) for leaf, n in counts.items()))
+        on = np.array(on, complex).reshape(len(self.units), -1) * np.ones_like(fixed)
+        off = np.array(off, complex).reshape(len(self.units), -1) * np.ones_like(fixed)
+        zero = np.zeros((1,) + fixed.shape, complex)
+        switched = np.concatenate([zero, np.cumsum(on, axis=0)]) + \
+            np.concatenate([np.cumsum(off[::-1], axis=0)[::-1], zero])
+        return fixed + switched
+
+    def abcd_codes(self, parts, off_level):
+        """DC block to OUT, half circuit, at every code, shaped (units + 1, frequencies, 2, 2)."""
+        w = parts.omega
+        stages = [series(self.block_impedance(parts))]
+        if not self.bottom_on_line:
+            stages.insert(0, shunt(1j * w * parts.cparasitic * self.bottom_plate))
+        arm = series(1j * w * self.inductance + self.rcoil)
+        for k, node in enumerate(NODES):
+            if k:
+                stages.append(arm)
+            stages.append(shunt(self.node_codes(parts, node, off_level)))
+        return cascade(*stages)
 
     def abcd(self, parts, code, off_level):
         """DC block to OUT, half circuit."""
         w = parts.omega
-        block = parts.mim_c(self.block_side)
-        stages = [series(0.055 + 1 / (1j * w * block))]
+        stages = [series(self.block_impedance(parts))]
         if not self.bottom_on_line:
             stages.insert(0, shunt(1j * w * parts.cparasitic * self.bottom_plate))
         arm = series(1j * w * self.inductance + self.rcoil)
@@ -254,11 +302,10 @@ def chain_s(parts, line, code, atten, off_level):
     return to_s(total)
 
 
-def attenuator_output_c(parts, atten=0):
-    """Capacitance a side looking back into the attenuator from its output, input on 50 ohm."""
-    k = index_of(parts.frequency, F0)
-    m = parts.attenuator[atten][k]
-    a, b, c, d = m[0, 0], m[0, 1], m[1, 0], m[1, 1]
-    # output admittance with the source on Z0: Y = (C Z0 + A) / (D Z0 + B)
-    y = (c * Z0 + a) / (d * Z0 + b)
-    return y.imag / parts.omega[k] + parts.wire
+def attenuator_output(parts, atten=0):
+    """Admittance a side looking back into the attenuator from its output, input on Z0."""
+    if atten not in parts.attenuator:
+        raise MeasurementError(f"no attenuator sweep for state {atten}")
+    m = parts.attenuator[atten]
+    a, b, c, d = m[..., 0, 0], m[..., 0, 1], m[..., 1, 0], m[..., 1, 1]
+    return (a + c * Z0) / (b + d * Z0)
