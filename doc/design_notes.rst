@@ -280,8 +280,8 @@ These runs were made before the attenuator was re-sized, and the two-tone
 reading proved misleading at large signal. The runs on the present design,
 with single tones, are in 1.28.
 
-1.16 Chain S11 at ff_cold (open)
---------------------------------
+1.16 Chain S11 at ff_cold
+-------------------------
 
 The chain's worst S11 over 1 to 3 GHz is set at every corner by attenuation
 state 7 at delay code 16, where the 2, 1 and 0.5 dB shunt-only cells are all
@@ -326,8 +326,9 @@ profile but not this reflection, and moving the shunt cells makes it worse.
 The remedy left is to build the 2 dB cell as a matched pi cell, so that only
 1.5 dB is taken by shunt cells (about -16 dB of reflection). That adds a
 third series bypass to the path, about 0.9 dB of loss at ss_hot, where the
-chain loss already stands near 4.8 dB against the row's 6 dB. The row stays
-in the pending list with its best figure, -9.18 dB.
+chain loss already stands near 4.8 dB against the row's 6 dB. That cell was
+built (1.30), and the line was brought inside its window (1.33). ff_cold now
+reads -10.78 dB. The row still misses at ss_hot, for the cause of 1.31.
 
 1.17 Attenuator loss and capacitance over budget
 ------------------------------------------------
@@ -465,8 +466,8 @@ Loading an OSDI library with a circuit in memory made the next remcirc end
 ngspice with a segmentation fault. The model bench removes the transistor
 circuit first, then loads the models and the model deck.
 
-1.26 Delay steps and attenuation through the chain away from reference (open)
------------------------------------------------------------------------------
+1.26 Delay steps and attenuation through the chain away from reference
+----------------------------------------------------------------------
 
 The model's sweep of all 544 states (make model-sweeps, doc/records) shows
 the attenuator and the line interacting. The attenuator's output match
@@ -486,7 +487,10 @@ code 16 over every state: the transistors give largest steps of 7.37, 6.34,
 7.28 and 8.38 ps, and the model agrees within 0.4 ps and 0.01 dB. No remedy
 was tried. A better match at the attenuator's output, or a line whose input
 node stays nearer 50 ohm, would shrink the echo, and both pull against the
-S11 and loss figures of 1.16 and 1.17. The case stands in the pending list.
+S11 and loss figures of 1.16 and 1.17. chain_sp now judges the delay rows in
+every state on transistors (1.32), the line was brought inside its window
+and graded over every state (1.33), and the chain's attenuation error at
+2 GHz, code 16, is a row of its own, now 0.09 to 0.18 dB.
 
 1.27 Switch model under mismatch
 --------------------------------
@@ -678,6 +682,130 @@ none, so any caller giving a comment would have crashed. Every Touchstone
 file of the benches and records now carries its port order in a comment
 line (1 INP, 2 OUTP, 3 INN, 4 OUTN), and the project's reader of that line
 (touchstone.port_order) fails on a file without one.
+
+1.33 Line inside its impedance window, graded over every state
+--------------------------------------------------------------
+
+The line of 1.7 put 77 and 74 slices on L1 and L2 (about 30 ohm a side at
+code 16) and none on L0, so the line alone reflected -8.3 to -9.0 dB at codes
+15 and 16, and in the chain the largest step reached 7.37 ps (tt) and
+8.38 ps (ff_cold) in attenuation state 31, where the reference state gave
+5.1 ps (chain_sp over every state, extracted attenuator, before the change).
+The attenuator's output and the DC block's bottom plate already make L0 a
+half node of about 41 ohm at L(1+k) = 2.0 nH, and at that inductance the
+window and 64 ps of range before trim cannot both stand. L(1+k) is now
+2.6 nH (lcoil 1.625 nH, k 0.6, 3.267 ohm for Q 10 at 2 GHz, in the coil model
+and the Verilog-A model alike). L0 carries no units, and the 137 slices sit
+on L1 to L3 (39 each) and OUT (20), each unit on one node or on the two ends
+of its cell.
+
+The grading comes from an ABCD cascade of the chain (python/aligner/ladder.py
+and benches/line_design.py, `make line-design`). Its inputs are ngspice runs
+of the project's own netlists at each corner and at the trim condition: the
+extracted core's 32 states, both slice leaves on and over a grid of off
+levels, the kit's capacitors and the trim string's taps. It searches the
+fill order of the cells and grades the units by a mixed-integer minimax of
+the step over every state at all four corners, anneals the best candidates
+with a fixed seed and refines them on the exact step profile, with S11, S22,
+loss and every node's window (41 to 59 ohm) in the cost. It writes
+spice/dl.spice, took 13.5 minutes on one core, and a second run wrote the
+same file. Against chain_sp at tt it agrees within 0.08 ps of range, 0.01 ps
+of step and 0.6 fF of node capacitance.
+
+The first design script read L0 about 32 fF low against chain_sp, and the
+line left its window at ss_cold and ff_cold (38.8 ohm). It had added the
+attenuator's output capacitance straight onto L0, without the 30 pF block in
+series with the attenuator's resistive output. It now takes each node with
+its coils open, as chain_sp does.
+
+One slice's delay moves with the attenuation state by 1.2 to 10 times
+(least on L1, most on OUT), because the attenuator's output match changes
+with its state and echoes with the line. Grading on the reference state or
+on the mean over the states left 6.3 to 7.6 ps. The attempts below were
+judged by the cascade over all 32 states and checked on transistors where
+the table says so.
+
+.. list-table:: Grading attempts (largest step over the 32 states after trim)
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Least squares on delay gains, reference weighted, on the first
+       2 dB cell (transistors at tt and ss_hot)
+     - 6.19 ps
+     - 7.37 ps
+     - 
+     - 
+   * - Least squares with greedy refining, no match term
+     - 5.25 ps
+     - 5.70 ps
+     - 
+     - S11 -8.2 dB at tt, rejected
+   * - The same with a floor on S11 and S22
+     - 5.37 ps
+     - 6.04 ps
+     - 5.61 ps
+     - 6.03 ps
+   * - Continuous minimax (a bound, all 24 cell orders)
+     - 5.6 to 5.8 ps
+     - 
+     - 
+     - 
+   * - Mixed-integer minimax, trust region
+     - 
+     - 6.16 to 6.41 ps
+     - 
+     - 
+   * - Annealing from three starts
+     - 
+     - 6.04 to 6.17 ps
+     - 
+     - 6.00 to 6.05 ps
+   * - Built (make line-design on the final core, transistors)
+     - 5.56 ps
+     - 6.06 ps
+     - 5.59 ps
+     - 5.78 ps
+
+The row is met at tt, ss_cold and ff_cold and missed by 0.06 ps at ss_hot,
+where the attenuator's output match is worst (its S22 alone reaches
+-8.3 dB in state 16). The row stands in the pending list.
+
+1.34 Trim window centred
+------------------------
+
+The trim search picked code 0, the end of the window, at ss_hot and ss_cold.
+With the line of 1.33 it picks code 3 at tt, 1 at ss and 4 at ff, so every
+corner keeps at least one tap either way, without a change to the string.
+One tap moves the range by at most 1.89 ps at tt and 2.12 ps at ff_cold
+(chain_sp). The off level at the chosen tap is still 824 mV at tt, on the
+knee of the C-V curve. The trim settles wherever the line's range is 68 ps,
+so moving every tap down by 20 to 40 mV only raised the chosen code, and a
+line with less range left the ss part at code 0 with 0.6 to 1.2 ps a tap
+(design script, --shift and margin scans). A lower off level needs the taps
+above tap 1 about twice as wide, with ROFFSET lowered, which was not built.
+The large-signal range of 1.28 stands open with it.
+
+1.35 Decoupling of the units' source and drain
+----------------------------------------------
+
+The 10 um-long MOS decoupling of V_TRIM is about 0.4 pF at 1 GHz, so the off
+units' source and drain followed the line's common-mode current at twice the
+tone. Each unit driver now carries a 0.3 pF MIM on its S/D node, and a
+50 x 50 um MIM decouples V_TRIM beside the units. With the MIM, the off
+level one clock after turn-off fell to 99.14 % (ss_cold) and 98.01 %
+(ss_hot) with the 8/0.5 pmos, so the pmos is now 16/0.5, which brings it
+back to 100.0 % (dl_drv, schematic). A 16 to 0 update now draws 16 pC from
+V_TRIM (10 pC into the slices, 6 pC into the MIMs), and trim_step carries
+that charge. The main bench at ss_hot reads a V_TRIM dip of 80 mV after a
+16 to 0 update (schematic line, extracted attenuator).
+
+The DC block's first terminal is its top plate, and it faces the attenuator,
+so the bottom plate and its 150 fF estimate to substrate now sit on L0,
+where the design script counts them.
 
 2. Crossings outside the sign-off corners
 =========================================
