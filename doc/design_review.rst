@@ -203,3 +203,88 @@ then checked against the benches.
        schematic). trim_dc prints each tap's slice capacitance against the
        on capacitance at each corner (ratio 2.41 to 2.86 at the reset tap,
        row trim_unit_ratio).
+
+4. Findings on the built specification
+======================================
+
+Every row had a figure, and the chain's S11 missed at ss_hot and ff_cold.
+The netlists were read against the process specification, and the blocks
+were run one at a time (extracted attenuator, every other block on its
+schematic). Five findings changed the design. DR18 and DR19 belong to the
+next step of the work, which holds every device inside its rating, and
+nothing has been done on them yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR16
+     - The line left its 40 to 60 ohm window: 77 and 74 slices on L1 and L2
+       (about 30 ohm a side at code 16) and none on L0. The line alone
+       reflected -8.3 to -9.0 dB at codes 15 and 16, and the chain's S22
+       was -7.8 dB at tt.
+     - high
+     - L(1+k) raised to 2.6 nH, no units on L0 (which the attenuator's
+       output and the DC block's bottom plate already hold near 41 ohm),
+       units on L1 to OUT, each on one node or on both ends of its cell,
+       graded by the ABCD design script over every state and corner
+       (design notes 1.33).
+     - chain_sp prints each node's capacitance and impedance at codes 0
+       and 16; project rows line_window_low and line_window_high (40.8 to
+       57.0 ohm over the four corners) and chain_s22 (met at tt, ss_cold
+       and ff_cold, -8.94 dB at ss_hot and pending).
+   * - DR17
+     - Three shunt-only cells put 3.5 dB of conductance on the output node
+       in state 7, and the 4 dB cell's 6.2 um shunt switch made state 8
+       reflect at ss_hot. Through the chain the attenuation step error was
+       0.68 to 0.79 dB and the delay step 8.4 ps away from reference.
+     - high
+     - 2 dB cell built as a matched pi cell with R2 across its series
+       switch, at most 1.56 dB of shunt-only conductance on a node, 4 dB
+       shunt switch at 10 um, every size re-fitted (design notes 1.30).
+     - Delay rows over every state (chain_sp); project row
+       chain_atten_rms_step_error at 2 GHz, code 16 (0.09 to 0.18 dB);
+       atten_sp prints the shunt-only dB. S11 is met at tt, ss_cold and
+       ff_cold and misses at ss_hot (-9.33 dB), where the core alone
+       reflects -9.75 dB through its bypass resistance (design notes 1.31,
+       pending).
+   * - DR18
+     - Gates over their rating at VDD 3.6 V, and the unit driver's nmos at
+       L 0.5 um.
+     - high
+     - Not done in this step. It is the next step of the work.
+     - Pending row gate_rating.
+   * - DR19
+     - The P1dB sweep runs to 20 dBm, outside the safe area.
+     - high
+     - Not done in this step. It is the next step of the work.
+     - chain_p1db still sweeps to 20 dBm.
+   * - DR20
+     - The off level sat on the C-V knee, and the trim picked code 0, the
+       end of its window, at ss_hot and ss_cold.
+     - medium
+     - The line of DR16 centres the window: code 3 at tt, 1 at ss, 4 at
+       ff. The off level at the chosen tap was not moved lower (design
+       notes 1.34).
+     - chain_sp prints the chosen code and the range at every trim code;
+       the large-signal range stays pending and was not rerun.
+   * - DR21
+     - The MOS decoupling of V_TRIM is about 0.4 pF at 1 GHz, so the off
+       units' S/D nodes rippled at twice the tone.
+     - medium
+     - 0.3 pF MIM on every unit's S/D node, a 50 x 50 um MIM on V_TRIM
+       beside the units, unit driver pmos 16/0.5 (design notes 1.35).
+     - dl_drv row unit_off_level; trim_step carries the larger update
+       charge. The S/D ripple of a large-signal run was not measured.
+   * - DR22
+     - cap_cmim's first terminal is its top plate, so the DC block's bottom
+       plate sat on the line side, against its comment.
+     - low
+     - Top plate kept on the attenuator side, the bottom-plate estimate
+       moved to L0 and the comment corrected.
+     - Read in the netlist. The line is not drawn, so no LVS covers it yet.
