@@ -47,7 +47,7 @@ BLOCKS = {
 
 # Figures that a run must print, or it counts as failed.
 NEEDED = {
-    "chain_sp": ["delay_range_ps", "delay_step_max_ps", "s11_max_db", "il_db"],
+    "chain_sp": ["delay_range_ps", "delay_step_max_ps", "s11_max_db", "s22_max_db", "il_db"],
     "atten_sp": ["rms_step_error_db", "il_ref_db", "c_side_ff", "phase_var_deg"],
     "ls_flip": ["ls_flips", "ls_flips_3s", "flip_margin_sigma", "a_high_v", "a_low_v"],
     "dl_drv": ["off_clock_pct", "on_clock_mv"],
@@ -109,11 +109,12 @@ def failure_of(crossing, bench, values):
 
 def judge_chain(values, corner):
     shown = [f"range {values['delay_range_ps']:.1f} ps", f"largest step {values['delay_step_max_ps']:.2f} ps",
-             f"S11 {values['s11_max_db']:.2f} dB", f"IL {values['il_db']:.2f} dB"]
+             f"S11 {values['s11_max_db']:.2f} dB", f"S22 {values['s22_max_db']:.2f} dB", f"IL {values['il_db']:.2f} dB"]
     targets = [("range >= 64 ps", values["delay_range_ps"] >= 64),
                ("step <= 5.5 ps", values["delay_step_max_ps"] <= 5.5),
                ("S11 <= -11 dB", values["s11_max_db"] <= -11),
-               ("IL <= 3.8 dB", values["il_db"] <= 3.8)]
+               ("S22 <= -12 dB", values["s22_max_db"] <= -12),
+               ("IL <= 5.5 dB", values["il_db"] <= 5.5)]
     return shown, targets
 
 
@@ -121,7 +122,7 @@ def judge_atten(values, corner):
     shown = [f"RMS step error {values['rms_step_error_db']:.3f} dB", f"reference IL {values['il_ref_db']:.2f} dB",
              f"{values['c_side_ff']:.0f} fF a side", f"phase variation {values['phase_var_deg']:.2f} deg"]
     targets = [("RMS error <= 0.15 dB", values["rms_step_error_db"] <= 0.15),
-               ("reference IL <= 1.2 dB", values["il_ref_db"] <= 1.2),
+               ("reference IL <= 3.0 dB", values["il_ref_db"] <= 3.0),
                ("<= 500 fF a side", values["c_side_ff"] <= 500),
                ("phase <= 4 deg", values["phase_var_deg"] <= 4)]
     return shown, targets

@@ -13,18 +13,21 @@ and step hold over process and temperature.
 
 ```
  VREF ─► [trim: rppd string + replica nmos, tap tree] ── V_CMA ≈ 1.0 V ─┐  ┌── V_CMD ≈ 2.1 V, V_TRIM
- INP/INN ─► [at: 8, 4 dB pi; 2, 1, 0.5 dB shunt] ─► DC block 30 pF ─► [dl: 4 pi cells, coil pair
+ INP/INN ─► [at: 8, 4, 2 dB pi; 1, 0.5 dB shunt] ─► DC block 30 pF ─► [dl: 4 pi cells, coil pair
  100 ohm        ▲ at_drv x 5                                          + 16 graded varactor units] ─► OUTP/OUTN
                 │                                                     ▲ dl_drv x 16
           [ls x 24: VDDL to VDD]  ◄──  [ctrl: decoder]  ◄── CLK UPD RST_N DCODE ACODE TCODE
 ```
 
 The delay line's 16 units are built from 5 um varactor slices (dl_var, and
-dl_var4 for four slices in one finger group). Units of 6 to 16 slices are
-placed on the line's nodes and switched in an order chosen from the chain's
-2 GHz step profile. The attenuator, its five gate drivers and their level
-shifters form one drawn block (at_core), and the chain is simulated with its
-extraction.
+dl_var4 for four slices in one finger group), 137 in all, on the line's nodes
+L1 to OUT. Each unit sits on one node or on both ends of its cell, and every
+node stays inside the 40 to 60 ohm window at every code on coils of
+L(1+k) = 2.6 nH. The grading and the fill order come from an ABCD cascade of
+the whole chain over all 32 attenuation states at the four corners
+(`make line-design`, benches/line_design.py), which writes spice/dl.spice.
+The attenuator, its five gate drivers and their level shifters form one drawn
+block (at_core), and the chain is simulated with its extraction.
 
 ## 2. Results
 
@@ -98,20 +101,19 @@ Its own configuration, signoff/at.toml, passes the kit's KLayout DRC, LVS
 against spice/at_core.spice and the leaf netlists, and capacitance
 extraction, and it holds the specification's RMS step error row on the core
 alone at tt, ss_hot and ff_cold. A planted layout fault (an open R2 link in
-both pi cells, tests/faults/layout_r2_open.patch) makes LVS fail. The table
+the 8 and 4 dB cells, tests/faults/layout_r2_open.patch) makes LVS fail. The table
 gives the drawn core's figures, from the `signoff run signoff/at.toml` of
 CI.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| RMS step error, core alone (at most 0.25 dB) | 0.142 dB | 0.139 dB | 0.178 dB |
+| RMS step error, core alone (at most 0.25 dB) | 0.175 dB | 0.222 dB | 0.149 dB |
 | drc, lvs, pex | pass | | |
 | planted layout fault caught by lvs | yes | | |
 
-The core measures 19,173 um2 and carries 701 fF of extracted wiring in all
-(same run). Summed node by node from `signoff extract signoff/at.toml
-at_core`, each line's input, middle and output nodes carry about 34, 66 and
-47 fF (design notes 1.18).
+The core measures 25,219 um2 (layout/at_core.tcl). In its extraction each
+line's input node and the nodes after the 8, 4 and 2 dB cells carry about 35,
+69, 56 and 31 fF of drawn wiring (design notes 1.18 and 1.31).
 
 ## 4. Set-up
 
