@@ -27,13 +27,13 @@ attenuator's gate drivers, the units' drivers and the trim tap switches.
 .. code-block:: text
 
     VREF ─► [trim: rppd string, replica nmos, tap tree] ── V_CMA ≈ 1.0 V ──┐  ┌── V_CMD ≈ 2.1 V, V_TRIM
-    INP/INN ─► [at: 8, 4 dB pi; 2, 1, 0.5 dB shunt] ─► DC block 30 pF ─► [dl: 4 pi cells, coil pair
+    INP/INN ─► [at: 8, 4, 2 dB pi; 1, 0.5 dB shunt] ─► DC block 30 pF ─► [dl: 4 pi cells, coil pair
     100 ohm        ▲ at_drv x 5                                          + 16 graded varactor units] ─► OUTP/OUTN
                    │                                                     ▲ dl_drv x 16
              [ls x 24: VDDL to VDD]  ◄──  [ctrl: decoder]  ◄── CLK UPD RST_N DCODE ACODE TCODE
 
-The coil pairs (1.25 nH a coil, k = 0.6, Q of 10 at 2 GHz) lie outside the
-drawn core and are described by the macro's own coil model. The attenuator
+The coil pairs (1.625 nH a coil, k = 0.6, so L(1+k) = 2.6 nH a side, Q of 10
+at 2 GHz) lie outside the drawn core and are described by the macro's own coil model. The attenuator
 core, with its drivers and level shifters, is drawn. Every other block is
 simulated from its schematic.
 
@@ -362,103 +362,131 @@ attenuator).
      - ss_cold
      - ff_cold
    * - 0
-     - 178.70
-     - 182.45
-     - 180.14
-     - 176.01
+     - 211.24
+     - 216.40
+     - 211.84
+     - 204.12
    * - 1
-     - 182.34
-     - 185.75
-     - 183.80
-     - 179.93
+     - 213.61
+     - 218.25
+     - 214.24
+     - 207.03
    * - 2
-     - 186.95
-     - 190.11
-     - 188.52
-     - 184.75
+     - 218.57
+     - 223.41
+     - 219.41
+     - 212.18
    * - 3
-     - 191.28
-     - 194.14
-     - 193.01
-     - 189.27
+     - 223.74
+     - 228.94
+     - 224.75
+     - 217.41
    * - 4
-     - 195.46
-     - 198.00
-     - 197.42
-     - 193.64
+     - 226.39
+     - 231.07
+     - 227.44
+     - 220.57
    * - 5
-     - 199.93
-     - 202.33
-     - 201.85
-     - 198.27
+     - 231.75
+     - 236.62
+     - 233.04
+     - 226.12
    * - 6
-     - 205.05
-     - 207.71
-     - 206.81
-     - 203.36
+     - 236.82
+     - 241.84
+     - 238.33
+     - 231.41
    * - 7
-     - 209.30
-     - 211.64
-     - 211.27
-     - 207.78
+     - 239.69
+     - 244.25
+     - 241.27
+     - 234.74
    * - 8
-     - 212.89
-     - 214.56
-     - 214.96
-     - 211.82
+     - 244.93
+     - 249.71
+     - 246.73
+     - 240.14
    * - 9
-     - 216.49
-     - 217.52
-     - 218.63
-     - 215.82
+     - 249.77
+     - 254.87
+     - 251.77
+     - 245.05
    * - 10
-     - 221.09
-     - 222.13
-     - 223.14
-     - 220.51
+     - 253.58
+     - 258.21
+     - 255.71
+     - 249.35
    * - 11
-     - 225.84
-     - 226.91
-     - 227.78
-     - 225.35
+     - 257.40
+     - 261.58
+     - 259.67
+     - 253.64
    * - 12
-     - 229.59
-     - 230.08
-     - 231.61
-     - 229.45
+     - 260.73
+     - 264.50
+     - 263.10
+     - 257.41
    * - 13
-     - 233.45
-     - 233.40
-     - 235.56
-     - 233.64
+     - 264.94
+     - 268.35
+     - 267.50
+     - 262.05
    * - 14
-     - 238.11
-     - 237.95
-     - 240.29
-     - 238.40
+     - 269.64
+     - 272.68
+     - 272.42
+     - 267.20
    * - 15
-     - 242.14
-     - 241.50
-     - 244.36
-     - 242.74
+     - 274.43
+     - 277.82
+     - 277.26
+     - 271.96
    * - 16
-     - 247.14
-     - 246.64
-     - 249.22
-     - 247.77
+     - 279.10
+     - 282.55
+     - 281.83
+     - 276.78
    * - trim code
-     - 1
-     - 0
-     - 0
      - 3
+     - 1
+     - 1
+     - 4
 
 The delay also moves with the attenuation state, because the attenuator's
-output match changes with its state and the line's input lies anywhere in
-its 40 to 60 ohm window. Over the 32 states the delay of one code spreads by
-12.9 to 16.3 ps, and away from reference attenuation the largest step
-reaches 7.3, 6.4, 7.2 and 8.3 ps at tt, ss_hot, ss_cold and ff_cold (model
-records of section 13, every state). This is over the 6 ps of the
-specification and stands open (section 14).
+output match changes with its state and echoes with the line. chain_sp
+measures every code in every state on transistors after the trim search,
+and the delay rows of section 4 are the worst over the 32 states. The
+table gives the least range and the largest step over the states with the
+state where each falls (same run).
+
+.. list-table:: Delay rows over the 32 attenuation states (chain_sp, extracted)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - least range
+     - 63.96 ps, state 31
+     - 61.78 ps, state 15
+     - 65.99 ps, state 31
+     - 69.81 ps, state 31
+   * - largest step
+     - 5.56 ps, code 16, state 24
+     - **6.06 ps**, code 3, state 16
+     - 5.59 ps, code 5, state 0
+     - 5.78 ps, code 10, state 31
+   * - range at reference attenuation
+     - 67.86 ps
+     - 66.15 ps
+     - 69.99 ps
+     - 72.66 ps
+   * - largest step at reference attenuation
+     - 5.36 ps
+     - 5.55 ps
+     - 5.59 ps
+     - 5.55 ps
 
 .. image:: model_delay.png
    :alt: Group delay at 2 GHz against delay code, model
@@ -468,11 +496,40 @@ specification and stands open (section 14).
 
 The attenuator alone steps by 0.5 dB a state. Its RMS step error over the 32
 states, at the worst frequency from 1 to 3 GHz, is given in section 4, from
-the extracted core with its own ports. Through the whole chain the echo of
-section 5 adds to it: at code 16 the RMS step error is 0.67 to 0.79 dB at
-the worst frequency and 0.43 to 0.51 dB at 2 GHz, and the phase moves by 6.0
-to 6.6 deg over the states (model records, every corner, within 0.01 dB of
-the transistor chain). This also stands open (section 14).
+the extracted core with its own ports. Through the whole chain the line's
+echo adds to it. The table gives the chain's RMS step error over the 32
+states and its phase variation across them (chain_sp, same run). The row at
+2 GHz and code 16 is the macro's own, at the specification's limit for the
+attenuator alone (0.25 dB).
+
+.. list-table:: Attenuation through the chain (chain_sp, extracted)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - RMS step error, 2 GHz, code 16
+     - 0.093 dB
+     - 0.179 dB
+     - 0.158 dB
+     - 0.098 dB
+   * - RMS step error, worst of 1 to 3 GHz, code 16
+     - 0.256 dB
+     - 0.323 dB
+     - 0.328 dB
+     - 0.178 dB
+   * - RMS step error, 2 GHz, code 0
+     - 0.048 dB
+     - 0.120 dB
+     - 0.108 dB
+     - 0.183 dB
+   * - phase variation across the states, 2 GHz, code 16
+     - 3.80 deg
+     - 3.86 deg
+     - 4.44 deg
+     - 3.52 deg
 
 .. image:: model_attenuation.png
    :alt: Attenuation at 2 GHz against state, model
@@ -481,10 +538,35 @@ the transistor chain). This also stands open (section 14).
 ==============
 
 The specification's S11 row covers every delay code at reference
-attenuation and every attenuation state at codes 0 and 16, from 1 to 3 GHz.
-It is met at tt and ss_cold and missed at ss_hot and ff_cold (section 4).
-Over all 544 states the model finds its worst S11 at -12.09, -8.92, -11.84
-and -9.25 dB at tt, ss_hot, ss_cold and ff_cold.
+attenuation and every attenuation state at codes 0 and 16, from 1 to 3 GHz,
+and the macro's own S22 row the same states. S11 is worst at code 0, and S22
+at code 16 except at ff_cold (code 0). Both are met at tt, ss_cold and ff_cold and missed at ss_hot,
+where the attenuator's bypass switches put about 35 ohm in series with each
+line (design notes 1.31). The table gives both with the state where each
+falls (chain_sp, same run).
+
+.. list-table:: Match over the listed states (chain_sp, extracted)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - S11
+     - -10.61 dB, state 0
+     - **-9.33 dB**, state 8
+     - -10.53 dB, state 0
+     - -10.78 dB, state 0
+   * - S22
+     - -11.40 dB, state 16
+     - **-8.94 dB**, state 16
+     - -11.16 dB, state 16
+     - -10.35 dB, state 31
+
+The line's nodes stay inside the 40 to 60 ohm window at codes 0 and 16
+(40.8 to 57.0 ohm over the four corners, rows line_window_low and
+line_window_high).
 
 .. image:: model_s11.png
    :alt: S11 against frequency at codes 0 and 16, model
@@ -736,13 +818,14 @@ installed and is not run.
 ==========
 
 The attenuator core, with its five gate drivers and their level shifters, is
-drawn by one Magic Tcl script (layout/at_core.tcl) in 19,173 um2. The P and N
+drawn by one Magic Tcl script (layout/at_core.tcl) in 25,219 um2. The P and N
 lines run on Metal5, mirrored about the differential axis. Each cell's
 switches and resistors sit along their line, each switch array has its own
 substrate tie ring, the compensation MIMs sit beside their shunt columns,
 and the level shifters and drivers form a row below. The core passes the
-kit's KLayout DRC and LVS against its schematic, and its extraction carries
-701 fF of wiring capacitance in all (signoff/at.toml, same CI run). The coil
+kit's KLayout DRC and LVS against its schematic (signoff/at.toml, same CI
+run). In its extraction each line's input node and the nodes after the 8, 4
+and 2 dB cells carry about 35, 69, 56 and 31 fF of drawn wiring. The coil
 pairs, the delay line and the trim string are not drawn.
 
 .. image:: at_core_layout.png
@@ -805,29 +888,30 @@ prints, with its reason. The design notes give the attempts made on each.
      - Best figure
      - Where it stands
    * - S11, 1 to 3 GHz (specification row)
-     - -9.21 dB at ss_hot, -9.27 dB at ff_cold
-     - missed after three recorded attempts (design notes 1.16), also at two
-       crossings outside the corners
+     - -9.33 dB at ss_hot (code 0, state 8)
+     - the attenuator's bypass resistance at ss_hot; attempts in design notes
+       1.16 and 1.31; also missed at the crossing ss_hot_bcs
+   * - largest delay step over the 32 states (specification row)
+     - 6.06 ps at ss_hot (code 3, state 16)
+     - echo of the attenuator's output match with the line; grading attempts
+       in design notes 1.33
+   * - chain S22 (the macro's own row)
+     - -8.94 dB at ss_hot (code 16, state 16)
+     - same cause as S11 (design notes 1.31)
    * - attenuator phase variation (stretch row)
-     - 4.18 deg at ss_hot
+     - 4.22 deg at ss_cold
      - missed at one corner
-   * - delay step away from reference attenuation
-     - 7.32, 6.39, 7.23 and 8.29 ps (model, every state)
-     - echo between attenuator and line, no remedy tried (design notes 1.26)
-   * - attenuation accuracy through the chain
-     - 0.67 to 0.79 dB RMS at code 16
-     - same echo (design notes 1.26)
    * - delay range at large signal
-     - 57.3 ps at 6 dBm, 51.4 ps at 12 dBm (one tone)
-     - stated in section 8 (design notes 1.28)
+     - 57.3 ps at 6 dBm, 51.4 ps at 12 dBm (one tone, earlier design)
+     - stated in section 8, not rerun on this design (design notes 1.28 and
+       1.34)
    * - gate stress of the short thick-oxide devices
      - L 0.45 and 0.5 um at up to 3.6 V
      - not resized or rated (design notes 1.19)
-   * - design targets (attenuator loss and capacitance, step error target,
-       chain loss target)
-     - see the design notes 1.17
+   * - design targets
+     - listed in the pending list
      - rows met, targets missed
 
 The decoder's co-simulation lost one thermometer output in one single-tone
-run, which only the single-tone mode of the main bench checks (design notes
-1.29).
+run. Every main bench now checks every thermometer output in each window, so
+such a loss fails the run (design notes 1.29).
