@@ -710,7 +710,10 @@ with a fixed seed and refines them on the exact step profile, with S11, S22,
 loss and every node's window (41 to 59 ohm) in the cost. It writes
 spice/dl.spice, took 13.5 minutes on one core, and a second run wrote the
 same file. Against chain_sp at tt it agrees within 0.08 ps of range, 0.01 ps
-of step and 0.6 fF of node capacitance.
+of step and 0.6 fF of node capacitance. The planted fault
+dl_drv_well_on_vdd patches the generated spice/dl.spice too (the driver's
+new VDD pin), so its patch must be rebuilt whenever the line is generated
+again.
 
 The first design script read L0 about 32 fF low against chain_sp, and the
 line left its window at ss_cold and ff_cold (38.8 ohm). It had added the

@@ -138,7 +138,9 @@ Icarus Verilog, Magic, Netgen, KLayout (with the klayout module of
 PYTHON_EXE), OpenVAF, OpenROAD with Yosys and the stock OpenROAD flow under
 FLOW_HOME, and the IHP SG13G2 PDK under PDK_ROOT. Longer records are make
 targets outside CI: `make model-records`, `make power-sweep`, `make
-crossings`, and `make plots` for the datasheet's plots. Python packages (numpy,
+crossings`, and `make plots` for the datasheet's plots. `make line-design`
+runs the ABCD design script of the delay line (about 14 minutes on one core)
+and writes spice/dl.spice, which it generates. Python packages (numpy,
 scipy, scikit-rf, pytest, matplotlib) are installed into .venv from PyPI.
 
 ## 5. Layout of the project
