@@ -731,16 +731,16 @@ chain gives. The procedure then runs on the model.
      - 30 of 30
      - 30 of 30
    * - trim code chosen
-     - 1 in every sample
-     - 1 in every sample
+     - 3 in every sample
+     - 3 in every sample
    * - untrimmed range (trim code 4)
-     - 62.63 to 63.39 ps (sigma 0.19 ps)
-     - 62.70 to 63.47 ps (sigma 0.22 ps)
+     - 65.20 to 66.06 ps (sigma 0.21 ps)
+     - 65.49 to 66.35 ps (sigma 0.22 ps)
    * - trimmed range
-     - 68.19 to 68.51 ps
-     - 68.27 to 68.57 ps
+     - 67.18 to 67.87 ps
+     - 67.47 to 68.17 ps
    * - largest step
-     - 5.08 to 5.13 ps
+     - 5.26 to 5.32 ps
      -
 
 The transistor column comes from the same runs, whose transistor chain
@@ -748,7 +748,7 @@ draws its own mismatch, so the two columns are two parts of one population,
 not one part. The attenuator's devices, the line's fixed MIMs and coils and
 the unit drivers are nominal in the model, and process, temperature and
 supply do not vary in this yield. Across the sign-off corners the procedure
-picks trim codes 1, 0, 0 and 3 at tt, ss_hot, ss_cold and ff_cold (model
+picks trim codes 3, 1, 1 and 4 at tt, ss_hot, ss_cold and ff_cold (model
 bench).
 
 .. image:: trim_yield.png
@@ -868,12 +868,14 @@ gives the worst difference of 2 GHz group delay (limit 1.5 ps).
 The model carries the records too long for CI (make model-records): the full
 1 to 3 GHz sweeps of all 544 states at each corner (doc/records/
 model_states.csv and model_sweeps.csv) and the trim yield of section 10.
-Within those runs the model was also compared with transistors at
-attenuation state 31 over every code and at code 16 over every state: within
-0.29 to 0.40 ps of group delay and 0.01 dB of attenuation. A planted fault
-(one slice of a four-slice varactor group drawn at L 0.6 um on one line)
-takes the model's difference to 3.21 to 3.50 ps over the four corners, so
-row model_agreement fails on it (fault run of the same CI).
+Within those runs the model was also compared with transistors over every
+code at attenuation states 0 and 31 and over every state at code 16: within
+0.36 to 0.44 ps of group delay in state 0 and 0.11 to 0.14 ps in state 31,
+and within 0.013 dB of the RMS attenuation step error and 0.01 deg of the
+phase variation (make model-records, four corners). A planted fault (one
+slice of a four-slice varactor group drawn at L 0.6 um on one line) takes
+the model's difference over the row's limit, so row model_agreement fails on
+it (fault run of the same CI).
 
 14. Open items
 ==============
