@@ -581,7 +581,12 @@ the 2 GHz group delay at codes 0 and 16 against the power of the input tone,
 at tt with trim code 1 (main bench with the decoder acting, extracted
 attenuator, make power-sweep, doc/records/delay_vs_power.csv). The
 single-tone figure is the group delay from the phases of two runs, one tone
-at 1.95 GHz and one at 2.05 GHz.
+at 1.95 GHz and one at 2.05 GHz. These runs were made on the earlier design,
+before the line was brought inside its window and the 2 dB cell was matched,
+and have not been repeated on this one. The off level at the chosen tap sits
+at about the same point of the C-V curve (824 mV at tt, design notes 1.34),
+so a similar fall of the range is expected, but no figure of this design
+backs that.
 
 .. list-table:: Group delay at 2 GHz against input power in ps (main, tt, extracted)
    :header-rows: 1
