@@ -583,10 +583,11 @@ attenuator, make power-sweep, doc/records/delay_vs_power.csv). The
 single-tone figure is the group delay from the phases of two runs, one tone
 at 1.95 GHz and one at 2.05 GHz. These runs were made on the earlier design,
 before the line was brought inside its window and the 2 dB cell was matched,
-and have not been repeated on this one. The off level at the chosen tap sits
-at about the same point of the C-V curve (824 mV at tt, design notes 1.34),
-so a similar fall of the range is expected, but no figure of this design
-backs that.
+and have not been repeated on this one. At tt the off level at the chosen
+tap now sits 25 mV further up the C-V foot (V_CMD - V_TRIM 823.8 mV at trim
+code 3, against 798.8 mV at trim code 1 before, chain_sp), so the fall of the
+range with power is not expected to be smaller, but no run of this design
+gives its figure.
 
 .. list-table:: Group delay at 2 GHz against input power in ps (main, tt, extracted)
    :header-rows: 1

@@ -785,7 +785,8 @@ With the line of 1.33 it picks code 3 at tt, 1 at ss and 4 at ff, so every
 corner keeps at least one tap either way, without a change to the string.
 One tap moves the range by at most 1.89 ps at tt and 2.12 ps at ff_cold
 (chain_sp). The off level at the chosen tap is still 824 mV at tt, on the
-knee of the C-V curve. The trim settles wherever the line's range is 68 ps,
+knee of the C-V curve, and 25 mV higher than the 798.8 mV of the line of 1.7
+at its trim code 1. The trim settles wherever the line's range is 68 ps,
 so moving every tap down by 20 to 40 mV only raised the chosen code, and a
 line with less range left the ss part at code 0 with 0.6 to 1.2 ps a tap
 (design script, --shift and margin scans). A lower off level needs the taps
