@@ -269,8 +269,8 @@ nothing has been done on them yet.
        end of its window, at ss_hot and ss_cold.
      - medium
      - The line of DR16 centres the window: code 3 at tt, 1 at ss, 4 at
-       ff. The off level at the chosen tap was not moved lower (design
-       notes 1.34).
+       ff. The off level at the chosen tap was not moved lower: at tt it
+       sits at 823.8 mV, 25 mV higher than before (design notes 1.34).
      - chain_sp prints the chosen code and the range at every trim code;
        the large-signal range stays pending and was not rerun.
    * - DR21
