@@ -78,12 +78,13 @@ the drawn core's LVS.
 
 The records too long for CI run on the model (`make model-records`): every
 one of the 544 states at each corner, and the trim yield over 30 mismatch
-samples at tt (30 of 30 without a miss). The sweep of every state shows the
-attenuator and the line interacting away from reference attenuation, with
-delay steps up to 8.29 ps and an attenuation step error through the chain of
-up to 0.79 dB RMS; both stand open (design notes 1.26). The delay at codes 0
-and 16 against input power (`make power-sweep`) is in the datasheet, section
-8: with one tone the range falls under 60 ps from 6 dBm up.
+samples at tt (30 of 30 without a miss, trim code 3 in every sample). The
+model's sweep of every state agrees with chain_sp, which now runs every
+state on transistors: the largest step over the states is 6.00 ps at ss_hot
+on the model and 6.06 ps on transistors. The delay at codes 0 and 16 against
+input power (`make power-sweep`) is in the datasheet, section 8, from the
+earlier design: with one tone the range fell under 60 ps from 6 dBm up, and
+the run has not been repeated on this design.
 
 ## 3. Drawn attenuator core
 
