@@ -159,8 +159,9 @@ covered (section 14).
 
 The table gives every row of the specification at each sign-off corner,
 from the sign-off run of CI (`signoff run signoff/aligner.toml`) at commit
-559e316. The delay and match rows are small-signal, at reference
-attenuation unless a row says otherwise, with the trim code that the
+bf1d71c. The delay and match rows are small-signal. The delay rows are the
+worst over all 32 attenuation states, and the match rows cover the states
+that the specification lists, with the trim code that the
 procedure of section 10 picks for the corner's process and holds at the
 corner's temperature and supply. The view column says what was simulated.
 "Extracted" rows run the attenuator core from its Magic extraction
@@ -212,23 +213,23 @@ rows touch no drawn block. Figures in bold miss their limit.
      - ff_cold
      - Bench
      - View
-   * - delay range, 2 GHz, code 16 minus code 0
+   * - delay range, 2 GHz, code 16 minus code 0, least over the states
      - at least 60 ps
-     - 68.45
-     - 64.19
-     - 69.08
-     - 71.77
+     - 63.96
+     - 61.78
+     - 65.99
+     - 69.81
      - chain_sp
      - extracted
-   * - largest adjacent delay step, 2 GHz
+   * - largest adjacent delay step, 2 GHz, over the states
      - at most 6 ps
-     - 5.12
-     - 5.37
-     - 4.97
-     - 5.08
+     - 5.56
+     - **6.06**
+     - 5.59
+     - 5.78
      - chain_sp
      - extracted
-   * - delay steps not rising
+   * - delay steps not rising, over the states
      - 0
      - 0
      - 0
@@ -238,34 +239,34 @@ rows touch no drawn block. Figures in bold miss their limit.
      - extracted
    * - S11, 1 to 3 GHz, listed states
      - at most -10 dB
-     - -12.12
-     - **-9.21**
-     - -11.97
-     - **-9.27**
+     - -10.61
+     - **-9.33**
+     - -10.53
+     - -10.78
      - chain_sp
      - extracted
    * - chain insertion loss, 2 GHz, code 16
      - at most 6 dB
-     - 3.92
-     - 4.81
-     - 3.77
-     - 3.50
+     - 4.03
+     - 4.95
+     - 3.98
+     - 3.52
      - chain_sp
      - extracted
    * - chain input P1dB, 2 GHz, code 16
      - at least 12 dBm
      - above 20
-     - 19.32
+     - 18.93
      - above 20
      - above 20
      - chain_p1db
      - extracted
    * - attenuator RMS step error, 32 states, 1 to 3 GHz
      - at most 0.25 dB
-     - 0.142
-     - 0.139
-     - 0.186
-     - 0.178
+     - 0.175
+     - 0.222
+     - 0.223
+     - 0.149
      - atten_sp
      - extracted
    * - static power
@@ -278,15 +279,15 @@ rows touch no drawn block. Figures in bold miss their limit.
      - extracted
    * - main function: delay shift for one 0 to 16 update
      - at least 60 ps
-     - 67.27
      - 65.24
-     - 68.97
-     - 68.71
+     - 66.25
+     - 68.25
+     - 67.27
      - main
      - extracted
    * - main function walk: largest step of 16 updates
      - at most 6 ps
-     - 5.09
+     - 5.12
      -
      -
      -
@@ -294,27 +295,59 @@ rows touch no drawn block. Figures in bold miss their limit.
      - extracted
    * - model against transistors, 2 GHz group delay
      - at most 1.5 ps
-     - 0.387
-     - 0.399
-     - 0.344
-     - 0.397
+     - 0.381
+     - 0.442
+     - 0.363
+     - 0.367
      - model
      - model and extracted
    * - attenuator phase variation, 2 GHz (stretch)
      - at most 4 deg
-     - 3.98
-     - **4.18**
-     - 3.88
-     - 3.93
+     - 3.70
+     - 3.57
+     - **4.22**
+     - 3.63
      - atten_sp
      - extracted
    * - delay step mismatch sigma, before trim (stretch)
      - at most 0.8 ps
-     - 0.018
+     - 0.024
      -
      -
      -
      - dl_mismatch
+     - extracted
+   * - chain S22, 1 to 3 GHz, listed states
+     - at most -10 dB
+     - -11.40
+     - **-8.94**
+     - -11.16
+     - -10.35
+     - chain_sp
+     - extracted
+   * - chain attenuation RMS step error, 2 GHz, code 16
+     - at most 0.25 dB
+     - 0.093
+     - 0.179
+     - 0.158
+     - 0.098
+     - chain_sp
+     - extracted
+   * - least line node impedance, codes 0 and 16
+     - at least 40 ohm
+     - 41.4
+     - 41.8
+     - 40.8
+     - 41.0
+     - chain_sp
+     - extracted
+   * - largest line node impedance, codes 0 and 16
+     - at most 60 ohm
+     - 55.4
+     - 54.4
+     - 55.3
+     - 57.0
+     - chain_sp
      - extracted
    * - unit off level one clock after turn-off
      - at least 99.6 %
@@ -341,7 +374,7 @@ rows touch no drawn block. Figures in bold miss their limit.
      - trim_step
      - schematic
 
-The last three rows are the macro's own. Where the chain_p1db sweep ends at
+The last seven rows are the macro's own. Where the chain_p1db sweep ends at
 20 dBm without 1 dB of compression, the top of the sweep is given. Static
 power, the walk and the mismatch run are stated at tt only. The mismatch
 sigma comes from 30 fixed-seed samples.
@@ -672,30 +705,30 @@ after a full update until the off-unit bias V_CMD - V_TRIM is back within
      - ss_cold
      - ff_cold
    * - output common-mode excursion
-     - 47.0 mV
-     - 42.8 mV
-     - 42.5 mV
-     - 47.4 mV
+     - 32.7 mV
+     - 30.9 mV
+     - 31.0 mV
+     - 35.0 mV
    * - settling after 0 to 16
-     - 277.9 ns
-     - 126.6 ns
-     - 124.2 ns
-     - 286.0 ns
+     - 124.5 ns
+     - 127.5 ns
+     - 124.6 ns
+     - 123.1 ns
    * - settling after 16 to 0
-     - 292.0 ns
-     - 289.8 ns
-     - 295.7 ns
-     - 295.6 ns
+     - 61.9 ns
+     - 62.9 ns
+     - 45.5 ns
+     - 42.9 ns
    * - V_TRIM dip after 16 to 0
-     - 62.8 mV
-     - 62.6 mV
-     - 56.1 mV
-     - 64.6 mV
+     - 75.9 mV
+     - 79.6 mV
+     - 73.0 mV
+     - 74.1 mV
    * - lowest attenuator node
-     - 0.85 V
      - 0.84 V
-     - 0.81 V
-     - 0.87 V
+     - 0.83 V
+     - 0.80 V
+     - 0.86 V
    * - update-to-valid time (at most 25 us)
      - 19.5 us
      - 21.0 us
@@ -705,7 +738,7 @@ after a full update until the off-unit bias V_CMD - V_TRIM is back within
 A delay read sooner than the update-to-valid time after a 16 to 0 update
 reads code 0 high, because V_TRIM recovers through the string into its
 decoupling over microseconds (design notes 1.13). The walk through the 16
-single-code updates at tt gives steps of 3.49 to 5.09 ps (main_walk).
+single-code updates at tt gives steps of 1.99 to 5.12 ps (main_walk).
 
 10. Trim procedure and yield
 ============================
@@ -861,15 +894,15 @@ gives the worst difference of 2 GHz group delay (limit 1.5 ps).
      - ss_cold
      - ff_cold
    * - largest 2 GHz group-delay difference, 17 codes
-     - 0.387 ps
-     - 0.399 ps
-     - 0.344 ps
-     - 0.397 ps
+     - 0.381 ps
+     - 0.442 ps
+     - 0.363 ps
+     - 0.367 ps
    * - trim code
-     - 1
-     - 0
-     - 0
      - 3
+     - 1
+     - 1
+     - 4
 
 The model carries the records too long for CI (make model-records): the full
 1 to 3 GHz sweeps of all 544 states at each corner (doc/records/

@@ -32,49 +32,60 @@ block (at_core), and the chain is simulated with its extraction.
 ## 2. Results
 
 The datasheet (doc/datasheet.rst) describes the macro in full. The table
-below holds every row of the specification. Every figure comes from the
-sign-off run of .ci/run (`signoff run signoff/aligner.toml`) at commit
-559e316. The View column says what was simulated: "extracted" rows run the
-attenuator core from its Magic extraction (capacitance only) and every other
-block from its schematic, "schematic" rows touch no drawn block, and the
-model row compares the Verilog-A model with the extracted chain. The trim
-code is searched at 27 C and 3.3 V for the corner's process and held at the
-corner's own temperature and supply.
+below holds every row of the specification and the project's own rows. Every
+figure comes from the sign-off run of .ci/run (`signoff run
+signoff/aligner.toml`) in a clean clone at commit bf1d71c, the last commit
+that changed a file CI reads. The View column says what was simulated:
+"extracted" rows run the attenuator core from its Magic extraction
+(capacitance only) and every other block from its schematic, "schematic"
+rows touch no drawn block, and the model row compares the Verilog-A model
+with the extracted chain. The trim code is searched at 27 C and 3.3 V for the
+corner's process and held at the corner's own temperature and supply. The
+delay rows are the worst over all 32 attenuation states.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench | View |
 |---|---|---|---|---|---|---|---|
-| delay range, 2 GHz | at least 60 ps | 68.45 | 64.19 | 69.08 | 71.77 | chain_sp | extracted |
-| largest delay step, 2 GHz | at most 6 ps | 5.12 | 5.37 | 4.97 | 5.08 | chain_sp | extracted |
-| steps not rising | 0 | 0 | 0 | 0 | 0 | chain_sp | extracted |
-| S11, 1 to 3 GHz, all listed states | at most -10 dB | -12.12 | **-9.21** | -11.97 | **-9.27** | chain_sp | extracted |
-| chain loss, 2 GHz, code 16 | at most 6 dB | 3.92 | 4.81 | 3.77 | 3.50 | chain_sp | extracted |
-| chain input P1dB, 2 GHz | at least 12 dBm | above 20 | 19.32 | above 20 | above 20 | chain_p1db | extracted |
-| attenuator RMS step error | at most 0.25 dB | 0.142 | 0.139 | 0.186 | 0.178 | atten_sp | extracted |
+| delay range, 2 GHz, least over the states | at least 60 ps | 63.96 | 61.78 | 65.99 | 69.81 | chain_sp | extracted |
+| largest delay step, 2 GHz, over the states | at most 6 ps | 5.56 | **6.06** | 5.59 | 5.78 | chain_sp | extracted |
+| steps not rising, over the states | 0 | 0 | 0 | 0 | 0 | chain_sp | extracted |
+| S11, 1 to 3 GHz, all listed states | at most -10 dB | -10.61 | **-9.33** | -10.53 | -10.78 | chain_sp | extracted |
+| chain loss, 2 GHz, code 16 | at most 6 dB | 4.03 | 4.95 | 3.98 | 3.52 | chain_sp | extracted |
+| chain input P1dB, 2 GHz | at least 12 dBm | above 20 | 18.93 | above 20 | above 20 | chain_p1db | extracted |
+| attenuator RMS step error | at most 0.25 dB | 0.175 | 0.222 | 0.223 | 0.149 | atten_sp | extracted |
 | static power | at most 200 uW | 33.8 | | | | chain_power | extracted |
-| main function, delay shift 0 to 16 | at least 60 ps | 67.27 | 65.24 | 68.97 | 68.71 | main | extracted |
-| main function walk, largest step | at most 6 ps | 5.09 | | | | main_walk | extracted |
-| model against transistors, 2 GHz delay | at most 1.5 ps | 0.387 | 0.399 | 0.344 | 0.397 | model | model, extracted |
+| main function, delay shift 0 to 16 | at least 60 ps | 65.24 | 66.25 | 68.25 | 67.27 | main | extracted |
+| main function walk, largest step | at most 6 ps | 5.12 | | | | main_walk | extracted |
+| model against transistors, 2 GHz delay | at most 1.5 ps | 0.381 | 0.442 | 0.363 | 0.367 | model | model, extracted |
 | decoder bench failures | 0 | 0 | | | | logic_bench | RTL, schematic ls |
 | decoder unknown outputs after reset | 0 | 0 | | | | logic_reset | RTL |
 | decoder route violations | 0 | 0 | | | | logic_flow | routed |
 | decoder setup / hold slack, slow | at least 0 ns | 10.82 / 0.66 | | | | logic_flow | routed |
 | decoder setup / hold slack, fast | at least 0 ns | 13.78 / 0.21 | | | | logic_flow | routed |
-| attenuator phase variation (stretch) | at most 4 deg | 3.98 | **4.18** | 3.88 | 3.93 | atten_sp | extracted |
-| delay step mismatch sigma (stretch) | at most 0.8 ps | 0.018 | | | | dl_mismatch | extracted |
+| attenuator phase variation (stretch) | at most 4 deg | 3.70 | 3.57 | **4.22** | 3.63 | atten_sp | extracted |
+| delay step mismatch sigma (stretch) | at most 0.8 ps | 0.024 | | | | dl_mismatch | extracted |
+| chain S22, listed states | at most -10 dB | -11.40 | **-8.94** | -11.16 | -10.35 | chain_sp | extracted |
+| chain attenuation RMS step error, 2 GHz, code 16 | at most 0.25 dB | 0.093 | 0.179 | 0.158 | 0.098 | chain_sp | extracted |
+| line node impedance, least | at least 40 ohm | 41.4 | 41.8 | 40.8 | 41.0 | chain_sp | extracted |
+| line node impedance, largest | at most 60 ohm | 55.4 | 54.4 | 55.3 | 57.0 | chain_sp | extracted |
 | unit off level one clock after turn-off | at least 99.6 % | 100.0 | 100.0 | 100.0 | 100.0 | dl_drv | schematic |
 | slice capacitance ratio at the reset tap | at least 2.25 | 2.63 | 2.41 | 2.77 | 2.86 | trim_dc | schematic |
 | update-to-valid time | at most 25 us | 19.5 | 21.0 | 20.9 | 18.0 | trim_step | schematic |
 
-The last three rows are the project's own. Figures in bold miss their limit
-and stand in signoff/pending with their reason (design notes 1.16 for S11).
-Where the chain_p1db sweep ends at 20 dBm without 1 dB of compression, the
-figure is the top of the sweep. The decoder's bench checks 51,256 vectors in
-Icarus and 64 clocks of the decoder driving the level shifters through
-d_cosim. The four planted faults are caught in the same run: the unit
-driver's n-well on VDD fails the unit off-level row, one short varactor
-slice moves the model's difference to 3.21 to 3.50 ps, the trim select left
-out of the decoder's reset fails the reset test, and an open R2 link fails
-the drawn core's LVS.
+The last seven rows are the project's own. Figures in bold miss their limit
+and stand in signoff/pending with their reason: S11 and S22 at ss_hot follow
+from the attenuator's bypass resistance (design notes 1.31), and the largest
+step at ss_hot from the echo between the attenuator's output and the line
+(design notes 1.33). The trim search picks codes 3, 1, 1 and 4. Where the
+chain_p1db sweep ends at 20 dBm without 1 dB of compression, the figure is
+the top of the sweep. The decoder's bench checks 51,256 vectors in Icarus and
+64 clocks of the decoder driving the level shifters through d_cosim, and the
+main benches check every thermometer output in each window. The four planted
+faults are caught in the same run: the unit driver's n-well on VDD fails the
+unit off-level row at all four corners, one short varactor slice moves the
+model's difference to 2.69 to 2.91 ps, the trim select left out of the
+decoder's reset leaves 3 unknown outputs, and an open R2 link fails the
+drawn core's LVS. The run took 2865 s on two cores (taskset to two of the
+machine's eight), with an empty HOME.
 
 The records too long for CI run on the model (`make model-records`): every
 one of the 544 states at each corner, and the trim yield over 30 mismatch
@@ -121,7 +132,7 @@ line's input node and the nodes after the 8, 4 and 2 dB cells carry about 35,
 Two commands do all the set-up from a clone. The main job builds the netlists,
 the drawn core and the decoder, and runs the chain's benches at the typical
 corner, printing the results table. Most of its time is the main_walk
-transient, which took 19 minutes at tt in the last CI run:
+transient, which took 11 minutes at tt in the last CI run:
 
     make main
 
