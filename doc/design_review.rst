@@ -41,9 +41,9 @@ plan and the bench or run that now covers it.
        the 2, 1 and 0.5 dB cells shunt-only. DC block of at least 30 pF a line.
      - chain_sp row s11 at every corner (every delay code, every
        attenuation state at codes 0 and 16) on the extracted attenuator core;
-       atten_sp prints the core alone. The row misses at ss_hot and ff_cold
-       and stands in the pending list with three recorded attempts (design
-       notes 1.16).
+       atten_sp prints the core alone. The row misses at ss_hot (-9.33 dB)
+       and stands in the pending list with the attempts of design notes 1.16
+       and 1.31 (DR17).
    * - DR2
      - Bulk sg13_hv_nmos switches have Ron x C of about 1.3 ps, so the first
        cut's switches loaded each line with about 0.8 pF and the 3 GHz RMS
@@ -53,9 +53,9 @@ plan and the bench or run that now covers it.
        0.5 pF a side.
      - atten_sp row atten_rms_step_error (extracted core, every corner) and
        at.toml's row on the core alone; chain_sp row s11; sw_dev prints
-       Ron x W and C/W at each corner. The attenuator now carries 412 to 444
-       fF a side on its schematic and 576 to 620 fF with its drawn wiring,
-       and loses 1.15 to 2.44 dB extracted (design notes 1.17 and 1.18).
+       Ron x W and C/W at each corner. With the matched 2 dB cell of DR17
+       the attenuator carries 716 to 765 fF a side with its drawn wiring and
+       loses 1.72 to 3.19 dB extracted (design notes 1.17, 1.18 and 1.30).
    * - DR3
      - The largest 2 GHz delay step in the cascade was 7.5 to 8.6 ps, because
        the mismatched front end and the line form an echo whose phase turns
@@ -63,8 +63,9 @@ plan and the bench or run that now covers it.
      - high
      - Units graded from the chain's 2 GHz step profile, fill order chosen
        from it, interior nodes first.
-     - chain_sp rows delay_step_max and delay_monotonic; main_walk row
-       main_function_walk.
+     - chain_sp rows delay_step_max and delay_monotonic, now over all 32
+       attenuation states (5.56 to 6.06 ps, missed at ss_hot, DR16 and
+       design notes 1.33); main_walk row main_function_walk.
    * - DR4
      - A single-tone phase shift gave 56 to 60 ps at tt where group delay gave
        63 to 65 ps, and trim can only take range away.
@@ -90,7 +91,7 @@ plan and the bench or run that now covers it.
      - Row unit_off_level of dl_drv at every corner: one clock after turn-off
        an off 16-slice unit sits within 0.4 % of V_TRIM. The planted fault
        dl_drv_well_on_vdd puts the n-well back on VDD and fails that row at
-       all four corners (0.12 % at tt, -0.56 to 2.63 % elsewhere). Main row
+       all four corners (-0.64 to 4.12 %, CI at bf1d71c). Main row
        main_function at every corner.
    * - DR7
      - Off units on the C-V foot are driven into inversion by a large swing,
