@@ -522,6 +522,12 @@ def judge(line, production, corner_condition):
     return parts, level, floor
 
 
+def with_units(line, units):
+    """The line with another grading of its units, every other part kept."""
+    return ladder.Line(line.lcoil, line.kcoil, line.fixed, units, cside=line.cside,
+                       bottom_on_line=line.bottom_on_line)
+
+
 def anneal(line, cells, judges, moves=3000, start=0.3, end=0.005, seed=7):
     """Annealing on the grading with the moves of refine, drawn at random with a fixed seed; the
     best line met is returned."""
@@ -529,11 +535,7 @@ def anneal(line, cells, judges, moves=3000, start=0.3, end=0.005, seed=7):
     units = [dict(unit) for unit in line.units]
     cells = list(cells)
 
-    def build(candidate):
-        return ladder.Line(line.lcoil, line.kcoil, line.fixed, candidate, cside=line.cside,
-                           bottom_on_line=line.bottom_on_line)
-
-    score = step_score(build(units), judges)
+    score = step_score(with_units(line, units), judges)
     best = (score, units, list(cells))
     for move in range(moves):
         temperature = start * (end / start) ** (move / moves)
@@ -558,12 +560,12 @@ def anneal(line, cells, judges, moves=3000, start=0.3, end=0.005, seed=7):
             a, b = (int(x) for x in random.choice(16, 2, replace=False))
             trial[a], trial[b] = trial[b], trial[a]
             trial_cells[a], trial_cells[b] = trial_cells[b], trial_cells[a]
-        value = step_score(build(trial), judges)
+        value = step_score(with_units(line, trial), judges)
         if value < score or random.random() < np.exp((score - value) / temperature):
             score, units, cells = value, trial, trial_cells
             if score < best[0]:
                 best = (score, units, list(cells))
-    return build(best[1]), best[2]
+    return with_units(line, best[1]), best[2]
 
 
 def refine(line, cells, judges, sweeps=12, out=print):
@@ -573,11 +575,7 @@ def refine(line, cells, judges, sweeps=12, out=print):
     units = [dict(unit) for unit in line.units]
     cells = list(cells)
 
-    def build(candidate):
-        return ladder.Line(line.lcoil, line.kcoil, line.fixed, candidate, cside=line.cside,
-                           bottom_on_line=line.bottom_on_line)
-
-    best = step_score(build(units), judges)
+    best = step_score(with_units(line, units), judges)
     for sweep in range(sweeps):
         improved = False
         for i, node in enumerate(ladder.NODES):
@@ -592,20 +590,20 @@ def refine(line, cells, judges, sweeps=12, out=print):
                 trial[b][node] = trial[b].get(node, 0) + 1
                 if not trial[a] or sum(trial[b].values()) > UNIT_MAX:
                     continue
-                score = step_score(build(trial), judges)
+                score = step_score(with_units(line, trial), judges)
                 if score < best - 1e-4:
                     best, units, improved = score, trial, True
         for a, b in itertools.combinations(range(16), 2):
             trial = list(units)
             trial[a], trial[b] = trial[b], trial[a]
-            score = step_score(build(trial), judges)
+            score = step_score(with_units(line, trial), judges)
             if score < best - 1e-4:
                 best, units, improved = score, trial, True
                 cells[a], cells[b] = cells[b], cells[a]
         out(f"    refine sweep {sweep + 1}: score {best:.3f}", flush=True)
         if not improved:
             break
-    return build(units), cells
+    return with_units(line, units), cells
 
 
 def design(conditions, inductances, margins, l0_options, level_tt, out=print):

@@ -261,8 +261,8 @@ class Line:
             np.concatenate([np.cumsum(off[::-1], axis=0)[::-1], zero])
         return fixed + switched
 
-    def abcd_codes(self, parts, off_level):
-        """DC block to OUT, half circuit, at every code, shaped (units + 1, frequencies, 2, 2)."""
+    def cascade_with(self, parts, admittance):
+        """DC block to OUT, half circuit, each node's own parts given by admittance(node)."""
         w = parts.omega
         stages = [series(self.block_impedance(parts))]
         if not self.bottom_on_line:
@@ -271,21 +271,16 @@ class Line:
         for k, node in enumerate(NODES):
             if k:
                 stages.append(arm)
-            stages.append(shunt(self.node_codes(parts, node, off_level)))
+            stages.append(shunt(admittance(node)))
         return cascade(*stages)
+
+    def abcd_codes(self, parts, off_level):
+        """DC block to OUT, half circuit, at every code, shaped (units + 1, frequencies, 2, 2)."""
+        return self.cascade_with(parts, lambda node: self.node_codes(parts, node, off_level))
 
     def abcd(self, parts, code, off_level):
         """DC block to OUT, half circuit."""
-        w = parts.omega
-        stages = [series(self.block_impedance(parts))]
-        if not self.bottom_on_line:
-            stages.insert(0, shunt(1j * w * parts.cparasitic * self.bottom_plate))
-        arm = series(1j * w * self.inductance + self.rcoil)
-        for k, node in enumerate(NODES):
-            if k:
-                stages.append(arm)
-            stages.append(shunt(self.node_admittance(parts, node, code, off_level)))
-        return cascade(*stages)
+        return self.cascade_with(parts, lambda node: self.node_admittance(parts, node, code, off_level))
 
 
 def coupling(frequency, farad=50e-12):
