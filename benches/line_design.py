@@ -690,11 +690,15 @@ def write_line(line, path, command):
            "",
            "* ---- V_TRIM decoupling beside the units ------------------------------------",
            "* MIM, because a long MOS decoupling capacitor has lost most of its",
-           "* capacitance to channel resistance by 1 GHz.",
+           "* capacitance to channel resistance by 1 GHz. 50 x 50 um is about 3.8 pF,",
+           "* twelve times a unit's 0.3 pF S/D MIM; the string's MOS capacitor holds the",
+           "* level at low frequency.",
            "xdect  VTRIM  VSS  cap_cmim  w=50u  l=50u  m=1",
            "",
            "* ---- cells ------------------------------------------------------------------",
-           "* Each cell carries the fixed MIM of its output node; L0 has none, since the",
+           "* Each cell carries the fixed MIM of its output node (wfix, the side of a",
+           "* square cap_cmim), sized with the units so that the node sits between 41",
+           "* and 59 ohm at codes 0 and 16 at every corner. L0 has none, since the",
            "* attenuator's output and the DC block's bottom plate already load it.",
            ]
     for k, node in enumerate(ladder.NODES[1:], start=1):
