@@ -85,7 +85,8 @@ unit off-level row at all four corners, one short varactor slice moves the
 model's difference to 2.69 to 2.91 ps, the trim select left out of the
 decoder's reset leaves 3 unknown outputs, and an open R2 link fails the
 drawn core's LVS. The run took 2865 s on two cores (taskset to two of the
-machine's eight), with an empty HOME.
+machine's eight), with an empty HOME. A second run at 3792ea9, on all eight
+cores, gave the same figures in 971 s.
 
 The records too long for CI run on the model (`make model-records`): every
 one of the 544 states at each corner, and the trim yield over 30 mismatch
