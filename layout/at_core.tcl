@@ -203,15 +203,15 @@ proc tie {type cont x1 y x2} {
 
 # ---- one level shifter and its driver -----------------------------------------
 # NMOS row with sources down to VSS, PMOS row mirrored with sources up to
-# VDD; the thin-oxide inverter sits at the left in its own VDDL well.
+# the drive rail VDRV; the thin-oxide inverter sits at the left in its own VDDL well.
 # Returns the SER and SHU output points.
 set slice_width 21
 set rail_vss   -3.0
-set rail_vdd   17.0
+set rail_vdrv  17.0
 set row_pmos   14.0
 
 proc slice {x0 y0 input} {
-    global ls drv rail_vss rail_vdd row_pmos
+    global ls drv rail_vss rail_vdrv row_pmos
     set y_n [expr {$y0}]
     set y_p [expr {$y0 + $row_pmos}]
 
@@ -228,7 +228,7 @@ proc slice {x0 y0 input} {
 
     # wells, ties and rails
     set yv [expr {$y0 + $rail_vss}]
-    set yd [expr {$y0 + $rail_vdd}]
+    set yd [expr {$y0 + $rail_vdrv}]
     set yl [expr {$yd + 1.6}]
     box values [grid [expr {$x0 - 1.0}]]um [grid [expr {$y_p - 2.2}]]um [grid [expr {$x0 + 2.0}]]um [grid [expr {$yl + 0.8}]]um
     paint nwell
@@ -582,7 +582,7 @@ proc tag {name layer x y} {
 }
 
 proc core {} {
-    global pi8 pi4 pi2 rgate line_width rail_vss rail_vdd slice_width buses
+    global pi8 pi4 pi2 rgate line_width rail_vss rail_vdrv slice_width buses
 
     # series blocks clear of the shunt columns and their gate resistors
     set v0 0
@@ -638,7 +638,7 @@ proc core {} {
     # drivers, bit 4 at the left, with a channel of tracks above them
     set tracks 10
     set ychan [expr {$bottom - 2.0}]
-    set y0 [expr {$ychan - $tracks * 1.0 - 1.0 - ($rail_vdd + 2.4)}]
+    set y0 [expr {$ychan - $tracks * 1.0 - 1.0 - ($rail_vdrv + 2.4)}]
     set n 0
     foreach bit {4 3 2 1 0} {
         set x0 [expr {1.5 + (4 - $bit) * ($slice_width + 1.0)}]
@@ -676,7 +676,7 @@ proc core {} {
     tag OUTN m5 [expr {$xright - 0.5}] [expr {-$vline}]
     tag VCMA m3 {*}[lindex $vcma 0]
     tag VSS  m1 0.3 $yv
-    tag VDD  m2 0.3 $yd
+    tag VDRV m2 0.3 $yd
     tag VDDL m1 0.3 $yl
 }
 

@@ -4,21 +4,21 @@
 * The leaves come from the xschem netlists, which carry no wire loads.
 * The extracted layout supplies them.
 
-.subckt at_core INP INN OUTP OUTN A0 A1 A2 A3 A4 VCMA VDD VDDL VSS
+.subckt at_core INP INN OUTP OUTN A0 A1 A2 A3 A4 VCMA VDRV VDDL VSS
 
-* ---- level shifters, controls from VDDL ------------------------------------
-XL4   A4 H4 H4B VDD VDDL VSS                   ls
-XL3   A3 H3 H3B VDD VDDL VSS                   ls
-XL2   A2 H2 H2B VDD VDDL VSS                   ls
-XL1   A1 H1 H1B VDD VDDL VSS                   ls
-XL0   A0 H0 H0B VDD VDDL VSS                   ls
+* ---- level shifters, controls from VDDL to the drive rail --------------------
+XL4   A4 H4 H4B VDRV VDDL VSS                  ls
+XL3   A3 H3 H3B VDRV VDDL VSS                  ls
+XL2   A2 H2 H2B VDRV VDDL VSS                  ls
+XL1   A1 H1 H1B VDRV VDDL VSS                  ls
+XL0   A0 H0 H0B VDRV VDDL VSS                  ls
 
 * ---- gate drivers ----------------------------------------------------------
-XD4   H4 H4B SER4 SHU4 VDD VSS                 at_drv
-XD3   H3 H3B SER3 SHU3 VDD VSS                 at_drv
-XD2   H2 H2B SER2 SHU2 VDD VSS                 at_drv
-XD1   H1 H1B SER1 SHU1 VDD VSS                 at_drv
-XD0   H0 H0B SER0 SHU0 VDD VSS                 at_drv
+XD4   H4 H4B SER4 SHU4 VDRV VSS                at_drv
+XD3   H3 H3B SER3 SHU3 VDRV VSS                at_drv
+XD2   H2 H2B SER2 SHU2 VDRV VSS                at_drv
+XD1   H1 H1B SER1 SHU1 VDRV VSS                at_drv
+XD0   H0 H0B SER0 SHU0 VDRV VSS                at_drv
 
 * ---- cells, from the input ---------------------------------------------------
 X8    INP  INN  N1P  N1N  SER4 SHU4 VSS        at_pi8

@@ -93,196 +93,196 @@ C {sg13g2_pr/rppd.sym} 600 800 0 0 {name=RBOT3 w=1e-6 l=69.2e-6 model=rppd body=
 C {lab_pin.sym} 600 770 0 0 {name=l55 sig_type=std_logic lab=NB3}
 C {lab_pin.sym} 600 830 0 0 {name=l56 sig_type=std_logic lab=VSS}
 T {RBOT piece 4 of 4} 610 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=MN00 l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=MN00 l=0.6u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1020 -30 0 0 {name=l57 sig_type=std_logic lab=TAP0}
 C {lab_pin.sym} 1020 30 0 0 {name=l58 sig_type=std_logic lab=N00}
 C {lab_pin.sym} 980 0 0 0 {name=l59 sig_type=std_logic lab=S0B}
 C {lab_pin.sym} 1020 0 0 0 {name=l60 sig_type=std_logic lab=VSS}
 T {tree nmos, about 0.5 kohm at ss_hot} 960 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MP00 l=0.45u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MP00 l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1220 -30 0 0 {name=l61 sig_type=std_logic lab=N00}
 C {lab_pin.sym} 1220 30 0 0 {name=l62 sig_type=std_logic lab=TAP0}
 C {lab_pin.sym} 1180 0 0 0 {name=l63 sig_type=std_logic lab=S0}
 C {lab_pin.sym} 1220 0 0 0 {name=l64 sig_type=std_logic lab=VDD}
 T {tree pmos, n-well on VDD} 1160 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 200 0 0 {name=MN01 l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 200 0 0 {name=MN01 l=0.6u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1020 170 0 0 {name=l65 sig_type=std_logic lab=TAP1}
 C {lab_pin.sym} 1020 230 0 0 {name=l66 sig_type=std_logic lab=N00}
 C {lab_pin.sym} 980 200 0 0 {name=l67 sig_type=std_logic lab=S0}
 C {lab_pin.sym} 1020 200 0 0 {name=l68 sig_type=std_logic lab=VSS}
 T {tree nmos, about 0.5 kohm at ss_hot} 960 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 200 0 0 {name=MP01 l=0.45u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 200 0 0 {name=MP01 l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1220 170 0 0 {name=l69 sig_type=std_logic lab=N00}
 C {lab_pin.sym} 1220 230 0 0 {name=l70 sig_type=std_logic lab=TAP1}
 C {lab_pin.sym} 1180 200 0 0 {name=l71 sig_type=std_logic lab=S0B}
 C {lab_pin.sym} 1220 200 0 0 {name=l72 sig_type=std_logic lab=VDD}
 T {tree pmos, n-well on VDD} 1160 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 400 0 0 {name=MN02 l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 400 0 0 {name=MN02 l=0.6u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1020 370 0 0 {name=l73 sig_type=std_logic lab=TAP2}
 C {lab_pin.sym} 1020 430 0 0 {name=l74 sig_type=std_logic lab=N01}
 C {lab_pin.sym} 980 400 0 0 {name=l75 sig_type=std_logic lab=S0B}
 C {lab_pin.sym} 1020 400 0 0 {name=l76 sig_type=std_logic lab=VSS}
 T {tree nmos, about 0.5 kohm at ss_hot} 960 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 400 0 0 {name=MP02 l=0.45u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 400 0 0 {name=MP02 l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1220 370 0 0 {name=l77 sig_type=std_logic lab=N01}
 C {lab_pin.sym} 1220 430 0 0 {name=l78 sig_type=std_logic lab=TAP2}
 C {lab_pin.sym} 1180 400 0 0 {name=l79 sig_type=std_logic lab=S0}
 C {lab_pin.sym} 1220 400 0 0 {name=l80 sig_type=std_logic lab=VDD}
 T {tree pmos, n-well on VDD} 1160 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 600 0 0 {name=MN03 l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 600 0 0 {name=MN03 l=0.6u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1020 570 0 0 {name=l81 sig_type=std_logic lab=TAP3}
 C {lab_pin.sym} 1020 630 0 0 {name=l82 sig_type=std_logic lab=N01}
 C {lab_pin.sym} 980 600 0 0 {name=l83 sig_type=std_logic lab=S0}
 C {lab_pin.sym} 1020 600 0 0 {name=l84 sig_type=std_logic lab=VSS}
 T {tree nmos, about 0.5 kohm at ss_hot} 960 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 600 0 0 {name=MP03 l=0.45u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 600 0 0 {name=MP03 l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1220 570 0 0 {name=l85 sig_type=std_logic lab=N01}
 C {lab_pin.sym} 1220 630 0 0 {name=l86 sig_type=std_logic lab=TAP3}
 C {lab_pin.sym} 1180 600 0 0 {name=l87 sig_type=std_logic lab=S0B}
 C {lab_pin.sym} 1220 600 0 0 {name=l88 sig_type=std_logic lab=VDD}
 T {tree pmos, n-well on VDD} 1160 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 800 0 0 {name=MN04 l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 800 0 0 {name=MN04 l=0.6u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1020 770 0 0 {name=l89 sig_type=std_logic lab=TAP4}
 C {lab_pin.sym} 1020 830 0 0 {name=l90 sig_type=std_logic lab=N02}
 C {lab_pin.sym} 980 800 0 0 {name=l91 sig_type=std_logic lab=S0B}
 C {lab_pin.sym} 1020 800 0 0 {name=l92 sig_type=std_logic lab=VSS}
 T {tree nmos, about 0.5 kohm at ss_hot} 960 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 800 0 0 {name=MP04 l=0.45u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 800 0 0 {name=MP04 l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1220 770 0 0 {name=l93 sig_type=std_logic lab=N02}
 C {lab_pin.sym} 1220 830 0 0 {name=l94 sig_type=std_logic lab=TAP4}
 C {lab_pin.sym} 1180 800 0 0 {name=l95 sig_type=std_logic lab=S0}
 C {lab_pin.sym} 1220 800 0 0 {name=l96 sig_type=std_logic lab=VDD}
 T {tree pmos, n-well on VDD} 1160 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1000 0 0 {name=MN05 l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1000 0 0 {name=MN05 l=0.6u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1020 970 0 0 {name=l97 sig_type=std_logic lab=TAP5}
 C {lab_pin.sym} 1020 1030 0 0 {name=l98 sig_type=std_logic lab=N02}
 C {lab_pin.sym} 980 1000 0 0 {name=l99 sig_type=std_logic lab=S0}
 C {lab_pin.sym} 1020 1000 0 0 {name=l100 sig_type=std_logic lab=VSS}
 T {tree nmos, about 0.5 kohm at ss_hot} 960 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1000 0 0 {name=MP05 l=0.45u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1000 0 0 {name=MP05 l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1220 970 0 0 {name=l101 sig_type=std_logic lab=N02}
 C {lab_pin.sym} 1220 1030 0 0 {name=l102 sig_type=std_logic lab=TAP5}
 C {lab_pin.sym} 1180 1000 0 0 {name=l103 sig_type=std_logic lab=S0B}
 C {lab_pin.sym} 1220 1000 0 0 {name=l104 sig_type=std_logic lab=VDD}
 T {tree pmos, n-well on VDD} 1160 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1200 0 0 {name=MN06 l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1200 0 0 {name=MN06 l=0.6u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1020 1170 0 0 {name=l105 sig_type=std_logic lab=TAP6}
 C {lab_pin.sym} 1020 1230 0 0 {name=l106 sig_type=std_logic lab=N03}
 C {lab_pin.sym} 980 1200 0 0 {name=l107 sig_type=std_logic lab=S0B}
 C {lab_pin.sym} 1020 1200 0 0 {name=l108 sig_type=std_logic lab=VSS}
 T {tree nmos, about 0.5 kohm at ss_hot} 960 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1200 0 0 {name=MP06 l=0.45u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1200 0 0 {name=MP06 l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1220 1170 0 0 {name=l109 sig_type=std_logic lab=N03}
 C {lab_pin.sym} 1220 1230 0 0 {name=l110 sig_type=std_logic lab=TAP6}
 C {lab_pin.sym} 1180 1200 0 0 {name=l111 sig_type=std_logic lab=S0}
 C {lab_pin.sym} 1220 1200 0 0 {name=l112 sig_type=std_logic lab=VDD}
 T {tree pmos, n-well on VDD} 1160 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1400 0 0 {name=MN07 l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1400 0 0 {name=MN07 l=0.6u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1020 1370 0 0 {name=l113 sig_type=std_logic lab=TAP7}
 C {lab_pin.sym} 1020 1430 0 0 {name=l114 sig_type=std_logic lab=N03}
 C {lab_pin.sym} 980 1400 0 0 {name=l115 sig_type=std_logic lab=S0}
 C {lab_pin.sym} 1020 1400 0 0 {name=l116 sig_type=std_logic lab=VSS}
 T {tree nmos, about 0.5 kohm at ss_hot} 960 1445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1400 0 0 {name=MP07 l=0.45u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1400 0 0 {name=MP07 l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1220 1370 0 0 {name=l117 sig_type=std_logic lab=N03}
 C {lab_pin.sym} 1220 1430 0 0 {name=l118 sig_type=std_logic lab=TAP7}
 C {lab_pin.sym} 1180 1400 0 0 {name=l119 sig_type=std_logic lab=S0B}
 C {lab_pin.sym} 1220 1400 0 0 {name=l120 sig_type=std_logic lab=VDD}
 T {tree pmos, n-well on VDD} 1160 1445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1600 0 0 {name=MN10 l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1600 0 0 {name=MN10 l=0.6u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1520 1570 0 0 {name=l121 sig_type=std_logic lab=N00}
 C {lab_pin.sym} 1520 1630 0 0 {name=l122 sig_type=std_logic lab=N10}
 C {lab_pin.sym} 1480 1600 0 0 {name=l123 sig_type=std_logic lab=S1B}
 C {lab_pin.sym} 1520 1600 0 0 {name=l124 sig_type=std_logic lab=VSS}
 T {tree nmos, about 0.5 kohm at ss_hot} 1460 1645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 1600 0 0 {name=MP10 l=0.45u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 1600 0 0 {name=MP10 l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1720 1570 0 0 {name=l125 sig_type=std_logic lab=N10}
 C {lab_pin.sym} 1720 1630 0 0 {name=l126 sig_type=std_logic lab=N00}
 C {lab_pin.sym} 1680 1600 0 0 {name=l127 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 1720 1600 0 0 {name=l128 sig_type=std_logic lab=VDD}
 T {tree pmos, n-well on VDD} 1660 1645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1800 0 0 {name=MN11 l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1800 0 0 {name=MN11 l=0.6u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1520 1770 0 0 {name=l129 sig_type=std_logic lab=N01}
 C {lab_pin.sym} 1520 1830 0 0 {name=l130 sig_type=std_logic lab=N10}
 C {lab_pin.sym} 1480 1800 0 0 {name=l131 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 1520 1800 0 0 {name=l132 sig_type=std_logic lab=VSS}
 T {tree nmos, about 0.5 kohm at ss_hot} 1460 1845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 1800 0 0 {name=MP11 l=0.45u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 1800 0 0 {name=MP11 l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1720 1770 0 0 {name=l133 sig_type=std_logic lab=N10}
 C {lab_pin.sym} 1720 1830 0 0 {name=l134 sig_type=std_logic lab=N01}
 C {lab_pin.sym} 1680 1800 0 0 {name=l135 sig_type=std_logic lab=S1B}
 C {lab_pin.sym} 1720 1800 0 0 {name=l136 sig_type=std_logic lab=VDD}
 T {tree pmos, n-well on VDD} 1660 1845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 2000 0 0 {name=MN12 l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 2000 0 0 {name=MN12 l=0.6u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1520 1970 0 0 {name=l137 sig_type=std_logic lab=N02}
 C {lab_pin.sym} 1520 2030 0 0 {name=l138 sig_type=std_logic lab=N11}
 C {lab_pin.sym} 1480 2000 0 0 {name=l139 sig_type=std_logic lab=S1B}
 C {lab_pin.sym} 1520 2000 0 0 {name=l140 sig_type=std_logic lab=VSS}
 T {tree nmos, about 0.5 kohm at ss_hot} 1460 2045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 2000 0 0 {name=MP12 l=0.45u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 2000 0 0 {name=MP12 l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1720 1970 0 0 {name=l141 sig_type=std_logic lab=N11}
 C {lab_pin.sym} 1720 2030 0 0 {name=l142 sig_type=std_logic lab=N02}
 C {lab_pin.sym} 1680 2000 0 0 {name=l143 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 1720 2000 0 0 {name=l144 sig_type=std_logic lab=VDD}
 T {tree pmos, n-well on VDD} 1660 2045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 2200 0 0 {name=MN13 l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 2200 0 0 {name=MN13 l=0.6u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1520 2170 0 0 {name=l145 sig_type=std_logic lab=N03}
 C {lab_pin.sym} 1520 2230 0 0 {name=l146 sig_type=std_logic lab=N11}
 C {lab_pin.sym} 1480 2200 0 0 {name=l147 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 1520 2200 0 0 {name=l148 sig_type=std_logic lab=VSS}
 T {tree nmos, about 0.5 kohm at ss_hot} 1460 2245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 2200 0 0 {name=MP13 l=0.45u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 2200 0 0 {name=MP13 l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1720 2170 0 0 {name=l149 sig_type=std_logic lab=N11}
 C {lab_pin.sym} 1720 2230 0 0 {name=l150 sig_type=std_logic lab=N03}
 C {lab_pin.sym} 1680 2200 0 0 {name=l151 sig_type=std_logic lab=S1B}
 C {lab_pin.sym} 1720 2200 0 0 {name=l152 sig_type=std_logic lab=VDD}
 T {tree pmos, n-well on VDD} 1660 2245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 2400 0 0 {name=MN20 l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 2400 0 0 {name=MN20 l=0.6u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 2020 2370 0 0 {name=l153 sig_type=std_logic lab=N10}
 C {lab_pin.sym} 2020 2430 0 0 {name=l154 sig_type=std_logic lab=VTRIM}
 C {lab_pin.sym} 1980 2400 0 0 {name=l155 sig_type=std_logic lab=S2B}
 C {lab_pin.sym} 2020 2400 0 0 {name=l156 sig_type=std_logic lab=VSS}
 T {tree nmos, about 0.5 kohm at ss_hot} 1960 2445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 2400 0 0 {name=MP20 l=0.45u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 2400 0 0 {name=MP20 l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 2220 2370 0 0 {name=l157 sig_type=std_logic lab=VTRIM}
 C {lab_pin.sym} 2220 2430 0 0 {name=l158 sig_type=std_logic lab=N10}
 C {lab_pin.sym} 2180 2400 0 0 {name=l159 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 2220 2400 0 0 {name=l160 sig_type=std_logic lab=VDD}
 T {tree pmos, n-well on VDD} 2160 2445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 2600 0 0 {name=MN21 l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 2600 0 0 {name=MN21 l=0.6u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 2020 2570 0 0 {name=l161 sig_type=std_logic lab=N11}
 C {lab_pin.sym} 2020 2630 0 0 {name=l162 sig_type=std_logic lab=VTRIM}
 C {lab_pin.sym} 1980 2600 0 0 {name=l163 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 2020 2600 0 0 {name=l164 sig_type=std_logic lab=VSS}
 T {tree nmos, about 0.5 kohm at ss_hot} 1960 2645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 2600 0 0 {name=MP21 l=0.45u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 2600 0 0 {name=MP21 l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 2220 2570 0 0 {name=l165 sig_type=std_logic lab=VTRIM}
 C {lab_pin.sym} 2220 2630 0 0 {name=l166 sig_type=std_logic lab=N11}
