@@ -12,8 +12,14 @@ VDD    vdd    0  {vdd}
 VTRIM  vtrim  0  {vtrim_level}
 VLINE  line   0  2.1
 
-* ---- unit select at VDD, 100 ps edges through 1 kohm -------------------------
-VU     us     0  pwl(0 0 10n 0 10.1n {vdd} 110n {vdd} 110.1n 0)
+* ---- drive rail, as the unit's level shifter sees it -------------------------
+VREF   vref_src  0     {vref}
+RREF   vref_src  vref  1k
+XREG   vdd  vref  vdrv  vdrv  0  vdrv_reg
+
+* ---- unit select at the rail, 100 ps edges through 1 kohm --------------------
+VSEL   sel    0  pwl(0 0 10n 0 10.1n 1 110n 1 110.1n 0)
+BU     us     0  v = v(sel) * v(vdrv)
 RU     us     u  1k
 
 * ---- driver and its heaviest unit --------------------------------------------

@@ -17,6 +17,11 @@ logic_ls: decoder in d_cosim driving the level shifters, sampled every clock
 VDD    vdd       0         dc {vdd}
 VDDL   vddl      0         dc {vddl}
 
+* ---- drive rail of the level shifters ---------------------------------------
+VREF   vref_src  0         dc {vref}
+RREF   vref_src  vref      1k
+XREG   vdd  vref  vdrv  vdrv  0  vdrv_reg
+
 * ---- clock, 50 MHz, first rising edge at 10 ns, through 50 ohm ------------
 VCLK   clk_src   0         pulse(0 {vddl} 10n 100p 100p 9.9n 20n)
 RCLK   clk_src   clk       50
@@ -27,30 +32,30 @@ XCTRL  clk rst_n upd dc0 dc1 dc2 dc3 dc4 ac0 ac1 ac2 ac3 ac4 tc0 tc1 tc2
 +      at0 at1 at2 at3 at4 ts0 ts1 ts2 code_err vddl 0 ctrl
 
 * ---- level shifters, loaded as in the chain -------------------------------
-XLSD0   th0   u0   u0b   vdd vddl 0 ls
-XLSD1   th1   u1   u1b   vdd vddl 0 ls
-XLSD2   th2   u2   u2b   vdd vddl 0 ls
-XLSD3   th3   u3   u3b   vdd vddl 0 ls
-XLSD4   th4   u4   u4b   vdd vddl 0 ls
-XLSD5   th5   u5   u5b   vdd vddl 0 ls
-XLSD6   th6   u6   u6b   vdd vddl 0 ls
-XLSD7   th7   u7   u7b   vdd vddl 0 ls
-XLSD8   th8   u8   u8b   vdd vddl 0 ls
-XLSD9   th9   u9   u9b   vdd vddl 0 ls
-XLSD10  th10  u10  u10b  vdd vddl 0 ls
-XLSD11  th11  u11  u11b  vdd vddl 0 ls
-XLSD12  th12  u12  u12b  vdd vddl 0 ls
-XLSD13  th13  u13  u13b  vdd vddl 0 ls
-XLSD14  th14  u14  u14b  vdd vddl 0 ls
-XLSD15  th15  u15  u15b  vdd vddl 0 ls
-XLSA0   at0   a0   a0b   vdd vddl 0 ls
-XLSA1   at1   a1   a1b   vdd vddl 0 ls
-XLSA2   at2   a2   a2b   vdd vddl 0 ls
-XLSA3   at3   a3   a3b   vdd vddl 0 ls
-XLSA4   at4   a4   a4b   vdd vddl 0 ls
-XLST0   ts0   t0   t0b   vdd vddl 0 ls
-XLST1   ts1   t1   t1b   vdd vddl 0 ls
-XLST2   ts2   t2   t2b   vdd vddl 0 ls
+XLSD0   th0   u0   u0b   vdrv vddl 0 ls
+XLSD1   th1   u1   u1b   vdrv vddl 0 ls
+XLSD2   th2   u2   u2b   vdrv vddl 0 ls
+XLSD3   th3   u3   u3b   vdrv vddl 0 ls
+XLSD4   th4   u4   u4b   vdrv vddl 0 ls
+XLSD5   th5   u5   u5b   vdrv vddl 0 ls
+XLSD6   th6   u6   u6b   vdrv vddl 0 ls
+XLSD7   th7   u7   u7b   vdrv vddl 0 ls
+XLSD8   th8   u8   u8b   vdrv vddl 0 ls
+XLSD9   th9   u9   u9b   vdrv vddl 0 ls
+XLSD10  th10  u10  u10b  vdrv vddl 0 ls
+XLSD11  th11  u11  u11b  vdrv vddl 0 ls
+XLSD12  th12  u12  u12b  vdrv vddl 0 ls
+XLSD13  th13  u13  u13b  vdrv vddl 0 ls
+XLSD14  th14  u14  u14b  vdrv vddl 0 ls
+XLSD15  th15  u15  u15b  vdrv vddl 0 ls
+XLSA0   at0   a0   a0b   vdrv vddl 0 ls
+XLSA1   at1   a1   a1b   vdrv vddl 0 ls
+XLSA2   at2   a2   a2b   vdrv vddl 0 ls
+XLSA3   at3   a3   a3b   vdrv vddl 0 ls
+XLSA4   at4   a4   a4b   vdrv vddl 0 ls
+XLST0   ts0   t0   t0b   vdrv vddl 0 ls
+XLST1   ts1   t1   t1b   vdrv vddl 0 ls
+XLST2   ts2   t2   t2b   vdrv vddl 0 ls
 
 CU0     u0    0  20f
 CU0B    u0b   0  20f
@@ -103,13 +108,15 @@ CT2B    t2b   0  20f
 
 * ---- samples --------------------------------------------------------------
 * One sample of every output 14 ns after each rising edge, 1 ns before the
-* inputs change. The stimulus file sets cycles and tstop.
+* inputs change. The stimulus file sets cycles and tstop. The rail is read
+* at the first sample, and the outputs are judged against it.
 .control
 set num_threads=1
 save v(u0) v(u1) v(u2) v(u3) v(u4) v(u5) v(u6) v(u7) v(u8) v(u9) v(u10) v(u11)
 save v(u12) v(u13) v(u14) v(u15) v(a0) v(a1) v(a2) v(a3) v(a4) v(t0) v(t1) v(t2)
-save v(code_err)
+save v(code_err) v(vdrv)
 tran 100p $&tstop
+meas tran rail_level find v(vdrv) at=24n
 
 let cycle = 0
 while cycle < cycles

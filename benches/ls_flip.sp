@@ -12,13 +12,19 @@ VDDL  vddls 0 {vddl}
 RDDL  vddls vddl 1
 VCM   vcma 0 1.0
 
+* ---- drive rail, the leaves' supply, its current read in VRAIL -----------------
+VREF  vref_src 0 {vref}
+RREF  vref_src vref 1k
+XREG  vdd vref vdrv vdrv 0 vdrv_reg
+VRAIL vdrv rail 0
+
 * ---- VDDL logic edge, 200 ps, through 500 ohm -------------------------------
 VIN   ins 0 pulse(0 {vddl} 20n 200p 200p 130n 400n)
 RIN   ins in 500
 
 * ---- device under test: ls, one at_drv, the 8 dB cell as its load ------------
-XLS   in a ab vdd vddl 0 ls
-XDRV  a ab ser shu vdd 0 at_drv
+XLS   in a ab rail vddl 0 ls
+XDRV  a ab ser shu rail 0 at_drv
 XCELL inp inn outp outn ser shu 0 at_pi8
 RBIP  inp  vcma 5k
 RBIN  inn  vcma 5k
@@ -29,7 +35,7 @@ RBON  outn vcma 5k
 .csparam vddlc = {vddl}
 
 .control
-save v(in) v(a) v(ab) v(ser) v(shu) i(vdd) i(vddl)
+save v(in) v(a) v(ab) v(ser) v(shu) v(rail) i(vrail) i(vddl)
 
 * ---- pull-down threshold sigma from the kit's mismatch model ----------------
 * sg13_hv_nmos draws delvto with a sigma of 7 mV um over sqrt(W L). The
@@ -48,10 +54,12 @@ let trial = 0
 let halving = 0
 
 * ---- nominal devices ----------------------------------------------------------
-* Flipped means each edge has passed VDD/2 one 50 MHz clock (20 ns) after
-* its input edge. Edges are timed only where the latch flipped, so a latch
-* that holds leaves its figures to fail rather than voiding the run.
+* Flipped means each edge has passed half the rail one 50 MHz clock (20 ns)
+* after its input edge. Edges are timed only where the latch flipped, so a
+* latch that holds leaves its figures to fail rather than voiding the run.
 tran 20p 300n
+meas tran rail_v find v(rail) at=10n
+let hh = rail_v / 2
 
 meas tran a_up find v(a) at=40.2n
 meas tran a_down find v(a) at=170.4n
@@ -61,11 +69,11 @@ meas tran ab_low_v find v(ab) at=148n
 meas tran a_low_v find v(a) at=298n
 meas tran ser_low_v find v(ser) at=148n
 meas tran shu_high_v find v(shu) at=148n
-meas tran i_high avg i(vdd) from=140n to=149n
-meas tran i_low avg i(vdd) from=290n to=299n
+meas tran i_high avg i(vrail) from=140n to=149n
+meas tran i_low avg i(vrail) from=290n to=299n
 meas tran il_low avg i(vddl) from=290n to=299n
-let idd_high_na = -i_high * 1e9
-let idd_low_na = -i_low * 1e9
+let idd_high_na = i_high * 1e9
+let idd_low_na = i_low * 1e9
 let iddl_low_na = -il_low * 1e9
 print ls_flips a_high_v ab_low_v a_low_v ser_low_v shu_high_v
 print idd_high_na idd_low_na iddl_low_na

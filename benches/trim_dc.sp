@@ -11,16 +11,19 @@ rsupply  vdd_src  vdd      1
 vref     vref_src 0        dc {vref}
 rref     vref_src vref     1k
 
-* trim code at VDD levels, true and complement of each bit
-.param  bit0=0 bit1=0 bit2=0
-vt0      t0       0        dc {bit0 * vdd}
-vt0b     t0b      0        dc {(1 - bit0) * vdd}
-vt1      t1       0        dc {bit1 * vdd}
-vt1b     t1b      0        dc {(1 - bit1) * vdd}
-vt2      t2       0        dc {bit2 * vdd}
-vt2b     t2b      0        dc {(1 - bit2) * vdd}
+* drive rail from VDD and VREF, which the string also loads
+xreg     vdd      vref     vdrv     vdrv     0        vdrv_reg
 
-xtop vref vcmd vcma vtrim t0 t0b t1 t1b t2 t2b vdd 0 trim_top
+* trim code at rail levels, true and complement of each bit
+.param  bit0=0 bit1=0 bit2=0
+et0      t0       0        vdrv     0        {bit0}
+et0b     t0b      0        vdrv     0        {1 - bit0}
+et1      t1       0        vdrv     0        {bit1}
+et1b     t1b      0        vdrv     0        {1 - bit1}
+et2      t2       0        vdrv     0        {bit2}
+et2b     t2b      0        vdrv     0        {1 - bit2}
+
+xtop vref vcmd vcma vtrim t0 t0b t1 t1b t2 t2b vdrv 0 trim_top
 
 * ---- one varactor slice on, one off at the selected tap ----------------------
 * Gates sit at V_CMD with a 1 V AC probe on P, and S/D is an AC ground, so
@@ -34,7 +37,7 @@ xon      gon      gon_dc   0      0    dl_var
 xoff     goff     goff_dc  sdoff  0    dl_var
 
 .option method=gear reltol=1e-4
-.save v(vref) v(vcmd) v(vcma) v(vtrim) i(vref) i(vpon) i(vpoff)
+.save v(vref) v(vcmd) v(vcma) v(vtrim) v(vdrv) i(vref) i(vpon) i(vpoff)
 + v(xtop.xtrim.ng) v(xtop.xtrim.tap0) v(xtop.xtrim.tap1) v(xtop.xtrim.tap2)
 + v(xtop.xtrim.tap3) v(xtop.xtrim.tap4) v(xtop.xtrim.tap5) v(xtop.xtrim.tap6)
 + v(xtop.xtrim.tap7)

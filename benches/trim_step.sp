@@ -11,15 +11,18 @@ rsupply  vdd_src  vdd      1
 vref     vref_src 0        dc {vref}
 rref     vref_src vref     1k
 
-* trim code 4 at VDD levels
+* drive rail from VDD and VREF, which the string also loads
+xreg     vdd      vref     vdrv     vdrv     0        vdrv_reg
+
+* trim code 4 at rail levels
 vt0      t0       0        dc 0
-vt0b     t0b      0        dc {vdd}
+et0b     t0b      0        vdrv     0        1
 vt1      t1       0        dc 0
-vt1b     t1b      0        dc {vdd}
-vt2      t2       0        dc {vdd}
+et1b     t1b      0        vdrv     0        1
+et2      t2       0        vdrv     0        1
 vt2b     t2b      0        dc 0
 
-xtop vref vcmd vcma vtrim t0 t0b t1 t1b t2 t2b vdd 0 trim_top
+xtop vref vcmd vcma vtrim t0 t0b t1 t1b t2 t2b vdrv 0 trim_top
 
 * ---- update charge, 20 ns pulses ------------------------------------------
 * 16 to 0 at 1 us: the units' S/D nodes rise to VTRIM, drawing 16 pC from it

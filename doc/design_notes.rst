@@ -811,6 +811,93 @@ The DC block's first terminal is its top plate, and it faces the attenuator,
 so the bottom plate and its 150 fF estimate to substrate now sit on L0,
 where the design script counts them.
 
+1.36 Drive rail under the gate rating
+-------------------------------------
+
+The gates of 1.19 took VDD, up to 3.6 V. The level shifters and the
+attenuator, tap select and unit drivers are to run from a drive rail, VDRV,
+which a low-dropout regulator (xschem/vdrv_reg.sch) holds at 3.19 V from
+VDD 3.25 to 3.6 V, and about 1 mV under VDD below that. The nominal is
+14/11 of VREF, from a divider of equal rhigh units. It leaves 110 mV to the
+rating for the reference (1 % of VREF is 32 mV on the rail) and the offset
+(6.3 mV sigma over 30 mismatch samples at tt), and it costs the gates
+0.12 V of drive at VDD 3.3 V. The 1 kohm in series with VREF carries only
+the string's current, so the rail sits about 18 mV lower in the macro than
+on its own bench.
+
+An nmos pair compares VREF with the divider, and its pmos mirror turns the
+difference into the current of a diode-connected pmos, which the pass
+device mirrors 30 times. The pass gate is therefore a low-impedance node,
+and the only slow pole of the loop is the rail's decoupling, about 180 pF of
+hv gate at L 5 um. A 5 Mohm rhigh resistor from VDD biases the pair with
+4 uA, so the regulator starts from its supplies alone and draws no current
+from VREF. Without VREF a 15 nA bleed from the pass gate keeps the rail at
+0.44 V or more, so neither the pass device nor the VREF input device takes
+the whole of VDD (at most 3.24 V on any pair of terminals, ss_hot at
+VDD 3.6 V, vdrv_dc).
+
+A full update drew 3.0 pC (units 0 to 16), 6.8 pC (attenuation state 31 to
+0) and up to 1.5 pC (trim code) from VDD in a scratch transient of the
+schematic core at tt, also not kept. vdrv_step puts 12 pC on the rail in
+10 ns. The loop is judged by Tian's method, broken between the pass drain
+(VPASS, a port of its own) and the rail, over VDD 3.0 to 3.6 V and DC loads
+up to 10 uA: a continuous walk of one unit a clock draws about 6 uA, and a
+full update every 5 us another 2.4 uA. The table gives the figures (signoff
+sim, schematic).
+
+.. list-table:: Drive rail at the corners (vdrv_dc, vdrv_loop, vdrv_start, vdrv_step)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - highest rail, VDD 3.0 to 3.6 V
+     - 3.188 V
+     - 3.189 V
+     - 3.186 V
+     - 3.187 V
+   * - rail below VDD at VDD 3.0 V
+     - 1.08 mV
+     - 1.26 mV
+     - 0.84 mV
+     - 0.99 mV
+   * - regulator current at the corner's VDD
+     - 6.2 uA
+     - 5.4 uA
+     - 3.8 uA
+     - 7.8 uA
+   * - least phase margin, gain margin
+     - 77.8 deg, 29.1 dB
+     - 78.5 deg, 29.6 dB
+     - 77.0 deg, 28.0 dB
+     - 77.9 deg, 28.9 dB
+   * - start-up to within 1 %, worst edge
+     - 4.5 us
+     - 4.8 us
+     - 6.3 us
+     - 3.7 us
+   * - dip and recovery within 1 mV after 12 pC
+     - 74.6 mV, 0.86 us
+     - 74.9 mV, 0.76 us
+     - 74.4 mV, 0.75 us
+     - 71.9 mV, 0.57 us
+
+No start-up overshoots its final rail. The pass device holds at most
+3.02 V from drain to source during start-up (ff_cold, VDD 3.6 V). The
+leaf testbenches of the level shifter, the unit driver and the trim string
+now feed their leaves from the regulator. The netlists above the leaves
+(chain, at_core, trim_top) do not carry the rail yet, so the chain benches
+still drive the gates from VDD.
+
+The unit driver's nmos is now 1.2/0.6 in place of 1/0.5. Driven from the
+rail, it turns a unit on in 5.65, 8.49, 4.95 and 4.03 ns at tt, ss_hot,
+ss_cold and ff_cold, against 5.60, 8.46, 5.25 and 3.91 ns for the 1/0.5
+device driven from VDD (dl_drv). Its fault patch, dl_drv_well_on_vdd, now
+applies to the schematic only with the fuzz of patch -p1, and still fails
+the unit_off_level row (0.36 % at tt).
+
 2. Crossings outside the sign-off corners
 =========================================
 

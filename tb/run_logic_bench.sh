@@ -173,9 +173,13 @@ if grep -Eiq 'error|fail|unable to open|mismatched|too small|abort' "$run/logic_
 fi
 
 # ---- comparison -----------------------------------------------------------
-# A level shifter output above 0.9 VDD is 1 and below 0.1 VDD is 0, and
-# CODE_ERR is judged the same way against VDDL. Anything between fails.
-awk -v vdd="$SIGNOFF_VDD" -v vddl="$SIGNOFF_VDDL" '
+# A level shifter output above 0.9 of the drive rail is 1 and below 0.1 of
+# it is 0, and CODE_ERR is judged the same way against VDDL. Anything
+# between fails.
+rail=$(sed -n 's/^rail_level *= *\([-+0-9.eE]*\).*$/\1/p' "$run/logic_ls.log" | tail -1)
+[ -n "$rail" ] || fail "logic_ls: no rail level in $run/logic_ls.log"
+
+awk -v rail="$rail" -v vddl="$SIGNOFF_VDDL" '
   FNR == NR { want[$1 " " $2] = $3; cycle[$1] = 1; next }
   $1 != "sample" { next }
   {
@@ -188,7 +192,7 @@ awk -v vdd="$SIGNOFF_VDD" -v vddl="$SIGNOFF_VDDL" '
     key = int($2) " " $3
     if (key in seen) { unparsed++; print "repeated: " $0; next }
     seen[key] = 1
-    supply = ($3 == "code_err") ? vddl : vdd
+    supply = ($3 == "code_err") ? vddl : rail
     if ($4 > 0.9 * supply) got = 1
     else if ($4 < 0.1 * supply) got = 0
     else got = "x"
