@@ -36,6 +36,8 @@ xlst2  TS2  T2  T2B  VDD VDDL VSS ls
 xtrim VREF VCMD VCMA VTRIM T0 T0B T1 T1B T2 T2B VDD VSS trim_top
 
 * RF path
+* The core's drive rail pin takes VDD here: the rail's regulator, vdrv_reg,
+* is not yet in this netlist (design notes 1.36).
 xat   INP INN MIDP MIDN AT0 AT1 AT2 AT3 AT4 VCMA VDD VDDL VSS at_core
 xdl   MIDP MIDN OUTP OUTN U0 U1 U2 U3 U4 U5 U6 U7 U8 U9 U10 U11 U12 U13 U14 U15
 + VCMD VTRIM VSS dl
