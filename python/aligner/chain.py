@@ -301,24 +301,35 @@ def spice_lines(text):
     return lines
 
 
+def read_netlist(texts):
+    """Subcircuits of SPICE texts by name, and the top level outside them as a subcircuit named ""."""
+    top = Subcircuit("", [])
+    subcircuits, current = {}, top
+    for text in texts:
+        for line in spice_lines(text):
+            words = line.split()
+            if words[0] == ".subckt":
+                ports = [word for word in words[2:] if "=" not in word and word != "params:"]
+                if words[1] in subcircuits:
+                    raise MeasurementError(f"subcircuit {words[1]} is defined twice")
+                current = Subcircuit(words[1], ports)
+                subcircuits[current.name] = current
+            elif words[0] == ".ends":
+                current = top
+            elif words[0].startswith("x"):
+                connections = [word for word in words[1:] if "=" not in word]
+                current.instances.append((words[0], connections[:-1], connections[-1]))
+            elif not words[0].startswith("."):
+                current.elements.append((words[0], words[1:]))
+    return subcircuits, top
+
+
 def read_subcircuits(paths):
-    subcircuits, current = {}, None
+    texts = []
     for path in paths:
         with open(path) as stream:
-            for line in spice_lines(stream.read()):
-                words = line.split()
-                if words[0] == ".subckt":
-                    ports = [word for word in words[2:] if "=" not in word and word != "params:"]
-                    current = Subcircuit(words[1], ports)
-                    subcircuits[current.name] = current
-                elif words[0] == ".ends":
-                    current = None
-                elif current is not None and words[0].startswith("x"):
-                    connections = [word for word in words[1:] if "=" not in word]
-                    current.instances.append((words[0], connections[:-1], connections[-1]))
-                elif current is not None and not words[0].startswith("."):
-                    current.elements.append((words[0], words[1:]))
-    return subcircuits
+            texts.append(stream.read())
+    return read_netlist(texts)[0]
 
 
 class Line:

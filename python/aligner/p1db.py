@@ -6,6 +6,37 @@ import numpy as np
 
 from .errors import MeasurementError
 
+# Absolute maximum input of the chain, one 2 GHz tone: the highest power in
+# 0.5 dB steps at which no device of the RF path leaves its rating at any
+# corner (the safe-operating-area bench).
+ABSOLUTE_MAX_INPUT_DBM = 13.0
+FREQUENCY = 2e9
+
+PORTS = """
+* 2 GHz source, 50 ohm a line, and 50 ohm loads, all AC-coupled
+vsp sp 0 dc 0 sin(0 0.1 2e9)
+vsn sn 0 dc 0 sin(0 -0.1 2e9)
+rsp sp inp_port 50
+rsn sn inn_port 50
+csp inp_port inp 50p
+csn inn_port inn 50p
+cop outp outp_port 50p
+con outn outn_port 50p
+rlp outp_port 0 50
+rln outn_port 0 50
+"""
+
+
+def source_amplitude(power_dbm):
+    """Amplitude a line of the source with this available power into 100 ohm differential (a^2 / 200)."""
+    return float(np.sqrt(200 * 1e-3 * 10 ** (power_dbm / 10)))
+
+
+def set_source(session, power_dbm):
+    amplitude = source_amplitude(power_dbm)
+    session.command(f"alter @vsp[sin] = [ 0 {amplitude:.6g} {FREQUENCY:g} ]")
+    session.command(f"alter @vsn[sin] = [ 0 {-amplitude:.6g} {FREQUENCY:g} ]")
+
 
 def input_p1db(pin_dbm, pout_dbm, linear_points=2):
     """Input power at which the gain has fallen 1 dB below its small-signal value.
