@@ -34,9 +34,9 @@ THICK_NMOS_LENGTH_MIN_UM = 0.6
 THICK_PMOS_LENGTH_MIN_UM = 0.5
 
 # The process specification gives no figure for a forward-biased S/D-bulk or
-# n-well junction. 0.3 V is taken: the diode current there is about 1e-5 of
-# its value at the 0.6 to 0.7 V knee, so no junction injects into the
-# substrate or the wells beside it.
+# n-well junction. 0.3 V is taken: the diode current there is 1e-6 to 1e-5
+# of its value at the 0.6 to 0.7 V knee (27 to 105 C), so no junction
+# injects into the substrate or the wells beside it.
 FORWARD_V = 0.3
 
 # The attenuator's RF switches keep L 0.45 um. They conduct with no
@@ -153,7 +153,11 @@ def macro_run(core, corner, totals, thresholds, switch_vds):
     print(f"main: {len(time)} time points to {stop:.0f} ns in {clock.time() - started:.0f} s")
     check_codes(time, waves, segments, ends, corner.vddl)
     print(f"main: decoder outputs match the codes of all {len(segments)} strobes")
-    accumulate(devices, totals, waves, time, "main", thresholds, switch_vds)
+    # Until the first clock edge the decoder's outputs leave the bridges' undefined
+    # level all at once, from an operating point that no part passes through, so
+    # stress is taken from that edge on; the reset ends 5 ns before it.
+    accumulate(devices, totals, waves, time, "main", thresholds, switch_vds,
+               time >= chain.clock_edge(0) * 1e-9)
     session.command("destroy all")
     return devices
 
@@ -175,9 +179,11 @@ def accumulate(devices, records, waves, time, label, thresholds, switch_vds, kee
         record = records.setdefault(name, soa.Record(dataclasses.replace(device, name=name)))
         vgs, _, vds, _ = record.add(device, kept, kept_time, label)
         if RATING.is_switch(device):
-            on = vgs > thresholds[name]
-            if on.any():
-                switch_vds[name] = max(switch_vds.get(name, 0.0), float(np.max(np.abs(vds[on]))))
+            on = np.nonzero(vgs > thresholds[name])[0]
+            if on.size:
+                index = on[np.argmax(np.abs(vds[on]))]
+                if abs(vds[index]) > switch_vds.get(name, (0.0, ""))[0]:
+                    switch_vds[name] = (float(abs(vds[index])), f"{label} at {kept_time[index] * 1e9:.3f} ns")
 
 
 def switch_thresholds(session, devices):
@@ -413,8 +419,16 @@ def main():
     report(over, totals)
     if not switch_vds:
         raise MeasurementError("no RF switch was on in any run")
-    widest = max(switch_vds, key=switch_vds.get)
-    print(f"largest |VDS| of an on RF switch: {switch_vds[widest]:.4f} V at {widest}")
+    widest = max(switch_vds, key=lambda name: switch_vds[name][0])
+    print(f"largest |VDS| of an RF switch while its VGS is over its threshold: {switch_vds[widest][0]:.4f} V "
+          f"at {describe(totals[widest])}, {switch_vds[widest][1]}")
+    cells = {}
+    for name, (value, where) in switch_vds.items():
+        cell = totals[name].device.cell
+        if value > cells.get(cell, (0.0,))[0]:
+            cells[cell] = (value, name, where)
+    for cell, (value, name, where) in sorted(cells.items()):
+        print(f"  {cell}: {value:.4f} V at {name}, {where}")
 
     figures = {
         "devices_over_rating": len(over),
@@ -423,7 +437,7 @@ def main():
         "vgd_worst_v": max(abs(record.worst["vgd"]) for record in totals.values()),
         "vds_worst_v": max(abs(record.worst["vds"]) for record in totals.values()),
         "forward_worst_v": max(record.worst["forward"] for record in totals.values()),
-        "switch_on_vds_max_v": switch_vds[widest],
+        "switch_on_vds_max_v": switch_vds[widest][0],
         "chain_input_dbm": args.power_dbm,
         "chain_atten_node_min_v": run.low["atten"][0],
         "chain_atten_node_max_v": run.high["atten"][0],

@@ -8,7 +8,8 @@ from .errors import MeasurementError
 
 # Absolute maximum input of the chain, one 2 GHz tone: the highest power in
 # 0.5 dB steps at which no device of the RF path leaves its rating at any
-# corner (the safe-operating-area bench).
+# corner. The search of signoff/records/soa.toml found 14, 13, 13.5 and
+# 14.5 dBm at tt, ss_hot, ss_cold and ff_cold (extracted attenuator core).
 ABSOLUTE_MAX_INPUT_DBM = 13.0
 FREQUENCY = 2e9
 

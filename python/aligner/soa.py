@@ -53,7 +53,7 @@ class Device:
 
     @property
     def cell(self):
-        return self.part or self.cells[-1]
+        return self.part or (self.cells[-1] if self.cells else "")
 
 
 def flatten(subcircuits, top):
