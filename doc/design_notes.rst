@@ -399,13 +399,17 @@ output node. This is not mended.
 --------------------------------------------------------
 
 The switches of the attenuator cells (L 0.45 um) and the unit driver's
-devices (L 0.5 um) take VDD on their gates, up to 3.6 V at ff_cold. The
-process specification (section 2.4) rates a thick-oxide gate at 3.3 V at
-27 C only for L of 0.6 um or more. Lengthening the attenuator switches to
-0.6 um would raise Ron x C by at least a third (from the length ratio, an
-estimate that was not simulated), against loss and capacitance budgets that
-are already missed (1.17), so no change is made yet and the case stands in
-the pending list.
+devices (then L 0.5 um) took VDD on their gates, up to 3.6 V at ff_cold.
+The process specification (section 2.4) rates a thick-oxide gate at 3.3 V
+at 27 C only for L of 0.6 um or more. Lengthening the attenuator switches
+to 0.6 um would raise Ron x C by at least a third (from the length ratio,
+an estimate that was not simulated), against loss and match rows that are
+already missed at ss_hot (1.31). The switches keep L 0.45 um because they
+conduct with no DC drain-source voltage and their gates see the drive rail
+less V_CMA. The unit driver's nmos is now L 0.6 um and the drive rail of
+1.36 holds every driver's gate under 3.3 V, but the rail is not yet in the
+chain netlist (1.37), and the safe-area bench of 1.38 still finds devices
+beyond their rating.
 
 1.20 Decoder route stalled on one pin
 -------------------------------------
@@ -887,16 +891,87 @@ sim, schematic).
 No start-up overshoots its final rail. The pass device holds at most
 3.02 V from drain to source during start-up (ff_cold, VDD 3.6 V). The
 leaf testbenches of the level shifter, the unit driver and the trim string
-now feed their leaves from the regulator. The netlists above the leaves
-(chain, at_core, trim_top) do not carry the rail yet, so the chain benches
-still drive the gates from VDD.
+now feed their leaves from the regulator. The drawn core's driver supply
+pin is now VDRV (DRC and LVS clean, signoff run of at.toml with --only
+drc,lvs), and the trim tree's devices are at their rated lengths (nmos
+0.6 um, pmos 0.5 um; update-to-valid 20.9 us at ss_hot, trim_step). The
+chain netlist still feeds that pin, the level shifters and the trim string
+from VDD, for the reason of 1.37, so the chain benches drive the gates from
+VDD and the gate-rating row of the macro stays open.
 
 The unit driver's nmos is now 1.2/0.6 in place of 1/0.5. Driven from the
 rail, it turns a unit on in 5.65, 8.49, 4.95 and 4.03 ns at tt, ss_hot,
 ss_cold and ff_cold, against 5.60, 8.46, 5.25 and 3.91 ns for the 1/0.5
 device driven from VDD (dl_drv). Its fault patch, dl_drv_well_on_vdd, now
-applies to the schematic only with the fuzz of patch -p1, and still fails
-the unit_off_level row (0.36 % at tt).
+was rebuilt on the new schematic, and still fails the unit_off_level row
+(0.36 % at tt).
+
+1.37 Chain operating point with the regulator in place (open)
+--------------------------------------------------------------
+
+With vdrv_reg wired into the chain (every level shifter, the trim string
+and the core's rail pin on VDRV), each operating point of the chain took
+about 1200 Newton iterations and fell back to gmin stepping, against about
+50 iterations with an ideal 3.16 V source in its place. A small-signal
+sweep then cost 4 to 10 s in place of 0.5 s, and chain_sp did not finish
+within its 30 minutes at tt or ff_cold (signoff sim, both corners at once). The cause is the
+regulator's own DC solution from an all-zero start: the regulator alone,
+with two level shifters or none, needs gmin stepping at every operating
+point, while its bias branch alone converges directly. The following were
+tried on scratch decks and none removed the fallback: ideal resistors in
+place of rhigh, no bleed, a resistor across the pass reference diode, an
+ideal tail source, a 20 or 100 uA load on the rail, a larger divider
+current, itl1 of 400 and 1000, rshunt, gminfactor, source stepping and the
+transient operating point. Nodesets on the regulator's nodes remove it only
+when they match the solution to within a few millivolts, so a nodeset taken
+in one state fails in the next. A five times larger bias current (34 uA)
+cut the iterations to a third, which is still seven times the ideal rail
+and would take most of the static-power budget. The rail therefore stays
+out of the chain netlist until the regulator converges directly, and the
+gate-rating and safe-area rows stand in the pending list with this reason.
+
+1.38 Safe operating area and the absolute maximum input (open)
+---------------------------------------------------------------
+
+The soa testbench (benches/soa.py) takes every MOS device of the macro from
+the flattened netlist (656 devices with the decoder's buffers) and prints
+its worst VGS, VGD and VDS and its worst S/D-bulk or n-well forward bias.
+It runs the main transient with the decoder acting (full strobes 0 to 16
+and 16 to 0, trim changes from the reset code to 7 and to 0, and
+attenuation 0 to 31) and the chain with one 2 GHz tone at the absolute
+maximum input, in attenuation states 0 and 31 at delay codes 0 and 16, for
+60 cycles a state with the last 20 kept. The limits stand once at the top
+of the bench with their sources: 3.3 V on |VGS| and |VGD| of thick-oxide
+devices (process specification, sections 2.4 and 2.5), 3.3 V on |VDS|
+(the kit's hv model header), 1.65 V for thin oxide (section 2.1), L of at
+least 0.6 um for thick-oxide nmos and 0.5 um for pmos, and 0.3 V of forward
+bias, a project limit because the process specification gives none. The
+kit's model cards also carry SOA parameters of 3.0 V (VGS_MAX, VDS_MAX)
+and 1.6 V (VDB_MAX), which ngspice does not check and the bench does not
+use.
+
+The absolute maximum input, 13 dBm, is the highest input on a 0.5 dB grid
+at which no device of the RF path is taken beyond a limit that it holds
+with no input, at each of the four corners (soa_search, signoff sim with
+signoff/records/soa.toml). At 13 dBm the attenuator's nodes stay between
+-0.26 V (ss_hot, INP) and 2.37 V, and the line's between 1.21 and 2.91 V
+(soa, schematic with the extracted core). The chain_p1db sweep now ends
+there.
+
+The largest |VDS| of an RF switch while its VGS is above threshold is
+1.28 V at tt and 0.87 V at ff_cold, on one switch of the 8 dB cell in
+attenuation state 31 at 13 dBm (xdut.xcore.xat.x20 in the extracted core),
+and at most 0.34 V on every other cell. That is more than the switches'
+reasoning of 1.19 assumes for that one device, and it has not been traced.
+
+The same runs at tt and ff_cold found 198 devices beyond a rating, all of
+them in the drivers (and 28 tree devices of the trim string at L 0.45 um,
+since mended). The level shifters' outputs swing about 0.56 V below VSS
+and 0.2 V above the supply during the full strobes, so their devices reach
+3.86 V at tt and 4.31 V at ff_cold, and the tap select drivers take 3.6 V
+from VDD at ff_cold. The undershoot remains after the rail is in place and
+must be found first (likely the unit driver's gate charge kicked back into
+the weak latch). devices_over_rating stands in the pending list.
 
 2. Crossings outside the sign-off corners
 =========================================
