@@ -958,20 +958,22 @@ signoff/records/soa.toml). At 13 dBm the attenuator's nodes stay between
 (soa, schematic with the extracted core). The chain_p1db sweep now ends
 there.
 
-The largest |VDS| of an RF switch while its VGS is above threshold is
-1.28 V at tt and 0.87 V at ff_cold, on one switch of the 8 dB cell in
-attenuation state 31 at 13 dBm (xdut.xcore.xat.x20 in the extracted core),
-and at most 0.34 V on every other cell. That is more than the switches'
-reasoning of 1.19 assumes for that one device, and it has not been traced.
+The largest |VDS| of a series switch while its VGS is above threshold is
+0.10 to 0.13 V at 13 dBm, as the reasoning of 1.19 assumes. The shunt arm of
+the 8 dB cell (xdut.xcore.xat.x20 in the extracted core) takes 0.87 V
+(ff_cold) to 1.82 V (ss_hot) while on in attenuation state 31, so the
+claim of no drain-source voltage does not hold for the pi cells' shunt
+arms, and their exemption from the length rule rests on it alone.
 
-The same runs at tt and ff_cold found 198 devices beyond a rating, all of
-them in the drivers (and 28 tree devices of the trim string at L 0.45 um,
-since mended). The level shifters' outputs swing about 0.56 V below VSS
-and 0.2 V above the supply during the full strobes, so their devices reach
-3.86 V at tt and 4.31 V at ff_cold, and the tap select drivers take 3.6 V
-from VDD at ff_cold. The undershoot remains after the rail is in place and
-must be found first (likely the unit driver's gate charge kicked back into
-the weak latch). devices_over_rating stands in the pending list.
+The same runs found 198, 163, 157 and 198 devices beyond a rating at tt,
+ss_hot, ss_cold and ff_cold, all of them drivers (28 of them the trim
+tree's devices at L 0.45 um, since mended). The level shifters' outputs dip
+about 0.55 V below VSS when the complement falls, at every strobe and at
+every corner, so their devices reach 3.95 V at tt and 4.31 V at ff_cold
+with up to 0.62 V of forward bias, and the tap select and unit drivers
+take 3.6 V from VDD at ff_cold. The undershoot stays after the rail is in
+place and must be found first.
+devices_over_rating stands in the pending list.
 
 2. Crossings outside the sign-off corners
 =========================================
