@@ -148,11 +148,48 @@ corners combine them as given in the table of section 4.
      - 50
      - MHz
 
-Note that a switch gate on at VDD = 3.6 V sees more than the 3.3 V that the
-process specification (section 2.4) rates for thick-oxide gates, and the
-attenuator switches (L 0.45 um) and the unit drivers (L 0.5 um) are shorter
-than the 0.6 um for which that rating is given. This stress is not yet
-covered (section 14).
+The drivers' gates take the supply they run from. A drive rail regulator
+that holds them at 3.19 V at most is designed (design notes 1.36) but not
+yet in the macro's netlist (design notes 1.37), so at VDD above 3.3 V the
+level shifters, the tap select and unit drivers and the attenuator switch
+gates see more than the 3.3 V that the process specification (sections 2.4
+and 2.5) rates for thick-oxide gates. This stress is open (section 14).
+
+3.1 Absolute maximum ratings
+----------------------------
+
+The table gives the limits beyond which the macro may be damaged. They are
+the conditions under which the safe-area testbench (soa) was run, not a
+margin beyond them. The input power is the highest on a 0.5 dB grid at
+which no device of the RF path leaves its rating at any corner (soa_search
+at the four corners, schematic with the extracted attenuator core), set by
+ss_hot, where the attenuator's input swings to -0.26 V at 13 dBm.
+
+.. list-table:: Absolute maximum ratings
+   :header-rows: 1
+
+   * - Parameter
+     - Max
+     - Unit
+   * - RF input power, 2 GHz, 100 ohm differential, any code and state
+     - 13
+     - dBm
+   * - VDD
+     - 3.6
+     - V
+   * - VDDL
+     - 1.32
+     - V
+   * - VREF
+     - 2.5
+     - V
+   * - Junction temperature
+     - -40 to 105
+     - C
+
+Note that the drivers exceed their gate rating at VDD above 3.3 V and
+during every strobe at any supply (design notes 1.38), so the VDD figure
+does not yet stand on a passing safe-area run.
 
 4. Electrical characteristics
 =============================
@@ -255,10 +292,10 @@ rows touch no drawn block. Figures in bold miss their limit.
      - extracted
    * - chain input P1dB, 2 GHz, code 16
      - at least 12 dBm
-     - above 20
-     - 18.93
-     - above 20
-     - above 20
+     - 13 (top)
+     - 13 (top)
+     - 13 (top)
+     - 13 (top)
      - chain_p1db
      - extracted
    * - attenuator RMS step error, 32 states, 1 to 3 GHz
@@ -374,8 +411,10 @@ rows touch no drawn block. Figures in bold miss their limit.
      - trim_step
      - schematic
 
-The last seven rows are the macro's own. Where the chain_p1db sweep ends at
-20 dBm without 1 dB of compression, the top of the sweep is given. Static
+The last seven rows are the macro's own. The chain_p1db sweep ends at the
+absolute maximum input of section 3.1, 13 dBm, and finds no 1 dB of
+compression there at any corner, so the top of the sweep is given (marked
+top); nothing above it is claimed. Static
 power, the walk and the mismatch run are stated at tt only. The mismatch
 sigma comes from 30 fixed-seed samples.
 

@@ -258,13 +258,22 @@ nothing has been done on them yet.
      - Gates over their rating at VDD 3.6 V, and the unit driver's nmos at
        L 0.5 um.
      - high
-     - Not done in this step. It is the next step of the work.
-     - Pending row gate_rating.
+     - Open. A drive rail regulator holds 3.19 V at most over VDD 3.0 to
+       3.6 V (vdrv_dc, vdrv_loop, vdrv_start, vdrv_step met at the four
+       corners), the unit driver's nmos is L 0.6 um and the trim tree is at
+       its rated lengths, but the rail is not yet in the chain netlist
+       (design notes 1.36 and 1.37), and the soa bench finds 157 to 198
+       driver devices beyond a rating, with the level shifters' outputs
+       dipping below VSS at every strobe (design notes 1.38).
+     - Pending rows gate_rating and devices_over_rating (soa).
    * - DR19
      - The P1dB sweep runs to 20 dBm, outside the safe area.
      - high
-     - Not done in this step. It is the next step of the work.
-     - chain_p1db still sweeps to 20 dBm.
+     - Closed for the RF path. The absolute maximum input is 13 dBm, where
+       no device of the RF path leaves its rating at any corner (soa_search,
+       set by ss_hot), and the chain_p1db sweep ends there with its node
+       extremes printed (design notes 1.38, datasheet section 3.1).
+     - soa and chain_p1db at the four corners (signoff sim).
    * - DR20
      - The off level sat on the C-V knee, and the trim picked code 0, the
        end of its window, at ss_hot and ss_cold.

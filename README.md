@@ -50,7 +50,7 @@ delay rows are the worst over all 32 attenuation states.
 | steps not rising, over the states | 0 | 0 | 0 | 0 | 0 | chain_sp | extracted |
 | S11, 1 to 3 GHz, all listed states | at most -10 dB | -10.61 | **-9.33** | -10.53 | -10.78 | chain_sp | extracted |
 | chain loss, 2 GHz, code 16 | at most 6 dB | 4.03 | 4.95 | 3.98 | 3.52 | chain_sp | extracted |
-| chain input P1dB, 2 GHz | at least 12 dBm | above 20 | 18.93 | above 20 | above 20 | chain_p1db | extracted |
+| chain input P1dB, 2 GHz | at least 12 dBm | 13 (top) | 13 (top) | 13 (top) | 13 (top) | chain_p1db | extracted |
 | attenuator RMS step error | at most 0.25 dB | 0.175 | 0.222 | 0.223 | 0.149 | atten_sp | extracted |
 | static power | at most 200 uW | 33.8 | | | | chain_power | extracted |
 | main function, delay shift 0 to 16 | at least 60 ps | 65.24 | 66.25 | 68.25 | 67.27 | main | extracted |
@@ -70,14 +70,25 @@ delay rows are the worst over all 32 attenuation states.
 | unit off level one clock after turn-off | at least 99.6 % | 100.0 | 100.0 | 100.0 | 100.0 | dl_drv | schematic |
 | slice capacitance ratio at the reset tap | at least 2.25 | 2.63 | 2.41 | 2.77 | 2.86 | trim_dc | schematic |
 | update-to-valid time | at most 25 us | 19.5 | 21.0 | 20.9 | 18.0 | trim_step | schematic |
+| drive rail, highest over VDD 3.0 to 3.6 V | at most 3.3 V | 3.188 | 3.189 | 3.186 | 3.187 | vdrv_dc | schematic |
+| drive rail below VDD at VDD 3.0 V | at most 10 mV | 1.08 | 1.26 | 0.84 | 0.99 | vdrv_dc | schematic |
+| drive rail loop phase margin | at least 60 deg | 77.8 | 78.5 | 77.0 | 77.9 | vdrv_loop | schematic |
+| drive rail start-up to 1 % | at most 10 us | 4.50 | 4.75 | 6.32 | 3.68 | vdrv_start | schematic |
+| devices beyond their rating | 0 | **198** | **163** | **157** | **198** | soa | extracted |
 
-The last seven rows are the project's own. Figures in bold miss their limit
+The last twelve rows are the project's own. The drive rail rows come from
+signoff sim of the regulator alone at each corner, and the devices row from
+the soa bench's signoff sim runs before the trim tree's lengths were mended
+(design notes 1.38). The regulator is not yet in the chain netlist (design
+notes 1.37), so every chain row above runs its drivers from VDD. Figures in bold miss their limit
 and stand in signoff/pending with their reason: S11 and S22 at ss_hot follow
 from the attenuator's bypass resistance (design notes 1.31), and the largest
 step at ss_hot from the echo between the attenuator's output and the line
-(design notes 1.33). The trim search picks codes 3, 1, 1 and 4. Where the
-chain_p1db sweep ends at 20 dBm without 1 dB of compression, the figure is
-the top of the sweep. The decoder's bench checks 51,256 vectors in Icarus and
+(design notes 1.33). The trim search picks codes 3, 1, 1 and 4. The
+chain_p1db sweep ends at the absolute maximum input, 13 dBm (datasheet
+section 3.1), without 1 dB of compression at any corner, so the figure is
+the top of the sweep (signoff sim chain_p1db at the four corners, before
+the CI run noted below). The decoder's bench checks 51,256 vectors in Icarus and
 64 clocks of the decoder driving the level shifters through d_cosim, and the
 main benches check every thermometer output in each window. The four planted
 faults are caught in the same run: the unit driver's n-well on VDD fails the
