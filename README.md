@@ -74,12 +74,13 @@ delay rows are the worst over all 32 attenuation states.
 | drive rail below VDD at VDD 3.0 V | at most 10 mV | 1.08 | 1.26 | 0.84 | 0.99 | vdrv_dc | schematic |
 | drive rail loop phase margin | at least 60 deg | 77.8 | 78.5 | 77.0 | 77.9 | vdrv_loop | schematic |
 | drive rail start-up to 1 % | at most 10 us | 4.50 | 4.75 | 6.32 | 3.68 | vdrv_start | schematic |
-| devices beyond their rating | 0 | **198** | **163** | **157** | **198** | soa | extracted |
+| devices beyond their rating | 0 | **170** | **119** | **113** | **170** | soa | extracted |
 
 The last twelve rows are the project's own. The drive rail rows come from
 signoff sim of the regulator alone at each corner, and the devices row from
-the soa bench's signoff sim runs before the trim tree's lengths were mended
-(design notes 1.38). The regulator is not yet in the chain netlist (design
+the CI run at commit 91f8241 (1827 s on 8 cores, rc 0, aligner SIGNOFF OPEN
+with every miss pending, at SIGNOFF PASS); the other chain rows were not
+re-read from that run (design notes 1.38). The regulator is not yet in the chain netlist (design
 notes 1.37), so every chain row above runs its drivers from VDD. Figures in bold miss their limit
 and stand in signoff/pending with their reason: S11 and S22 at ss_hot follow
 from the attenuator's bypass resistance (design notes 1.31), and the largest
