@@ -79,8 +79,10 @@ delay rows are the worst over all 32 attenuation states.
 The last twelve rows are the project's own. The drive rail rows come from
 signoff sim of the regulator alone at each corner, and the devices row from
 the CI run at commit 91f8241 (1827 s on 8 cores, rc 0, aligner SIGNOFF OPEN
-with every miss pending, at SIGNOFF PASS); the other chain rows were not
-re-read from that run (design notes 1.38). The regulator is not yet in the chain netlist (design
+with every miss pending, at SIGNOFF PASS). That run gave the same delay,
+S11, S22 and static power figures as the table above, since the chain's
+drivers still run from VDD, and P1dB 13 dBm (the top) at every corner
+(design notes 1.38). The regulator is not yet in the chain netlist (design
 notes 1.37), so every chain row above runs its drivers from VDD. Figures in bold miss their limit
 and stand in signoff/pending with their reason: S11 and S22 at ss_hot follow
 from the attenuator's bypass resistance (design notes 1.31), and the largest
