@@ -18,6 +18,8 @@ CC4 p4 outn 1n
 * ---- supplies and common mode ------------------------------------------------
 VDD  vdd 0 {vdd}
 VDDL vddl 0 {vddl}
+* drive rail as the regulator holds it, min(VDD, 14/11 VREF)
+BVDRV vdrv 0 v = min(v(vdd), 14 / 11 * {vref})
 VCM  vcms 0 1.0
 RCM  vcms vcma 500
 CCM  vcma 0 20p
@@ -29,7 +31,7 @@ VA2  a2  0 0
 VA3  a3  0 0
 VA4  a4  0 0
 
-XDUT inp inn outp outn a0 a1 a2 a3 a4 vcma vdd vddl 0 at_core
+XDUT inp inn outp outn a0 a1 a2 a3 a4 vcma vdrv vddl 0 at_core
 
 .control
 set wr_singlescale

@@ -84,13 +84,17 @@ def header_of(run_folder):
     return lines, temp, vdd
 
 
+# drive rail as the regulator holds it (the core testbenches' source)
+RAIL = "bvdrv vdrv 0 v = min(v(vdd), 14 / 11 * {vref})"
+
+
 def attenuator_deck(header, cells, vcma):
     lines = ["* attenuator core, 32 states", *header[1:], f".include {cells}",
              *[f"v{k} p{k} 0 dc 0 ac 1 portnum {k} z0 50" for k in range(1, 5)],
              f"cc1 p1 inp {PORT_C}", f"cc2 p2 outp {PORT_C}", f"cc3 p3 inn {PORT_C}", f"cc4 p4 outn {PORT_C}",
-             "vdd vdd 0 {vdd}", "vddl vddl 0 {vddl}", f"vcm vcms 0 {vcma:.5g}", "rcm vcms vcma 500",
+             "vdd vdd 0 {vdd}", "vddl vddl 0 {vddl}", RAIL, f"vcm vcms 0 {vcma:.5g}", "rcm vcms vcma 500",
              "ccm vcma 0 20p", *[f"va{k} a{k} 0 0" for k in range(5)],
-             "xdut inp inn outp outn a0 a1 a2 a3 a4 vcma vdd vddl 0 at_core",
+             "xdut inp inn outp outn a0 a1 a2 a3 a4 vcma vdrv vddl 0 at_core",
              ".option method=gear reltol=1e-4", ".end"]
     return "\n".join(lines)
 
@@ -126,10 +130,10 @@ def attenuator_sweeps(session, header, cells, vcma, vddl):
 def fixture_deck(header):
     """Slices on and over a grid of off levels under V_CMD, the kit's capacitors and the string."""
     lines = ["* line part fixtures", *header[1:], *[f".include {ROOT / name}" for name in LEVELS],
-             "vdd vdd 0 dc {vdd}", "vrefs vrefs 0 dc {vref}", "rref vrefs vref 1k",
-             "vt0 t0 0 dc 0", "vt0b t0b 0 dc {vdd}", "vt1 t1 0 dc 0", "vt1b t1b 0 dc {vdd}",
-             "vt2 t2 0 dc {vdd}", "vt2b t2b 0 dc 0",
-             "xtop vref vcmd vcma vtrim t0 t0b t1 t1b t2 t2b vdd 0 trim_top"]
+             "vdd vdd 0 dc {vdd}", "vrefs vrefs 0 dc {vref}", "rref vrefs vref 1k", RAIL,
+             "vt0 t0 0 dc 0", "vt0b t0b vdrv dc 0", "vt1 t1 0 dc 0", "vt1b t1b vdrv dc 0",
+             "vt2 t2 vdrv dc 0", "vt2b t2b 0 dc 0",
+             "xtop vref vcmd vcma vtrim t0 t0b t1 t1b t2 t2b vdrv 0 trim_top"]
     probes = {}
 
     def varactor(name, leaf, level):

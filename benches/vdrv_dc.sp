@@ -45,6 +45,13 @@ echo "vdrv_3v6_v = $&vdrv_3v6_v"
 echo "dropout_mv = $&dropout_mv"
 echo "pass_vds_max_v = $&pass_vds_max_v"
 
+* ---- the core testbenches' rail source against the regulator ----------------
+* The source holds min(VDD, 14/11 VREF), as chain.py writes it.
+let held = 14 / 11 * v(vref)
+let fixture = (supply lt held) * supply + (supply ge held) * held
+let fixture_error_mv = vecmax(abs(rail - fixture)) * 1000
+echo "fixture_error_mv = $&fixture_error_mv"
+
 * ---- worst terminal voltage of the regulator's devices -----------------------
 * Gate-source, gate-drain and drain-source of every MOS over the sweep, from
 * the nodes of the schematic, with VREF present and then with VREF absent,

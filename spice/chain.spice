@@ -3,42 +3,40 @@
 * ---------------------------------------------------------------------------
 
 * ===========================================================================
-* analog core, controls at VDDL
+* analog core, controls at VDDL, drivers on the drive rail VDRV
 * ===========================================================================
 
 .subckt aligner_core INP INN OUTP OUTN TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TH10 TH11 TH12 TH13 TH14 TH15
-+ AT0 AT1 AT2 AT3 AT4 TS0 TS1 TS2 VDD VDDL VSS VREF
++ AT0 AT1 AT2 AT3 AT4 TS0 TS1 TS2 VDRV VDDL VSS VREF
 
 * delay unit level shifters, fill order
-xlsd0  TH0  U0  U0B  VDD VDDL VSS ls
-xlsd1  TH1  U1  U1B  VDD VDDL VSS ls
-xlsd2  TH2  U2  U2B  VDD VDDL VSS ls
-xlsd3  TH3  U3  U3B  VDD VDDL VSS ls
-xlsd4  TH4  U4  U4B  VDD VDDL VSS ls
-xlsd5  TH5  U5  U5B  VDD VDDL VSS ls
-xlsd6  TH6  U6  U6B  VDD VDDL VSS ls
-xlsd7  TH7  U7  U7B  VDD VDDL VSS ls
-xlsd8  TH8  U8  U8B  VDD VDDL VSS ls
-xlsd9  TH9  U9  U9B  VDD VDDL VSS ls
-xlsd10 TH10 U10 U10B VDD VDDL VSS ls
-xlsd11 TH11 U11 U11B VDD VDDL VSS ls
-xlsd12 TH12 U12 U12B VDD VDDL VSS ls
-xlsd13 TH13 U13 U13B VDD VDDL VSS ls
-xlsd14 TH14 U14 U14B VDD VDDL VSS ls
-xlsd15 TH15 U15 U15B VDD VDDL VSS ls
+xlsd0  TH0  U0  U0B  VDRV VDDL VSS ls
+xlsd1  TH1  U1  U1B  VDRV VDDL VSS ls
+xlsd2  TH2  U2  U2B  VDRV VDDL VSS ls
+xlsd3  TH3  U3  U3B  VDRV VDDL VSS ls
+xlsd4  TH4  U4  U4B  VDRV VDDL VSS ls
+xlsd5  TH5  U5  U5B  VDRV VDDL VSS ls
+xlsd6  TH6  U6  U6B  VDRV VDDL VSS ls
+xlsd7  TH7  U7  U7B  VDRV VDDL VSS ls
+xlsd8  TH8  U8  U8B  VDRV VDDL VSS ls
+xlsd9  TH9  U9  U9B  VDRV VDDL VSS ls
+xlsd10 TH10 U10 U10B VDRV VDDL VSS ls
+xlsd11 TH11 U11 U11B VDRV VDDL VSS ls
+xlsd12 TH12 U12 U12B VDRV VDDL VSS ls
+xlsd13 TH13 U13 U13B VDRV VDDL VSS ls
+xlsd14 TH14 U14 U14B VDRV VDDL VSS ls
+xlsd15 TH15 U15 U15B VDRV VDDL VSS ls
 
 * trim level shifters
-xlst0  TS0  T0  T0B  VDD VDDL VSS ls
-xlst1  TS1  T1  T1B  VDD VDDL VSS ls
-xlst2  TS2  T2  T2B  VDD VDDL VSS ls
+xlst0  TS0  T0  T0B  VDRV VDDL VSS ls
+xlst1  TS1  T1  T1B  VDRV VDDL VSS ls
+xlst2  TS2  T2  T2B  VDRV VDDL VSS ls
 
 * trim string
-xtrim VREF VCMD VCMA VTRIM T0 T0B T1 T1B T2 T2B VDD VSS trim_top
+xtrim VREF VCMD VCMA VTRIM T0 T0B T1 T1B T2 T2B VDRV VSS trim_top
 
 * RF path
-* The core's drive rail pin takes VDD here: the rail's regulator, vdrv_reg,
-* is not yet in this netlist (design notes 1.36).
-xat   INP INN MIDP MIDN AT0 AT1 AT2 AT3 AT4 VCMA VDD VDDL VSS at_core
+xat   INP INN MIDP MIDN AT0 AT1 AT2 AT3 AT4 VCMA VDRV VDDL VSS at_core
 xdl   MIDP MIDN OUTP OUTN U0 U1 U2 U3 U4 U5 U6 U7 U8 U9 U10 U11 U12 U13 U14 U15
 + VCMD VTRIM VSS dl
 
@@ -48,7 +46,7 @@ xwmidn MIDN VSS cparasitic c=15f
 .ends aligner_core
 
 * ===========================================================================
-* macro with its decoder
+* macro with its decoder and the drive rail's regulator
 * ===========================================================================
 
 .subckt aligner INP INN OUTP OUTN VDD VDDL VSS VREF CLK RST_N UPD
@@ -56,5 +54,6 @@ xwmidn MIDN VSS cparasitic c=15f
 xctrl CLK RST_N UPD DCODE0 DCODE1 DCODE2 DCODE3 DCODE4 ACODE0 ACODE1 ACODE2 ACODE3 ACODE4 TCODE0 TCODE1 TCODE2
 + TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TH10 TH11 TH12 TH13 TH14 TH15 AT0 AT1 AT2 AT3 AT4 TS0 TS1 TS2 CODE_ERR VDDL VSS ctrl
 xcore INP INN OUTP OUTN TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 TH8 TH9 TH10 TH11 TH12 TH13 TH14 TH15
-+ AT0 AT1 AT2 AT3 AT4 TS0 TS1 TS2 VDD VDDL VSS VREF aligner_core
++ AT0 AT1 AT2 AT3 AT4 TS0 TS1 TS2 VDRV VDDL VSS VREF aligner_core
+xreg  VDD VREF VDRV VDRV VSS vdrv_reg
 .ends aligner

@@ -75,6 +75,19 @@ def supplies(corner):
             "vdd vdd 0 dc {vdd}", "vddl vddl 0 dc {vddl}", "vrefs vrefs 0 dc {vref}", "rref vrefs vref 1k"]
 
 
+# The core's drive rail as the regulator vdrv_reg holds it: 14/11 of VREF, or
+# VDD less its dropout at the low supply. Each operating point with the
+# regulator's loop in the deck falls back to gmin stepping, so the core
+# testbenches take this source and the macro's own testbenches the regulator;
+# the vdrv_dc row vdrv_fixture_error bounds the difference.
+RAIL_GAIN = 14 / 11
+
+
+def rail_fixture():
+    return ["", "* drive rail, as the regulator holds it",
+            f"bvdrv vdrv 0 v = min(v(vdd), {RAIL_GAIN:.6f} * v(vref))"]
+
+
 def open_session(corner, log_name):
     """An ngspice session in the run folder, where the decoder's .vvp is copied, with the kit's models."""
     os.chdir(corner.folder)
@@ -101,7 +114,7 @@ def print_figures(figures):
 def core_nodes():
     """Connections of the core instance in the core testbench, in the order of its ports."""
     return (["inp", "inn", "outp", "outn"] + [f"th{k}" for k in range(16)] + [f"at{k}" for k in range(5)]
-            + [f"ts{k}" for k in range(3)] + ["vdd", "vddl", "0", "vref"])
+            + [f"ts{k}" for k in range(3)] + ["vdrv", "vddl", "0", "vref"])
 
 
 def core_deck(corner, ports=True, extra=""):
@@ -112,6 +125,7 @@ def core_deck(corner, ports=True, extra=""):
         "* aligner core testbench",
         includes(corner),
         *supplies(corner),
+        *rail_fixture(),
         "",
         "* controls",
         *controls,

@@ -21,7 +21,7 @@ HALF_SPAN = 50e6
 
 # Nets that are an AC ground for the differential mode: supplies, the
 # decoupled common modes and the trim level.
-GROUND = {"0", "vss", "vdd", "vddl", "vref", "vcmd", "vcma", "vtrim"}
+GROUND = {"0", "vss", "vdd", "vdrv", "vddl", "vref", "vcmd", "vcma", "vtrim"}
 
 # Blocks of aligner_core off the RF path: the trim string and the level
 # shifters meet it only at nets that are AC grounds.
