@@ -41,8 +41,12 @@ set drv(nr)  {1    1 0.6}
 set drv(pr)  {2    1 0.6}
 set drv(nh)  {1    1 0.6}
 set drv(ph)  {2    1 0.6}
-set ls(ni)   {0.5  1 0.13}
+set ls(ni)   {0.15 1 1}
 set ls(pi)   {1    1 0.13}
+set ls(na)   {0.5  1 0.13}
+set ls(pa)   {0.5  1 0.13}
+set ls(nb)   {0.15 1 1}
+set ls(pb)   {1    1 0.13}
 set ls(n)    {6    2 0.6}
 set ls(p)    {0.5  1 2.0}
 
@@ -121,6 +125,14 @@ proc mim {x y size} {
 }
 
 # ---- devices -------------------------------------------------------------------
+# Fingers narrower than a contact pad get a dogbone: the diffusion widens
+# to 0.3 um around each contact column, and the gates move out to keep
+# 0.07 um from the wider part.
+proc pitch {total nf l} {
+    set wf [grid [expr {double($total) / $nf}]]
+    return [expr {$l + ($wf < 0.3 ? 0.44 : 0.38)}]
+}
+
 # Multi-finger MOS in the local frame: fingers along v, diffusion columns at
 # u = j * pitch. Even columns are sources, strapped below the diffusion;
 # odd columns are drains, strapped above the gate bar. Returns the layout
@@ -133,22 +145,26 @@ proc mos {type total nf l} {
         lvp {set diff pdiff;   set dc pdc}
     }
     set wf [grid [expr {double($total) / $nf}]]
-    set pitch [expr {$l + 0.38}]
+    set pitch [pitch $total $nf $l]
+    set gap [expr {($pitch - $l) / 2.0}]
     set ur [expr {$nf * $pitch}]
+    set lo [expr {min(0.0, $wf / 2.0 - 0.15)}]
+    set hi [expr {max($wf, $wf / 2.0 + 0.15)}]
     rect $diff -0.15 0 [expr {$ur + 0.15}] $wf
     for {set j 0} {$j <= $nf} {incr j} {
         set uc [expr {$j * $pitch}]
-        rect $dc [expr {$uc - 0.08}] 0.07 [expr {$uc + 0.08}] [expr {$wf - 0.07}]
+        rect $diff [expr {$uc - 0.15}] $lo [expr {$uc + 0.15}] $hi
+        rect $dc [expr {$uc - 0.08}] [expr {$lo + 0.07}] [expr {$uc + 0.08}] [expr {$hi - 0.07}]
         if {$j % 2} {
-            rect m1 [expr {$uc - 0.08}] 0.02 [expr {$uc + 0.08}] [expr {$wf + 1.5}]
+            rect m1 [expr {$uc - 0.08}] [expr {$lo + 0.02}] [expr {$uc + 0.08}] [expr {$wf + 1.5}]
         } else {
-            rect m1 [expr {$uc - 0.08}] -0.8 [expr {$uc + 0.08}] [expr {$wf - 0.02}]
+            rect m1 [expr {$uc - 0.08}] -0.8 [expr {$uc + 0.08}] [expr {$hi - 0.02}]
         }
         if {$j < $nf} {
-            rect poly [expr {$uc + 0.19}] -0.18 [expr {$uc + 0.19 + $l}] [expr {$wf + 0.6}]
+            rect poly [expr {$uc + $gap}] -0.18 [expr {$uc + $gap + $l}] [expr {$wf + 0.6}]
         }
     }
-    rect poly 0.19 [expr {$wf + 0.25}] [expr {$ur + 0.8}] [expr {$wf + 0.6}]
+    rect poly $gap [expr {$wf + 0.25}] [expr {$ur + 0.8}] [expr {$wf + 0.6}]
     rect pc [expr {$ur + 0.5}] [expr {$wf + 0.345}] [expr {$ur + 0.66}] [expr {$wf + 0.505}]
     rect m1 [expr {$ur + 0.43}] [expr {$wf + 0.275}] [expr {$ur + 0.73}] [expr {$wf + 0.575}]
     set last [expr {$nf % 2 ? $ur - $pitch : $ur}]
@@ -203,46 +219,60 @@ proc tie {type cont x1 y x2} {
 
 # ---- one level shifter and its driver -----------------------------------------
 # NMOS row with sources down to VSS, PMOS row mirrored with sources up to
-# the drive rail VDRV; the thin-oxide inverter sits at the left in its own VDDL well.
+# the drive rail VDRV. The three thin-oxide inverters sit at the left in
+# their own VDDL well, and the thick-oxide part starts hv_offset to the right.
 # Returns the SER and SHU output points.
-set slice_width 21
+set slice_width 26.8
+set hv_offset   5.8
 set rail_vss   -3.0
 set rail_vdrv  17.0
 set row_pmos   14.0
 
+# Thin-oxide inverter, the PMOS shifted so that both drains and both gate
+# pads fall on one column each
+proc inverter {x y_n y_p nsize psize} {
+    place $x $y_n
+    set n [mos lvn {*}$nsize]
+    place [expr {$x + [pitch {*}$nsize] - [pitch {*}$psize]}] $y_p 1 -1
+    set p [mos lvp {*}$psize]
+    return [list $n $p]
+}
+
 proc slice {x0 y0 input} {
-    global ls drv rail_vss rail_vdrv row_pmos
+    global ls drv rail_vss rail_vdrv row_pmos hv_offset
     set y_n [expr {$y0}]
     set y_p [expr {$y0 + $row_pmos}]
+    set xh  [expr {$x0 + $hv_offset}]
 
-    place [expr {$x0 + 0}]    $y_n;       set ni [mos lvn {*}$ls(ni)]
-    place [expr {$x0 + 5}]    $y_n;       set n1 [mos hvn {*}$ls(n)]
-    place [expr {$x0 + 9.5}]  $y_n;       set n2 [mos hvn {*}$ls(n)]
-    place [expr {$x0 + 14}]   $y_n;       set nr [mos hvn {*}$drv(nr)]
-    place [expr {$x0 + 17}]   $y_n;       set nh [mos hvn {*}$drv(nh)]
-    place [expr {$x0 + 0}]    $y_p 1 -1;  set pi [mos lvp {*}$ls(pi)]
-    place [expr {$x0 + 5}]    $y_p 1 -1;  set p1 [mos hvp {*}$ls(p)]
-    place [expr {$x0 + 9.5}]  $y_p 1 -1;  set p2 [mos hvp {*}$ls(p)]
-    place [expr {$x0 + 14}]   $y_p 1 -1;  set pr [mos hvp {*}$drv(pr)]
-    place [expr {$x0 + 17}]   $y_p 1 -1;  set ph [mos hvp {*}$drv(ph)]
+    lassign [inverter [expr {$x0 + 0}]   $y_n $y_p $ls(ni) $ls(pi)] ni pi
+    lassign [inverter [expr {$x0 + 2.8}] $y_n $y_p $ls(na) $ls(pa)] na pa
+    lassign [inverter [expr {$x0 + 4.8}] $y_n $y_p $ls(nb) $ls(pb)] nb pb
+    place [expr {$xh + 5}]    $y_n;       set n1 [mos hvn {*}$ls(n)]
+    place [expr {$xh + 9.5}]  $y_n;       set n2 [mos hvn {*}$ls(n)]
+    place [expr {$xh + 14}]   $y_n;       set nr [mos hvn {*}$drv(nr)]
+    place [expr {$xh + 17}]   $y_n;       set nh [mos hvn {*}$drv(nh)]
+    place [expr {$xh + 5}]    $y_p 1 -1;  set p1 [mos hvp {*}$ls(p)]
+    place [expr {$xh + 9.5}]  $y_p 1 -1;  set p2 [mos hvp {*}$ls(p)]
+    place [expr {$xh + 14}]   $y_p 1 -1;  set pr [mos hvp {*}$drv(pr)]
+    place [expr {$xh + 17}]   $y_p 1 -1;  set ph [mos hvp {*}$drv(ph)]
 
     # wells, ties and rails
     set yv [expr {$y0 + $rail_vss}]
     set yd [expr {$y0 + $rail_vdrv}]
     set yl [expr {$yd + 1.6}]
-    box values [grid [expr {$x0 - 1.0}]]um [grid [expr {$y_p - 2.2}]]um [grid [expr {$x0 + 2.0}]]um [grid [expr {$yl + 0.8}]]um
+    box values [grid [expr {$x0 - 1.0}]]um [grid [expr {$y_p - 2.2}]]um [grid [expr {$xh + 2.0}]]um [grid [expr {$yl + 0.8}]]um
     paint nwell
-    box values [grid [expr {$x0 + 3.6}]]um [grid [expr {$y_p - 3.6}]]um [grid [expr {$x0 + 20.2}]]um [grid [expr {$yd + 1.0}]]um
+    box values [grid [expr {$xh + 3.6}]]um [grid [expr {$y_p - 3.6}]]um [grid [expr {$xh + 20.2}]]um [grid [expr {$yd + 1.0}]]um
     paint nwell
-    tie nsd nsc [expr {$x0 - 0.7}] $yl [expr {$x0 + 1.7}]
-    tie hvnsd hvnsc [expr {$x0 + 4.3}] $yd [expr {$x0 + 19.5}]
-    tie hvpsd hvpsc [expr {$x0 + 4.3}] $yv [expr {$x0 + 19.5}]
-    foreach x [list [expr {$x0 + 6}] [expr {$x0 + 12}] [expr {$x0 + 18}]] {
+    tie nsd nsc [expr {$x0 - 0.7}] $yl [expr {$xh + 1.7}]
+    tie hvnsd hvnsc [expr {$xh + 4.3}] $yd [expr {$xh + 19.5}]
+    tie hvpsd hvpsc [expr {$xh + 4.3}] $yv [expr {$xh + 19.5}]
+    foreach x [list [expr {$xh + 6}] [expr {$xh + 12}] [expr {$xh + 18}]] {
         stack $x $yd 1 2 0.4
     }
 
     # sources to the rails
-    foreach dev [list $ni $n1 $n2 $nr $nh] {
+    foreach dev [list $ni $na $nb $n1 $n2 $nr $nh] {
         lassign [dict get $dev s] x y
         wire m1 $x $y $x $yv 0.3
     }
@@ -250,14 +280,18 @@ proc slice {x0 y0 input} {
         lassign [dict get $dev s] x y
         wire m1 $x $y $x $yd 0.3
     }
-    lassign [dict get $pi s] x y
-    wire m1 $x $y $x $yl 0.3
+    foreach dev [list $pi $pa $pb] {
+        lassign [dict get $dev s] x y
+        wire m1 $x $y $x $yl 0.3
+    }
 
     # signal tracks on metal3, drops on metal2
-    set tracks [dict create in 5.4 inb 6.2 out 7.0 outb 7.8]
+    set tracks [dict create g1 4.6 in 5.4 inb 6.2 out 7.0 outb 7.8 x 8.6]
     set pins [dict create \
-        in   [list [dict get $ni g] [dict get $pi g] [dict get $n1 g]] \
+        in   [list [dict get $ni g] [dict get $pi g] [dict get $na g] [dict get $pa g]] \
         inb  [list [dict get $ni d] [dict get $pi d] [dict get $n2 g]] \
+        x    [list [dict get $na d] [dict get $pa d] [dict get $nb g] [dict get $pb g]] \
+        g1   [list [dict get $nb d] [dict get $pb d] [dict get $n1 g]] \
         out  [list [dict get $n2 d] [dict get $p2 d] [dict get $p1 g] [dict get $nr g] [dict get $pr g]] \
         outb [list [dict get $n1 d] [dict get $p1 d] [dict get $p2 g] [dict get $nh g] [dict get $ph g]]]
     dict for {net points} $pins {
