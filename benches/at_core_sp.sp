@@ -18,8 +18,8 @@ CC4 p4 outn 1n
 * ---- supplies and common mode ------------------------------------------------
 VDD  vdd 0 {vdd}
 VDDL vddl 0 {vddl}
-* drive rail as the regulator holds it, min(VDD, 14/11 VREF)
-BVDRV vdrv 0 v = min(v(vdd), 14 / 11 * {vref})
+* drive rail as the regulator holds it, min(VDD, 17/14 VREF)
+BVDRV vdrv 0 v = min(v(vdd), 17 / 14 * {vref})
 VCM  vcms 0 1.0
 RCM  vcms vcma 500
 CCM  vcma 0 20p

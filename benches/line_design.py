@@ -85,7 +85,7 @@ def header_of(run_folder):
 
 
 # drive rail as the regulator holds it (the core testbenches' source)
-RAIL = "bvdrv vdrv 0 v = min(v(vdd), 14 / 11 * {vref})"
+RAIL = "bvdrv vdrv 0 v = min(v(vdd), 17 / 14 * {vref})"
 
 
 def attenuator_deck(header, cells, vcma):

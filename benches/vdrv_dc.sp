@@ -46,8 +46,8 @@ echo "dropout_mv = $&dropout_mv"
 echo "pass_vds_max_v = $&pass_vds_max_v"
 
 * ---- the core testbenches' rail source against the regulator ----------------
-* The source holds min(VDD, 14/11 VREF), as chain.py writes it.
-let held = 14 / 11 * v(vref)
+* The source holds min(VDD, 17/14 VREF), as chain.py writes it.
+let held = 17 / 14 * v(vref)
 let fixture = (supply lt held) * supply + (supply ge held) * held
 let fixture_error_mv = vecmax(abs(rail - fixture)) * 1000
 echo "fixture_error_mv = $&fixture_error_mv"

@@ -21,8 +21,11 @@ the off capacitance and the delay range. The production trim procedure picks
 the trim code once per part, at 27 C and 3.3 V.
 
 A SystemVerilog decoder on sg13g2_stdcell registers the codes on an update
-strobe at 50 MHz and drives 24 level shifters (VDDL to VDD), which drive the
-attenuator's gate drivers, the units' drivers and the trim tap switches.
+strobe at 50 MHz and drives 24 level shifters (VDDL to the drive rail),
+which drive the attenuator's gate drivers, the units' drivers and the trim
+tap switches. A low-dropout regulator makes the drive rail VDRV from VDD:
+14/11 of VREF (3.19 V at most), or VDD less about 1 mV where VDD is lower,
+so no gate takes more than its 3.3 V rating at VDD up to 3.6 V.
 
 .. code-block:: text
 
@@ -30,7 +33,9 @@ attenuator's gate drivers, the units' drivers and the trim tap switches.
     INP/INN ─► [at: 8, 4, 2 dB pi; 1, 0.5 dB shunt] ─► DC block 30 pF ─► [dl: 4 pi cells, coil pair
     100 ohm        ▲ at_drv x 5                                          + 16 graded varactor units] ─► OUTP/OUTN
                    │                                                     ▲ dl_drv x 16
-             [ls x 24: VDDL to VDD]  ◄──  [ctrl: decoder]  ◄── CLK UPD RST_N DCODE ACODE TCODE
+             [ls x 24: VDDL to VDRV]  ◄──  [ctrl: decoder]  ◄── CLK UPD RST_N DCODE ACODE TCODE
+                   ▲
+    VDD, VREF ─► [vdrv_reg: drive rail VDRV, 3.19 V at most]
 
 The coil pairs (1.625 nH a coil, k = 0.6, so L(1+k) = 2.6 nH a side, Q of 10
 at 2 GHz) lie outside the drawn core and are described by the macro's own coil model. The attenuator
@@ -61,7 +66,7 @@ and must be AC-coupled outside.
    * - VDD
      - supply
      - 3.0 to 3.6 V
-     - drivers and level shifters
+     - drive rail regulator, whose rail VDRV feeds the drivers and level shifters
    * - VDDL
      - supply
      - 1.08 to 1.32 V
@@ -69,7 +74,7 @@ and must be AC-coupled outside.
    * - VREF
      - in
      - 2.5 V through 1 kohm
-     - reference of the trim string (string current only)
+     - reference of the trim string and the drive rail (string current only)
    * - VSS
      - ground
      -
@@ -148,12 +153,10 @@ corners combine them as given in the table of section 4.
      - 50
      - MHz
 
-The drivers' gates take the supply they run from. A drive rail regulator
-that holds them at 3.19 V at most is designed (design notes 1.36) but not
-yet in the macro's netlist (design notes 1.37), so at VDD above 3.3 V the
-level shifters, the tap select and unit drivers and the attenuator switch
-gates see more than the 3.3 V that the process specification (sections 2.4
-and 2.5) rates for thick-oxide gates. This stress is open (section 14).
+The drivers' gates take the drive rail, which the regulator holds at 3.19 V
+at most over VDD 3.0 to 3.6 V (design notes 1.36 and 1.37), under the
+3.3 V that the process specification (sections 2.4 and 2.5) rates for
+thick-oxide gates.
 
 3.1 Absolute maximum ratings
 ----------------------------

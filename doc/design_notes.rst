@@ -406,10 +406,9 @@ to 0.6 um would raise Ron x C by at least a third (from the length ratio,
 an estimate that was not simulated), against loss and match rows that are
 already missed at ss_hot (1.31). The switches keep L 0.45 um because they
 conduct with no DC drain-source voltage and their gates see the drive rail
-less V_CMA. The unit driver's nmos is now L 0.6 um and the drive rail of
-1.36 holds every driver's gate under 3.3 V, but the rail is not yet in the
-chain netlist (1.37), and the safe-area bench of 1.38 still finds devices
-beyond their rating.
+less V_CMA. The unit driver's nmos is now L 0.6 um, and the drive rail of
+1.36, in the macro as 1.37 gives, holds every driver's gate under 3.3 V.
+The safe-area bench of 1.38 checks every device against its rating.
 
 1.20 Decoder route stalled on one pin
 -------------------------------------
@@ -895,9 +894,8 @@ now feed their leaves from the regulator. The drawn core's driver supply
 pin is now VDRV (DRC and LVS clean, signoff run of at.toml with --only
 drc,lvs), and the trim tree's devices are at their rated lengths (nmos
 0.6 um, pmos 0.5 um; update-to-valid 20.9 us at ss_hot, trim_step). The
-chain netlist still feeds that pin, the level shifters and the trim string
-from VDD, for the reason of 1.37, so the chain benches drive the gates from
-VDD and the gate-rating row of the macro stays open.
+macro feeds that pin, the level shifters and the trim string from the
+regulator, as 1.37 gives.
 
 The unit driver's nmos is now 1.2/0.6 in place of 1/0.5. Driven from the
 rail, it turns a unit on in 5.65, 8.49, 4.95 and 4.03 ns at tt, ss_hot,
@@ -906,29 +904,41 @@ device driven from VDD (dl_drv). Its fault patch, dl_drv_well_on_vdd, now
 was rebuilt on the new schematic, and still fails the unit_off_level row
 (0.36 % at tt).
 
-1.37 Chain operating point with the regulator in place (open)
---------------------------------------------------------------
+1.37 Chain operating point with the regulator in place
+------------------------------------------------------
 
-With vdrv_reg wired into the chain (every level shifter, the trim string
-and the core's rail pin on VDRV), each operating point of the chain took
-about 1200 Newton iterations and fell back to gmin stepping, against about
-50 iterations with an ideal 3.16 V source in its place. A small-signal
-sweep then cost 4 to 10 s in place of 0.5 s, and chain_sp did not finish
-within its 30 minutes at tt or ff_cold (signoff sim, both corners at once). The cause is the
-regulator's own DC solution from an all-zero start: the regulator alone,
-with two level shifters or none, needs gmin stepping at every operating
-point, while its bias branch alone converges directly. The following were
-tried on scratch decks and none removed the fallback: ideal resistors in
-place of rhigh, no bleed, a resistor across the pass reference diode, an
-ideal tail source, a 20 or 100 uA load on the rail, a larger divider
-current, itl1 of 400 and 1000, rshunt, gminfactor, source stepping and the
-transient operating point. Nodesets on the regulator's nodes remove it only
-when they match the solution to within a few millivolts, so a nodeset taken
-in one state fails in the next. A five times larger bias current (34 uA)
-cut the iterations to a third, which is still seven times the ideal rail
-and would take most of the static-power budget. The rail therefore stays
-out of the chain netlist until the regulator converges directly, and the
-gate-rating and safe-area rows stand in the pending list with this reason.
+With vdrv_reg wired into the analog core (every level shifter, the trim
+string and the core's rail pin on VDRV), each operating point of the core
+testbench fell back further than the chain already does: 800 to 1640
+iterations at tt, ss_hot and ff_cold, and at ss_cold gmin and source
+stepping both failed and the transient operating point ended it after
+5231 iterations and 37 s, against about 180 iterations and 1.1 to 1.3 s
+with an ideal rail (scratch decks of the core testbench, op alone). The
+chain without the regulator itself needs dynamic gmin stepping at every
+corner, and without the trim string's MOS decoupling it converges directly,
+so the regulator's loop adds to a marginal start rather than causing it
+alone. The following were tried on scratch decks and none removed the
+fallback: ideal resistors in place of rhigh, no bleed, a resistor across
+the pass reference diode, an ideal tail source, a 20 or 100 uA load on the
+rail, a larger divider current, itl1 of 400 and 1000, rshunt, gminfactor,
+source stepping alone, the transient operating point alone (1100
+iterations, 3 to 4 s) and nodesets. Nodesets on the rail and the pass gate
+gave 26 to 1640 iterations with no order in their error, so no nodeset
+rule holds across corners.
+
+The regulator was therefore placed in the macro around the core rather
+than inside it. aligner_core takes VDRV as a pin, and the macro, aligner,
+holds the regulator and ties its output to that pin. The testbenches of
+the macro (main, main_walk, chain_power and the main run of soa) simulate
+the regulator's transistors, with one operating point each. The core
+testbenches (chain_sp, chain_p1db, dl_mismatch, model, trim_yield and the
+chain runs of soa) drive the pin from a source that follows the
+regulator's equation, min(VDD, 14/11 VREF), on the same VREF node, and
+the attenuator's own testbench does the same with VREF at 2.5 V. The
+regulator's transistors keep within 4.1 to 6.8 mV of that source over VDD
+3.0 to 3.6 V at the four corners (vdrv_dc, row vdrv_fixture_error, at most
+20 mV). With the source in place the core's operating point takes the 180
+iterations of the ideal rail.
 
 1.38 Safe operating area and the absolute maximum input (open)
 ---------------------------------------------------------------
@@ -974,6 +984,33 @@ with up to 0.62 V of forward bias, and the tap select and unit drivers
 take 3.6 V from VDD at ff_cold. The undershoot stays after the rail is in
 place and must be found first.
 devices_over_rating stands in the pending list.
+
+1.39 Level shifter outputs kicked below VSS
+-------------------------------------------
+
+Each level shifter output dipped about 0.5 V below VSS at every flip, at
+every corner (0.49 V at tt, 0.52 V at ff_cold, 0.44 V at ss_hot and
+ss_cold in a scratch transient of the ls_flip testbench). The pull-down
+that had held a node low let go at the same instant as the other side's
+pull-down took hold. Its own channel charge and the falling complement,
+through the cross pmos onto a node of about 20 fF, then
+drove the node below VSS, where it forward-biased the pull-down's drain
+and put 3.7 V or more across the other side's pmos.
+
+Cross-coupled nmos keepers (1 to 4 um, L 0.6 um) cut the dip to 0.14 to
+0.27 V, and 10 fF more on each node to 0.16 V at ff_cold, which still
+leaves the pmos over 3.3 V on a 3.19 V rail. The level shifter now drives
+each pull-down from its own thin-oxide inverter with a weak pull-down
+(0.15/1) and a strong pull-up (1/0.13): a pull-down takes hold within one
+inverter delay and lets go over about a nanosecond, by which time the
+other side has fallen and the cross pmos is already lifting the node.
+MN1 takes G1 from a second inverter pair in place of IN. The dip is now
+0.05, 0.05, 0.10 and 0.05 V at tt, ss_hot, ss_cold and ff_cold, and the
+flip and its 3-sigma margin are kept (ls_flip at the four corners, signoff
+sim with the crossings configuration: output rise 1.72, 2.54, 1.87 and
+1.33 ns, every latch flipped with both pull-downs 3 sigma weak). The drawn
+core carries the new level shifter (slice 26.8 um wide, DRC and LVS clean,
+SIGNOFF PASS of at.toml).
 
 2. Crossings outside the sign-off corners
 =========================================

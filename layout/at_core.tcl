@@ -42,11 +42,11 @@ set drv(pr)  {2    1 0.6}
 set drv(nh)  {1    1 0.6}
 set drv(ph)  {2    1 0.6}
 set ls(ni)   {0.15 1 1}
-set ls(pi)   {1    1 0.13}
+set ls(pi)   {0.5  1 0.13}
 set ls(na)   {0.5  1 0.13}
 set ls(pa)   {0.5  1 0.13}
 set ls(nb)   {0.15 1 1}
-set ls(pb)   {1    1 0.13}
+set ls(pb)   {0.5  1 0.13}
 set ls(n)    {6    2 0.6}
 set ls(p)    {0.5  1 2.0}
 

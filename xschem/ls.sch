@@ -24,13 +24,13 @@ C {lab_pin.sym} 20 30 0 0 {name=l14 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 0 0 0 {name=l15 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 20 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {0.15/1: INB falls slowly, so MN2 lets OUT go only after OUTB has fallen} -40 50 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MPI l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MPI l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 220 30 0 0 {name=l17 sig_type=std_logic lab=INB}
 C {lab_pin.sym} 220 -30 0 0 {name=l18 sig_type=std_logic lab=VDDL}
 C {lab_pin.sym} 180 0 0 0 {name=l19 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 220 0 0 0 {name=l20 sig_type=std_logic lab=VDDL}
-T {pull-up 1/0.13: INB rises fast, so MN2 takes OUT at once} 160 50 0 0 0.25 0.25 {}
+T {pull-up 0.5/0.13: MN2 takes OUT within a few hundred ps, no faster, so its gate edge kicks the high side little} 160 50 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MN1 l=0.6u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X ad=1.14p as=2.04p pd=6.76u ps=13.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 420 -30 0 0 {name=l21 sig_type=std_logic lab=OUTB}
@@ -81,10 +81,10 @@ C {lab_pin.sym} 420 330 0 0 {name=lMNBs sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 380 300 0 0 {name=lMNBg sig_type=std_logic lab=X}
 C {lab_pin.sym} 420 300 0 0 {name=lMNBb sig_type=std_logic lab=VSS}
 T {0.15/1: G1 falls slowly, MN1 lets OUTB go late} 360 350 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=MPB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=MPB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.17p as=0.17p pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 620 330 0 0 {name=lMPBd sig_type=std_logic lab=G1}
 C {lab_pin.sym} 620 270 0 0 {name=lMPBs sig_type=std_logic lab=VDDL}
 C {lab_pin.sym} 580 300 0 0 {name=lMPBg sig_type=std_logic lab=X}
 C {lab_pin.sym} 620 300 0 0 {name=lMPBb sig_type=std_logic lab=VDDL}
-T {1/0.13: G1 rises fast} 560 350 0 0 0.25 0.25 {}
+T {0.5/0.13, as MPI} 560 350 0 0 0.25 0.25 {}

@@ -95,13 +95,13 @@ C {lab_pin.sym} 1220 -270 0 0 {name=l49 sig_type=std_logic lab=VPASS}
 C {lab_pin.sym} 1220 -330 0 0 {name=l50 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 -300 0 0 {name=l51 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1220 -300 0 0 {name=l52 sig_type=std_logic lab=VDD}
-T {pass 30 x MD, 60/0.5: 0.4 V across it in regulation,} 1160 -255 0 0 0.2 0.2 {}
+T {pass 30 x MD, 60/0.5: 0.56 V across it at VDD 3.6 V,} 1160 -255 0 0 0.2 0.2 {}
 T {1 mV at VDD 3.0 V} 1160 -235 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 900 200 0 0 {name=RT1 w=0.5e-6 l=50e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 170 0 0 {name=l53 sig_type=std_logic lab=VDRV}
 C {lab_pin.sym} 900 230 0 0 {name=l54 sig_type=std_logic lab=T1}
-T {14 equal 162 kohm units,} 910 240 0 0 0.2 0.2 {}
-T {3 over 11: VDRV = 14/11 VREF, 1.4 uA} 910 260 0 0 0.2 0.2 {}
+T {17 equal 162 kohm units, 3 over 14: VDRV = 17/14 VREF,} 910 240 0 0 0.2 0.2 {}
+T {3.04 V, 1.2 uA: the level shifters keep 0.2 V of edge kick under 3.3 V} 910 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1050 200 0 0 {name=RT2 w=0.5e-6 l=50e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1050 170 0 0 {name=l55 sig_type=std_logic lab=T1}
 C {lab_pin.sym} 1050 230 0 0 {name=l56 sig_type=std_logic lab=T2}
@@ -140,7 +140,16 @@ C {lab_pin.sym} 1650 420 0 0 {name=l77 sig_type=std_logic lab=B9}
 C {lab_pin.sym} 1650 480 0 0 {name=l78 sig_type=std_logic lab=B10}
 C {sg13g2_pr/rhigh.sym} 1800 450 0 0 {name=RD11 w=0.5e-6 l=50e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 420 0 0 {name=l79 sig_type=std_logic lab=B10}
-C {lab_pin.sym} 1800 480 0 0 {name=l80 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1800 480 0 0 {name=l80 sig_type=std_logic lab=B11}
+C {sg13g2_pr/rhigh.sym} 900 650 0 0 {name=RD12 w=0.5e-6 l=50e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 620 0 0 {name=l190 sig_type=std_logic lab=B11}
+C {lab_pin.sym} 900 680 0 0 {name=l191 sig_type=std_logic lab=B12}
+C {sg13g2_pr/rhigh.sym} 1050 650 0 0 {name=RD13 w=0.5e-6 l=50e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1050 620 0 0 {name=l192 sig_type=std_logic lab=B12}
+C {lab_pin.sym} 1050 680 0 0 {name=l193 sig_type=std_logic lab=B13}
+C {sg13g2_pr/rhigh.sym} 1200 650 0 0 {name=RD14 w=0.5e-6 l=50e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 620 0 0 {name=l194 sig_type=std_logic lab=B13}
+C {lab_pin.sym} 1200 680 0 0 {name=l195 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MC1 l=5u w=2000u ng=200 m=1 model=sg13_hv_nmos spiceprefix=X ad=380p as=383p pd=2076u ps=2096.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 20 770 0 0 {name=l81 sig_type=std_logic lab=VSS}

@@ -75,12 +75,12 @@ def supplies(corner):
             "vdd vdd 0 dc {vdd}", "vddl vddl 0 dc {vddl}", "vrefs vrefs 0 dc {vref}", "rref vrefs vref 1k"]
 
 
-# The core's drive rail as the regulator vdrv_reg holds it: 14/11 of VREF, or
+# The core's drive rail as the regulator vdrv_reg holds it: 17/14 of VREF, or
 # VDD less its dropout at the low supply. Each operating point with the
 # regulator's loop in the deck falls back to gmin stepping, so the core
 # testbenches take this source and the macro's own testbenches the regulator;
 # the vdrv_dc row vdrv_fixture_error bounds the difference.
-RAIL_GAIN = 14 / 11
+RAIL_GAIN = 17 / 14
 
 
 def rail_fixture():
