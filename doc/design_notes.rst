@@ -819,14 +819,15 @@ where the design script counts them.
 
 The gates of 1.19 took VDD, up to 3.6 V. The level shifters and the
 attenuator, tap select and unit drivers are to run from a drive rail, VDRV,
-which a low-dropout regulator (xschem/vdrv_reg.sch) holds at 3.19 V from
-VDD 3.25 to 3.6 V, and about 1 mV under VDD below that. The nominal is
-14/11 of VREF, from a divider of equal rhigh units. It leaves 110 mV to the
-rating for the reference (1 % of VREF is 32 mV on the rail) and the offset
-(6.3 mV sigma over 30 mismatch samples at tt), and it costs the gates
-0.12 V of drive at VDD 3.3 V. The 1 kohm in series with VREF carries only
-the string's current, so the rail sits about 18 mV lower in the macro than
-on its own bench.
+which a low-dropout regulator (xschem/vdrv_reg.sch) holds at 3.04 V from
+VDD 3.05 to 3.6 V, and about 2 mV under VDD below that. The nominal is
+17/14 of VREF, from a divider of equal rhigh units. It was first 14/11
+(3.19 V), which left the level shifters no room for the kick of their own
+gate edges (1.39). The rail now leaves 260 mV to the rating, of which the
+level shifters' edges take up to 0.2 V, and it costs the gates 0.26 V of
+drive at VDD 3.3 V and none at VDD 3.0 V, where ss_hot sets the switches'
+Ron. The 1 kohm in series with VREF carries only the string's current, so
+the rail sits about 18 mV lower in the macro than on its own bench.
 
 An nmos pair compares VREF with the divider, and its pmos mirror turns the
 difference into the current of a diode-connected pmos, which the pass
@@ -836,7 +837,7 @@ hv gate at L 5 um. A 5 Mohm rhigh resistor from VDD biases the pair with
 4 uA, so the regulator starts from its supplies alone and draws no current
 from VREF. Without VREF a 15 nA bleed from the pass gate keeps the rail at
 0.44 V or more, so neither the pass device nor the VREF input device takes
-the whole of VDD (at most 3.24 V on any pair of terminals, ss_hot at
+the whole of VDD (at most 3.25 V on any pair of terminals, ss_hot at
 VDD 3.6 V, vdrv_dc).
 
 A full update drew 3.0 pC (units 0 to 16), 6.8 pC (attenuation state 31 to
@@ -857,38 +858,47 @@ sim, schematic).
      - ss_cold
      - ff_cold
    * - highest rail, VDD 3.0 to 3.6 V
-     - 3.188 V
-     - 3.189 V
-     - 3.186 V
-     - 3.187 V
+     - 3.042 V
+     - 3.043 V
+     - 3.040 V
+     - 3.041 V
    * - rail below VDD at VDD 3.0 V
-     - 1.08 mV
-     - 1.26 mV
-     - 0.84 mV
-     - 0.99 mV
+     - 1.73 mV
+     - 2.16 mV
+     - 1.23 mV
+     - 1.49 mV
    * - regulator current at the corner's VDD
-     - 6.2 uA
-     - 5.4 uA
-     - 3.8 uA
-     - 7.8 uA
+     - 5.9 uA
+     - 5.1 uA
+     - 3.6 uA
+     - 7.4 uA
    * - least phase margin, gain margin
-     - 77.8 deg, 29.1 dB
-     - 78.5 deg, 29.6 dB
-     - 77.0 deg, 28.0 dB
-     - 77.9 deg, 28.9 dB
+     - 76.2 deg, 28.9 dB
+     - 77.2 deg, 29.4 dB
+     - 75.2 deg, 27.9 dB
+     - 76.3 deg, 28.7 dB
    * - start-up to within 1 %, worst edge
-     - 4.5 us
+     - 4.3 us
      - 4.8 us
-     - 6.3 us
-     - 3.7 us
+     - 6.4 us
+     - 3.5 us
    * - dip and recovery within 1 mV after 12 pC
-     - 74.6 mV, 0.86 us
-     - 74.9 mV, 0.76 us
-     - 74.4 mV, 0.75 us
-     - 71.9 mV, 0.57 us
+     - 74.7 mV, 0.77 us
+     - 76.3 mV, 1.35 us
+     - 75.6 mV, 1.12 us
+     - 72.0 mV, 0.52 us
+   * - rail against the core testbenches' source
+     - 6.0 mV
+     - 7.1 mV
+     - 4.3 mV
+     - 5.6 mV
 
-No start-up overshoots its final rail. The pass device holds at most
-3.02 V from drain to source during start-up (ff_cold, VDD 3.6 V). The
+A 6/5 divider (3.0 V) was tried first and missed the recovery row at
+ss_hot (2.08 us), because at VDD 3.0 V the loop then sits at the edge of
+dropout and the pass device recovers the dip from a few millivolts of
+drain-source voltage. 17/14 keeps the loop out of that edge.
+
+No start-up overshoots its final rail. The
 leaf testbenches of the level shifter, the unit driver and the trim string
 now feed their leaves from the regulator. The drawn core's driver supply
 pin is now VDRV (DRC and LVS clean, signoff run of at.toml with --only
@@ -933,9 +943,9 @@ the macro (main, main_walk, chain_power and the main run of soa) simulate
 the regulator's transistors, with one operating point each. The core
 testbenches (chain_sp, chain_p1db, dl_mismatch, model, trim_yield and the
 chain runs of soa) drive the pin from a source that follows the
-regulator's equation, min(VDD, 14/11 VREF), on the same VREF node, and
+regulator's equation, min(VDD, 17/14 VREF), on the same VREF node, and
 the attenuator's own testbench does the same with VREF at 2.5 V. The
-regulator's transistors keep within 4.1 to 6.8 mV of that source over VDD
+regulator's transistors keep within 4.3 to 7.1 mV of that source over VDD
 3.0 to 3.6 V at the four corners (vdrv_dc, row vdrv_fixture_error, at most
 20 mV). With the source in place the core's operating point takes the 180
 iterations of the ideal rail.
@@ -1001,16 +1011,50 @@ Cross-coupled nmos keepers (1 to 4 um, L 0.6 um) cut the dip to 0.14 to
 0.27 V, and 10 fF more on each node to 0.16 V at ff_cold, which still
 leaves the pmos over 3.3 V on a 3.19 V rail. The level shifter now drives
 each pull-down from its own thin-oxide inverter with a weak pull-down
-(0.15/1) and a strong pull-up (1/0.13): a pull-down takes hold within one
-inverter delay and lets go over about a nanosecond, by which time the
-other side has fallen and the cross pmos is already lifting the node.
-MN1 takes G1 from a second inverter pair in place of IN. The dip is now
-0.05, 0.05, 0.10 and 0.05 V at tt, ss_hot, ss_cold and ff_cold, and the
-flip and its 3-sigma margin are kept (ls_flip at the four corners, signoff
-sim with the crossings configuration: output rise 1.72, 2.54, 1.87 and
-1.33 ns, every latch flipped with both pull-downs 3 sigma weak). The drawn
+(0.15/1): a pull-down takes hold within one inverter delay and lets go over
+about a nanosecond, by which time the other side has fallen and the cross
+pmos is already lifting the node. MN1 takes G1 from a second inverter pair
+in place of IN.
+
+With 1/0.13 pull-ups in those inverters the safe-area run at ff_cold still
+found 49 devices over 3.3 V, all in the unit level shifters: a fast rising
+gate kicks the high node, which only the weak cross pmos holds, through the
+pull-down's gate-drain capacitance, and a unit level shifter's OUTB is
+unloaded. The kick reached 0.25 V above a 3.19 V rail. The pull-ups are now
+0.5/0.13 and the rail 3.04 V (1.36). A narrower or longer pull-up (0.3/0.13,
+0.15/0.3) cut the kick further but let the dip return (0.28 to 0.54 V at
+ss_cold and ff_cold).
+
+The table gives the level shifter's worst excursions in a scratch variant
+of the ls_flip testbench (its OUTB left unloaded, as in a unit) and the
+ls_flip rows (signoff sim with the crossings configuration, schematic). The
+flip and its 3-sigma pull-down margin are kept at every corner. The drawn
 core carries the new level shifter (slice 26.8 um wide, DRC and LVS clean,
 SIGNOFF PASS of at.toml).
+
+.. list-table:: Level shifter edges (ls_flip and its unloaded variant)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - lowest output below VSS
+     - 0.070 V
+     - 0.071 V
+     - 0.212 V
+     - 0.064 V
+   * - highest output above the rail
+     - 0.171 V
+     - 0.146 V
+     - 0.147 V
+     - 0.199 V
+   * - output rise, nominal and 3 sigma weak pull-down
+     - 1.83, 1.84 ns
+     - 2.67, 2.70 ns
+     - 2.08, 2.12 ns
+     - 1.37, 1.36 ns
 
 2. Crossings outside the sign-off corners
 =========================================
