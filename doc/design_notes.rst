@@ -985,15 +985,27 @@ the 8 dB cell (xdut.xcore.xat.x20 in the extracted core) takes 0.87 V
 claim of no drain-source voltage does not hold for the pi cells' shunt
 arms, and their exemption from the length rule rests on it alone.
 
-The same runs found 198, 163, 157 and 198 devices beyond a rating at tt,
+The first runs found 198, 163, 157 and 198 devices beyond a rating at tt,
 ss_hot, ss_cold and ff_cold, all of them drivers (28 of them the trim
-tree's devices at L 0.45 um, since mended). The level shifters' outputs dip
-about 0.55 V below VSS when the complement falls, at every strobe and at
-every corner, so their devices reach 3.95 V at tt and 4.31 V at ff_cold
-with up to 0.62 V of forward bias, and the tap select and unit drivers
-take 3.6 V from VDD at ff_cold. The undershoot stays after the rail is in
-place and must be found first.
-devices_over_rating stands in the pending list.
+tree's devices at L 0.45 um, since mended). The level shifters' outputs
+dipped about 0.55 V below VSS at every strobe (1.39), and the tap select
+and unit drivers took 3.6 V from VDD at ff_cold.
+
+With the regulator in the macro (1.37), the rail at 3.04 V (1.36) and the
+level shifter of 1.39, the soa testbench finds no device beyond a rating at
+ff_cold (worst 3.21 V on a unit level shifter's pmos, 0.20 V of forward
+bias) and 50 at ss_cold (signoff sim of soa at commit 6211fc8, schematic
+with the extracted core; tt and ss_hot were not run on this design). At
+ss_cold every unit level shifter's OUTB dips to 0.42 V below VSS while the
+units walk from code 16 to 0, and its pmos takes 3.41 V, and two
+attenuator driver devices take 3.32 V. The unit level shifters drive the
+unit driver's 16 um pmos gate, which the ls_flip testbench does not load,
+and at ss_cold the pull-down that takes hold is weakest (VDDL 1.08 V on a
+thin-oxide pull-up of 0.5/0.13 at -40 C), so OUT may still be falling when
+G1 has let OUTB go. That reading was not checked by a run. The row
+devices_over_rating and the planted fault that guards it
+(tests/faults/core_rail_on_vdd.patch, the core's rail pin tied to VDD)
+stand in the pending list.
 
 1.39 Level shifter outputs kicked below VSS
 -------------------------------------------
