@@ -988,9 +988,11 @@ prints, with its reason. The design notes give the attempts made on each.
      - 57.3 ps at 6 dBm, 51.4 ps at 12 dBm (one tone, earlier design)
      - stated in section 8, not rerun on this design (design notes 1.28 and
        1.34)
-   * - gate stress of the short thick-oxide devices
-     - L 0.45 and 0.5 um at up to 3.6 V
-     - not resized or rated (design notes 1.19)
+   * - devices beyond their rating (the macro's own row)
+     - 50 at ss_cold, 0 at ff_cold (soa, signoff sim)
+     - unit level shifter outputs dip 0.42 V below VSS in the unit walk at
+       ss_cold (design notes 1.38); the RF path holds every limit at
+       13 dBm
    * - design targets
      - listed in the pending list
      - rows met, targets missed

@@ -995,7 +995,7 @@ With the regulator in the macro (1.37), the rail at 3.04 V (1.36) and the
 level shifter of 1.39, the soa testbench finds no device beyond a rating at
 ff_cold (worst 3.21 V on a unit level shifter's pmos, 0.20 V of forward
 bias) and 50 at ss_cold (signoff sim of soa at commit 6211fc8, schematic
-with the extracted core; tt and ss_hot were not run on this design). At
+with the extracted core), and none at tt and ss_hot (CI run at facfe9b). At
 ss_cold every unit level shifter's OUTB dips to 0.42 V below VSS while the
 units walk from code 16 to 0, and its pmos takes 3.41 V, and two
 attenuator driver devices take 3.32 V. The unit level shifters drive the

@@ -258,14 +258,16 @@ nothing has been done on them yet.
      - Gates over their rating at VDD 3.6 V, and the unit driver's nmos at
        L 0.5 um.
      - high
-     - Open. A drive rail regulator holds 3.19 V at most over VDD 3.0 to
-       3.6 V (vdrv_dc, vdrv_loop, vdrv_start, vdrv_step met at the four
-       corners), the unit driver's nmos is L 0.6 um and the trim tree is at
-       its rated lengths, but the rail is not yet in the chain netlist
-       (design notes 1.36 and 1.37), and the soa bench finds 157 to 198
-       driver devices beyond a rating, with the level shifters' outputs
-       dipping below VSS at every strobe (design notes 1.38).
-     - Pending rows gate_rating and devices_over_rating (soa).
+     - Open. The regulator vdrv_reg is in the macro and holds the drive
+       rail at 3.04 V at most over VDD 3.0 to 3.6 V (vdrv_dc, vdrv_loop,
+       vdrv_start, vdrv_step met at the four corners), the unit driver's
+       nmos is L 0.6 um and the trim tree is at its rated lengths, and the
+       level shifter no longer kicks its outputs 0.5 V below VSS (design
+       notes 1.36, 1.37 and 1.39). The soa testbench finds no device beyond
+       a rating at ff_cold and 50 unit level shifter and driver devices at
+       ss_cold, in the unit walk from 16 to 0 (design notes 1.38).
+     - Row devices_over_rating (soa) pending, with the fault
+       core_rail_on_vdd waiting for it.
    * - DR19
      - The P1dB sweep runs to 20 dBm, outside the safe area.
      - high

@@ -45,15 +45,15 @@ delay rows are the worst over all 32 attenuation states.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench | View |
 |---|---|---|---|---|---|---|---|
-| delay range, 2 GHz, least over the states | at least 60 ps | 63.96 | 61.78 | 65.99 | 69.81 | chain_sp | extracted |
-| largest delay step, 2 GHz, over the states | at most 6 ps | 5.56 | **6.06** | 5.59 | 5.78 | chain_sp | extracted |
+| delay range, 2 GHz, least over the states | at least 60 ps | 64.08 | 61.78 | 65.99 | 67.44 | chain_sp | extracted |
+| largest delay step, 2 GHz, over the states | at most 6 ps | 5.76 | **6.06** | 5.59 | 5.66 | chain_sp | extracted |
 | steps not rising, over the states | 0 | 0 | 0 | 0 | 0 | chain_sp | extracted |
-| S11, 1 to 3 GHz, all listed states | at most -10 dB | -10.61 | **-9.33** | -10.53 | -10.78 | chain_sp | extracted |
-| chain loss, 2 GHz, code 16 | at most 6 dB | 4.03 | 4.95 | 3.98 | 3.52 | chain_sp | extracted |
+| S11, 1 to 3 GHz, all listed states | at most -10 dB | -10.36 | **-9.33** | -10.53 | -10.74 | chain_sp | extracted |
+| chain loss, 2 GHz, code 16 | at most 6 dB | 4.26 | 4.95 | 3.98 | 3.80 | chain_sp | extracted |
 | chain input P1dB, 2 GHz | at least 12 dBm | 13 (top) | 13 (top) | 13 (top) | 13 (top) | chain_p1db | extracted |
 | attenuator RMS step error | at most 0.25 dB | 0.175 | 0.222 | 0.223 | 0.149 | atten_sp | extracted |
-| static power | at most 200 uW | 33.8 | | | | chain_power | extracted |
-| main function, delay shift 0 to 16 | at least 60 ps | 65.24 | 66.25 | 68.25 | 67.27 | main | extracted |
+| static power | at most 200 uW | 53.3 | | | | chain_power | extracted |
+| main function, delay shift 0 to 16 | at least 60 ps | 65.85 | 66.45 | 67.81 | 65.98 | main | extracted |
 | main function walk, largest step | at most 6 ps | 5.12 | | | | main_walk | extracted |
 | model against transistors, 2 GHz delay | at most 1.5 ps | 0.381 | 0.442 | 0.363 | 0.367 | model | model, extracted |
 | decoder bench failures | 0 | 0 | | | | logic_bench | RTL, schematic ls |
@@ -62,32 +62,36 @@ delay rows are the worst over all 32 attenuation states.
 | decoder setup / hold slack, slow | at least 0 ns | 10.82 / 0.66 | | | | logic_flow | routed |
 | decoder setup / hold slack, fast | at least 0 ns | 13.78 / 0.21 | | | | logic_flow | routed |
 | attenuator phase variation (stretch) | at most 4 deg | 3.70 | 3.57 | **4.22** | 3.63 | atten_sp | extracted |
-| delay step mismatch sigma (stretch) | at most 0.8 ps | 0.024 | | | | dl_mismatch | extracted |
-| chain S22, listed states | at most -10 dB | -11.40 | **-8.94** | -11.16 | -10.35 | chain_sp | extracted |
-| chain attenuation RMS step error, 2 GHz, code 16 | at most 0.25 dB | 0.093 | 0.179 | 0.158 | 0.098 | chain_sp | extracted |
-| line node impedance, least | at least 40 ohm | 41.4 | 41.8 | 40.8 | 41.0 | chain_sp | extracted |
-| line node impedance, largest | at most 60 ohm | 55.4 | 54.4 | 55.3 | 57.0 | chain_sp | extracted |
+| delay step mismatch sigma (stretch) | at most 0.8 ps | **0.969** | | | | dl_mismatch | extracted |
+| chain S22, listed states | at most -10 dB | -10.70 | **-8.94** | -11.16 | -11.06 | chain_sp | extracted |
+| chain attenuation RMS step error, 2 GHz, code 16 | at most 0.25 dB | 0.094 | 0.179 | 0.158 | 0.086 | chain_sp | extracted |
+| line node impedance, least | at least 40 ohm | 41.8 | 41.8 | 40.8 | 41.7 | chain_sp | extracted |
+| line node impedance, largest | at most 60 ohm | 55.4 | 54.4 | 55.3 | 56.4 | chain_sp | extracted |
 | unit off level one clock after turn-off | at least 99.6 % | 100.0 | 100.0 | 100.0 | 100.0 | dl_drv | schematic |
 | slice capacitance ratio at the reset tap | at least 2.25 | 2.63 | 2.41 | 2.77 | 2.86 | trim_dc | schematic |
 | update-to-valid time | at most 25 us | 19.5 | 21.0 | 20.9 | 18.0 | trim_step | schematic |
-| drive rail, highest over VDD 3.0 to 3.6 V | at most 3.3 V | 3.188 | 3.189 | 3.186 | 3.187 | vdrv_dc | schematic |
-| drive rail below VDD at VDD 3.0 V | at most 10 mV | 1.08 | 1.26 | 0.84 | 0.99 | vdrv_dc | schematic |
-| drive rail loop phase margin | at least 60 deg | 77.8 | 78.5 | 77.0 | 77.9 | vdrv_loop | schematic |
-| drive rail start-up to 1 % | at most 10 us | 4.50 | 4.75 | 6.32 | 3.68 | vdrv_start | schematic |
-| devices beyond their rating | 0 | **170** | **119** | **113** | **170** | soa | extracted |
+| drive rail, highest over VDD 3.0 to 3.6 V | at most 3.3 V | 3.042 | 3.043 | 3.040 | 3.041 | vdrv_dc | schematic |
+| drive rail below VDD at VDD 3.0 V | at most 10 mV | 1.73 | 2.16 | 1.23 | 1.49 | vdrv_dc | schematic |
+| drive rail loop phase margin | at least 60 deg | 76.2 | 77.2 | 75.2 | 76.3 | vdrv_loop | schematic |
+| drive rail start-up to 1 % | at most 10 us | 4.25 | 4.85 | 6.35 | 3.50 | vdrv_start | schematic |
+| drive rail against the core testbenches' source | at most 20 mV | 5.96 | 7.07 | 4.27 | 5.57 | vdrv_dc | schematic |
+| devices beyond their rating | 0 | 0 | 0 | **50** | 0 | soa | extracted |
 
-The last twelve rows are the project's own. The drive rail rows come from
-signoff sim of the regulator alone at each corner, and the devices row from
-the CI run at commit 91f8241 (1827 s on 8 cores, rc 0, aligner SIGNOFF OPEN
-with every miss pending, at SIGNOFF PASS). That run gave the same delay,
-S11, S22 and static power figures as the table above, since the chain's
-drivers still run from VDD, and P1dB 13 dBm (the top) at every corner
-(design notes 1.38). The regulator is not yet in the chain netlist (design
-notes 1.37), so every chain row above runs its drivers from VDD. Figures in bold miss their limit
+The last thirteen rows are the project's own. The drive rail rows come from
+signoff sim of the regulator alone at each corner (commit a187bca), and the
+chain, main, power and devices rows from the CI run at commit facfe9b,
+which drives the core's rail pin from the source of the last rail row and
+simulates the regulator's transistors in the macro's own testbenches
+(design notes 1.37). The rail is 3.04 V at most, so the gates take 0.26 V
+less drive at VDD 3.3 V than on VDD, and the chain's S11 at tt moved from
+-10.61 to -10.36 dB. The regulator's own current raised the static power
+from 33.8 to 53.3 uW. The CI run took 2215 s (36 min 55 s) on 8 cores with an
+empty HOME, rc 0: aligner SIGNOFF OPEN with every miss pending, at SIGNOFF
+PASS. Figures in bold miss their limit
 and stand in signoff/pending with their reason: S11 and S22 at ss_hot follow
 from the attenuator's bypass resistance (design notes 1.31), and the largest
 step at ss_hot from the echo between the attenuator's output and the line
-(design notes 1.33). The trim search picks codes 3, 1, 1 and 4. The
+(design notes 1.33). The trim search picks codes 3, 1, 1 and 5. The
 chain_p1db sweep ends at the absolute maximum input, 13 dBm (datasheet
 section 3.1), without 1 dB of compression at any corner, so the figure is
 the top of the sweep (signoff sim chain_p1db at the four corners, before
