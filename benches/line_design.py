@@ -19,7 +19,7 @@ from scipy import optimize
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from aligner import ladder, model  # noqa: E402
+from aligner import chain, ladder, model  # noqa: E402
 from aligner.errors import MeasurementError  # noqa: E402
 from aligner.session import Session  # noqa: E402
 
@@ -85,7 +85,7 @@ def header_of(run_folder):
 
 
 # drive rail as the regulator holds it (the core testbenches' source)
-RAIL = "bvdrv vdrv 0 v = min(v(vdd), 17 / 14 * {vref})"
+RAIL = f"bvdrv vdrv 0 v = min(v(vdd), {chain.RAIL_GAIN:.6f} * {{vref}})"
 
 
 def attenuator_deck(header, cells, vcma):
