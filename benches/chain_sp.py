@@ -31,6 +31,10 @@ def main():
     corner = chain.Corner()
     line = chain.core_line(corner)
     core = chain.Core(corner, chain.core_deck(corner, extra=chain.line_probes(line)), "chain_sp.log")
+    # Every operating point goes straight to gmin stepping. ngspice starts each
+    # analysis afresh, and the direct Newton solve spent its 100 iterations
+    # and failed in nearly every state before the stepping took over.
+    core.session.command("option noopiter")
 
     # ---- trim search at the production condition --------------------------
     # The code is searched once for the process, at 27 C and 3.3 V, and then

@@ -39,12 +39,17 @@ THICK_PMOS_LENGTH_MIN_UM = 0.5
 # injects into the substrate or the wells beside it.
 FORWARD_V = 0.3
 
-# The attenuator's RF switches keep L 0.45 um. They conduct with no
-# drain-source voltage and see VDD - V_CMA on the gate, so they are exempt
-# from the length rule alone, and every other limit holds for them. The
-# bench prints their largest |VDS| while on (switch_on_vds_max_v).
+# An RF switch of the attenuator may keep L 0.45 um only where its own
+# largest |VDS| while on, over every run of this bench, stays under 0.2 V.
+# The length rule guards a channel that holds drain-source voltage under
+# full gate drive. Below 0.2 V, a small part of VDSAT at 2 V or more of
+# overdrive, the channel stays deep in triode and away from the saturated
+# drain where a short channel takes its hot-carrier stress. A switch with
+# no on-state figure is not exempt, and every other limit holds for the
+# exempt ones.
 SWITCH_CELLS = soa.SWITCH_CELLS
 SWITCH_LENGTH_MIN_UM = 0.45
+SWITCH_ON_VDS_MAX_V = 0.2
 
 RATING = soa.Rating(
     gate={("n", "thick"): THICK_NMOS_GATE_V, ("p", "thick"): THICK_PMOS_GATE_V,
@@ -54,6 +59,7 @@ RATING = soa.Rating(
     length_min_um={("n", "thick"): THICK_NMOS_LENGTH_MIN_UM, ("p", "thick"): THICK_PMOS_LENGTH_MIN_UM},
     switch_cells=SWITCH_CELLS,
     switch_length_min_um=SWITCH_LENGTH_MIN_UM,
+    switch_on_vds_max_v=SWITCH_ON_VDS_MAX_V,
 )
 
 # ===========================================================================
@@ -179,11 +185,7 @@ def accumulate(devices, records, waves, time, label, thresholds, switch_vds, kee
         record = records.setdefault(name, soa.Record(dataclasses.replace(device, name=name)))
         vgs, _, vds, _ = record.add(device, kept, kept_time, label)
         if RATING.is_switch(device):
-            on = np.nonzero(vgs > thresholds[name])[0]
-            if on.size:
-                index = on[np.argmax(np.abs(vds[on]))]
-                if abs(vds[index]) > switch_vds.get(name, (0.0, ""))[0]:
-                    switch_vds[name] = (float(abs(vds[index])), f"{label} at {kept_time[index] * 1e9:.3f} ns")
+            soa.on_state_vds(switch_vds, name, vgs, vds, thresholds[name], kept_time, label)
 
 
 def switch_thresholds(session, devices):
@@ -273,11 +275,15 @@ def magnitude(quantity, value):
     return value if quantity == "forward" else abs(value)
 
 
-def beyond(records):
+def on_vds_of(switch_vds, name):
+    return switch_vds[name][0] if name in switch_vds else None
+
+
+def beyond(records, switch_vds):
     """Limits each device is beyond over the runs: "length" and the quantities."""
     found = {}
     for name, record in records.items():
-        limits = (["length"] if RATING.length_breach(record.device) else []) \
+        limits = (["length"] if RATING.length_breach(record.device, on_vds_of(switch_vds, name)) else []) \
             + RATING.beyond(record.device, record.worst)
         if limits:
             found[name] = limits
@@ -347,19 +353,38 @@ def search(corner, low_dbm, high_dbm):
     return float(grid[good]), False
 
 
-def write_table(path, records):
+def write_table(path, records, switch_vds):
     with open(path, "w", newline="") as stream:
         writer = csv.writer(stream)
         writer.writerow(["device", "cell", "model", "w_um", "l_um"]
                         + [column for quantity in soa.QUANTITIES for column in (f"{quantity}_v", f"{quantity}_where")]
-                        + ["beyond"])
+                        + ["on_vds_v", "on_vds_where", "beyond"])
         for name in sorted(records):
             record = records[name]
             device = record.device
+            on_vds = on_vds_of(switch_vds, name)
             writer.writerow([name, device.cell, device.model, f"{device.width_um:.4g}", f"{device.length_um:.4g}"]
                             + [item for quantity in soa.QUANTITIES
                                for item in (f"{record.worst[quantity]:.4f}", record.where[quantity])]
-                            + ["; ".join(RATING.breaches(device, record.worst))])
+                            + ["" if on_vds is None else f"{on_vds:.4f}", switch_vds.get(name, (0, ""))[1]]
+                            + ["; ".join(RATING.breaches(device, record.worst, on_vds))])
+
+
+def report_exemptions(exemptions, records):
+    """Each switch the length rule would take: exempt with its figure and where, or denied."""
+    counts = {verdict: sum(entry[0] == verdict for entry in exemptions.values())
+              for verdict in ("exempt", "over", "never on")}
+    print(f"length exemption of the RF switches, on-state |VDS| under {SWITCH_ON_VDS_MAX_V:g} V over every run: "
+          f"{counts['exempt']} exempt, {counts['over']} denied at or over it, {counts['never on']} denied with no "
+          f"figure")
+    for name in sorted(exemptions, key=lambda name: (exemptions[name][0] != "exempt", name)):
+        verdict, value, where = exemptions[name]
+        if verdict == "exempt":
+            print(f"  exempt  {describe(records[name])}: {value:.4f} V at {where}")
+        elif verdict == "over":
+            print(f"  denied  {describe(records[name])}: {value:.4f} V at {where}")
+        else:
+            print(f"  denied  {describe(records[name])}: never on in any run, no figure")
 
 
 def describe(record):
@@ -408,17 +433,20 @@ def main():
                                f"for example {sorted(unmatched)[0]}")
 
     # ---- verdict --------------------------------------------------------------
-    over = beyond(totals)
+    if not switch_vds:
+        raise MeasurementError("no RF switch was on in any run")
+    over = beyond(totals, switch_vds)
     path = corner.folder / "soa_devices.csv"
-    write_table(path, totals)
+    write_table(path, totals, switch_vds)
     print(f"{len(totals)} devices, table in {path}")
     for quantity in soa.QUANTITIES:
         worst = max(totals.values(), key=lambda record: magnitude(quantity, record.worst[quantity]))
         print(f"worst {LABELS[quantity]}: {worst.worst[quantity]:.3f} V at {describe(worst)}, {worst.where[quantity]}")
     print(f"{len(over)} devices beyond a limit over both runs:")
     report(over, totals)
-    if not switch_vds:
-        raise MeasurementError("no RF switch was on in any run")
+    exemptions = soa.length_exemptions({name: record.device for name, record in totals.items()}, switch_vds, RATING)
+    report_exemptions(exemptions, totals)
+    exempt_count, exempt_vds_max = soa.exempt_summary(exemptions)
     widest = max(switch_vds, key=lambda name: switch_vds[name][0])
     print(f"largest |VDS| of an RF switch while its VGS is over its threshold: {switch_vds[widest][0]:.4f} V "
           f"at {describe(totals[widest])}, {switch_vds[widest][1]}")
@@ -438,6 +466,8 @@ def main():
         "vds_worst_v": max(abs(record.worst["vds"]) for record in totals.values()),
         "forward_worst_v": max(record.worst["forward"] for record in totals.values()),
         "switch_on_vds_max_v": switch_vds[widest][0],
+        "switch_exempt_count": exempt_count,
+        "switch_exempt_vds_max_v": exempt_vds_max,
         "chain_input_dbm": args.power_dbm,
         "chain_atten_node_min_v": run.low["atten"][0],
         "chain_atten_node_max_v": run.high["atten"][0],

@@ -189,10 +189,10 @@ def test_same_subcircuit_twice_fails():
 # ---- ratings -----------------------------------------------------------------
 
 def test_length_rule_and_switch_exception():
-    assert RATING.length_breach(device("sg13_hv_nmos", "at_pi8", 0.45)) == ""
-    assert RATING.length_breach(device("sg13_hv_nmos", "at_sh05", 0.45)) == ""
-    assert RATING.length_breach(device("sg13_hv_nmos", "at_pi8", 0.40)) != ""
-    assert RATING.length_breach(device("sg13_hv_nmos", "trim", 0.45)) != ""
+    assert RATING.length_breach(device("sg13_hv_nmos", "at_pi8", 0.45), 0.1) == ""
+    assert RATING.length_breach(device("sg13_hv_nmos", "at_sh05", 0.45), 0.1) == ""
+    assert RATING.length_breach(device("sg13_hv_nmos", "at_pi8", 0.40), 0.1) != ""
+    assert RATING.length_breach(device("sg13_hv_nmos", "trim", 0.45), 0.1) != ""
     assert RATING.length_breach(device("sg13_hv_nmos", "dl_drv", 0.5)) != ""
     assert RATING.length_breach(device("sg13_hv_nmos", "ls", 0.6)) == ""
     assert RATING.length_breach(device("sg13_hv_pmos", "dl_drv", 0.5)) == ""
@@ -203,7 +203,7 @@ def test_length_rule_and_switch_exception():
 def test_switch_exception_covers_the_length_alone():
     switch = device("sg13_hv_nmos", "at_pi4", 0.45)
     worst = {"vgs": -3.4, "vgd": 1.0, "vds": 0.1, "forward": 0.31}
-    assert [word.split()[0] for word in RATING.breaches(switch, worst)] == ["VGS", "forward"]
+    assert [word.split()[0] for word in RATING.breaches(switch, worst, 0.1)] == ["VGS", "forward"]
 
 
 def test_thin_oxide_limits():
@@ -224,3 +224,127 @@ def test_input_breaches_leave_drive_and_static_limits_out():
                               {"vgs": 2.1, "vgd": 2.1, "vds": 0.0, "forward": -2.1}, RATING, {"l1p", "sd"}) \
         == ["vgs", "vgd"]
     assert soa.rf_nodes([varactor, driver], RATING, ["l1p"]) == {"l1p", "sd"}
+
+
+# ---- length exemption of the RF switches -------------------------------------
+
+PAD = CASES / "soa_toy_pad.spice"
+PAD_TOP = "xdut inp outp ser sha shb 0 toy_pad"
+PAD_LISTING = CASES / "soa_pad_listing.txt"
+
+
+def pad_devices(listing=None):
+    devices = {device.name: device for device in soa.deck_devices(toy_deck(PAD, top=PAD_TOP))[1]}
+    lines = (listing or PAD_LISTING.read_text()).splitlines()
+    soa.check_listing(devices.values(), soa.read_listing(lines))
+    return devices
+
+
+def pad_run(found, devices, label, levels):
+    """One run of the toy pad: node voltages held over three time points, the switches' on-state |VDS| kept."""
+    time = np.array([0.0, 1e-9, 2e-9])
+    waves = {node: np.full(3, value) for node, value in levels.items()} | {"0": np.zeros(3)}
+    for name, item in devices.items():
+        if RATING.is_switch(item):
+            vgs, _, vds, _ = soa.stress(item.polarity, *(waves.get(node, np.zeros(3)) for node in item.nodes))
+            soa.on_state_vds(found, name, vgs, vds, 0.6, time, label)
+
+
+# series bypass on: 0.1 V across it; then the pad: 0.9 V across the input arm
+BYPASS = {"inp": 1.0, "outp": 0.9, "xdut.x4.gs": 3.0, "xdut.x4.ga": 0.0, "xdut.x4.ma": 0.0}
+PAD_ON = {"inp": 1.0, "outp": 0.5, "xdut.x4.gs": 0.0, "xdut.x4.ga": 3.0, "xdut.x4.ma": 0.1}
+
+
+def test_pad_devices_have_their_lengths():
+    devices = pad_devices()
+    assert {name: round(item.length_um, 3) for name, item in devices.items()} == \
+        {"xdut.x4.xms": 0.45, "xdut.x4.xma": 0.45, "xdut.x4.xmb": 0.45, "xdut.xtr": 0.45}
+    assert [name for name, item in devices.items() if RATING.is_switch(item)] == \
+        ["xdut.x4.xms", "xdut.x4.xma", "xdut.x4.xmb"]
+
+
+def test_switch_under_the_limit_is_exempt_and_one_over_it_denied():
+    devices, found = pad_devices(), {}
+    pad_run(found, devices, "bypass", BYPASS)
+    pad_run(found, devices, "pad", PAD_ON)
+    assert found["xdut.x4.xms"] == (pytest.approx(0.1), "bypass at 0.000 ns")
+    assert found["xdut.x4.xma"] == (pytest.approx(0.9), "pad at 0.000 ns")
+    verdicts = soa.length_exemptions(devices, found, RATING)
+    assert verdicts["xdut.x4.xms"][0] == "exempt" and verdicts["xdut.x4.xma"][0] == "over"
+    assert RATING.length_breach(devices["xdut.x4.xms"], found["xdut.x4.xms"][0]) == ""
+    assert "0.900 V" in RATING.length_breach(devices["xdut.x4.xma"], found["xdut.x4.xma"][0])
+    assert soa.exempt_summary(verdicts) == (1, pytest.approx(0.1))
+
+
+def test_limit_is_exclusive():
+    switch = device("sg13_hv_nmos", "at_pi4", 0.45)
+    assert RATING.length_verdict(switch, 0.199) == "exempt"
+    assert RATING.length_verdict(switch, 0.2) == "over"
+    assert RATING.length_verdict(switch, 0.4) == "over"
+    # shorter than the switches' own length: no figure exempts it
+    shorter = dataclasses.replace(switch, name="xdut.short", length_um=0.4)
+    assert RATING.length_verdict(shorter, 0.01) == "short"
+    assert soa.length_exemptions({"xdut.short": shorter}, {"xdut.short": (0.01, "run")}, RATING) == {}
+
+
+@pytest.mark.parametrize("first, second", [("low", "high"), ("high", "low")])
+def test_largest_figure_over_runs_in_either_order(first, second):
+    devices = pad_devices()
+    arm = {"low": {"inp": 1.0, "xdut.x4.ga": 3.0, "xdut.x4.ma": 0.85},
+           "high": {"inp": 1.0, "xdut.x4.ga": 3.0, "xdut.x4.ma": 0.75}}
+    found = {}
+    pad_run(found, devices, first, arm[first])
+    pad_run(found, devices, second, arm[second])
+    # 0.15 V in one run and 0.25 V in the other: the larger stands, so the arm is denied
+    assert found["xdut.x4.xma"] == (pytest.approx(0.25), "high at 0.000 ns")
+    assert soa.length_exemptions(devices, found, RATING)["xdut.x4.xma"][0] == "over"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_exempt_summary_in_either_order(order):
+    entries = [("xdut.a", ("exempt", 0.12, "run a")), ("xdut.b", ("exempt", 0.05, "run b")),
+               ("xdut.c", ("over", 0.9, "run c")), ("xdut.d", ("never on", None, ""))]
+    assert soa.exempt_summary(dict(entries[::order])) == (2, pytest.approx(0.12))
+
+
+def test_switch_with_no_figure_is_denied():
+    devices, found = pad_devices(), {}
+    pad_run(found, devices, "bypass", BYPASS)
+    pad_run(found, devices, "pad", PAD_ON)
+    assert "xdut.x4.xmb" not in found
+    assert soa.length_exemptions(devices, found, RATING)["xdut.x4.xmb"] == ("never on", None, "")
+    assert "no on-state" in RATING.length_breach(devices["xdut.x4.xmb"], None)
+    # a switch on at exactly 0 V has a figure
+    soa.on_state_vds(found, "xdut.x4.xmb", [3.0], [0.0], 0.6, [0.0], "flat")
+    assert found["xdut.x4.xmb"] == (0.0, "flat at 0.000 ns")
+
+
+def test_device_outside_the_switch_cells_is_never_exempt():
+    devices = pad_devices()
+    outside = devices["xdut.xtr"]
+    assert not RATING.is_switch(outside)
+    assert RATING.length_verdict(outside, 0.01) == "short"
+    assert RATING.length_breach(outside, 0.01) == "L 0.45 um under 0.6 um"
+    assert "xdut.xtr" not in soa.length_exemptions(devices, {"xdut.xtr": (0.01, "run")}, RATING)
+
+
+def test_resized_switch_needs_no_exemption():
+    # the arm redrawn at L 0.6 um: its length comes from the listing, whatever its name or figure
+    listing = PAD_LISTING.read_text().replace(
+        "xdut.x4.xma:sg13g2_hv_nmos_psp w=    1.000000000000000e-05     l=    4.500000000000000e-07",
+        "xdut.x4.xma:sg13g2_hv_nmos_psp w=    1.400000000000000e-05     l=    6.000000000000000e-07")
+    devices = pad_devices(listing)
+    assert devices["xdut.x4.xma"].length_um == pytest.approx(0.6)
+    found = {"xdut.x4.xma": (0.9, "pad"), "xdut.x4.xms": (0.1, "bypass")}
+    verdicts = soa.length_exemptions(devices, found, RATING)
+    assert "xdut.x4.xma" not in verdicts and verdicts["xdut.x4.xms"][0] == "exempt"
+    assert RATING.length_breach(devices["xdut.x4.xma"], 0.9) == ""
+
+
+def test_garbled_on_state_input_fails():
+    with pytest.raises(MeasurementError, match="unequal"):
+        soa.on_state_vds({}, "x", [3.0, 3.0], [0.1], 0.6, [0.0, 1e-9], "run")
+    with pytest.raises(MeasurementError, match="not finite"):
+        soa.on_state_vds({}, "x", [3.0], [np.nan], 0.6, [0.0], "run")
+    with pytest.raises(MeasurementError, match="not a number"):
+        RATING.length_verdict(device("sg13_hv_nmos", "at_pi4", 0.45), float("nan"))

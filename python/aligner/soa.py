@@ -249,6 +249,7 @@ class Rating:
     length_min_um: dict
     switch_cells: tuple
     switch_length_min_um: float
+    switch_on_vds_max_v: float
 
     def limit(self, device, quantity):
         if quantity in ("vgs", "vgd"):
@@ -260,27 +261,48 @@ class Rating:
     def is_switch(self, device):
         return is_switch(device, self.switch_cells)
 
-    def length_breach(self, device):
-        """Words on a device shorter than its rating's length, or "" where it holds."""
+    def length_verdict(self, device, on_vds=None):
+        """Where a device stands against the length rule, given its on-state |VDS| figure if it is a switch.
+
+        "held" where the rule is met or names no length for the device, "exempt" for an RF switch at
+        the switches' length whose figure is under the on-state limit, "over" for one whose figure is
+        at or over it, "never on" for one with no figure, and "short" for any other device.
+        """
         if not np.isfinite(device.length_um):
             raise MeasurementError(f"{device.name}: no length")
         least = self.length_min_um.get((device.polarity, device.oxide))
         # lengths from the listing carry rounding of a few parts in 1e12
         if least is None or device.length_um >= least - 1e-6:
+            return "held"
+        if not self.is_switch(device) or device.length_um < self.switch_length_min_um - 1e-6:
+            return "short"
+        if on_vds is None:
+            return "never on"
+        if not np.isfinite(on_vds):
+            raise MeasurementError(f"{device.name}: on-state |VDS| {on_vds} is not a number")
+        return "exempt" if on_vds < self.switch_on_vds_max_v else "over"
+
+    def length_breach(self, device, on_vds=None):
+        """Words on a device beyond the length rule, or "" where it holds or the device is exempt."""
+        verdict = self.length_verdict(device, on_vds)
+        if verdict in ("held", "exempt"):
             return ""
-        if self.is_switch(device) and device.length_um >= self.switch_length_min_um - 1e-6:
-            return ""
-        return f"L {device.length_um:g} um under {least:g} um"
+        words = f"L {device.length_um:g} um under {self.length_min_um[(device.polarity, device.oxide)]:g} um"
+        if verdict == "over":
+            return f"{words}, on-state |VDS| {on_vds:.3f} V not under {self.switch_on_vds_max_v:g} V"
+        if verdict == "never on":
+            return f"{words}, no on-state |VDS| figure"
+        return words
 
     def beyond(self, device, worst):
         """Quantities whose worst value is beyond the device's limit."""
         return [quantity for quantity in QUANTITIES
                 if (worst[quantity] if quantity == "forward" else abs(worst[quantity])) > self.limit(device, quantity)]
 
-    def breaches(self, device, worst):
+    def breaches(self, device, worst, on_vds=None):
         """Words on each limit the device is beyond, given its worst value of each quantity."""
         found = []
-        length = self.length_breach(device)
+        length = self.length_breach(device, on_vds)
         if length:
             found.append(length)
         for quantity in self.beyond(device, worst):
@@ -344,6 +366,48 @@ class Record:
                 self.worst[quantity] = value
                 self.where[quantity] = f"{label} at {time[index] * 1e9:.3f} ns"
         return values
+
+
+def on_state_vds(found, name, vgs, vds, threshold, time, label):
+    """Keep in found[name] a switch's largest |VDS| while its VGS is over its threshold, with where it stood.
+
+    A run in which the switch never conducts leaves its entry as it was.
+    """
+    vgs, vds = np.asarray(vgs, float), np.asarray(vds, float)
+    if vgs.shape != vds.shape or vgs.shape != np.shape(time):
+        raise MeasurementError(f"{name}: VGS, VDS and time of unequal lengths")
+    if not np.all(np.isfinite(vgs)) or not np.all(np.isfinite(vds)) or not np.isfinite(threshold):
+        raise MeasurementError(f"{name}: VGS, VDS or threshold not finite")
+    on = np.nonzero(vgs > threshold)[0]
+    if not on.size:
+        return
+    index = on[np.argmax(np.abs(vds[on]))]
+    value = float(abs(vds[index]))
+    if name not in found or value > found[name][0]:
+        found[name] = (value, f"{label} at {time[index] * 1e9:.3f} ns")
+
+
+def length_exemptions(devices, on_vds, rating):
+    """Verdict, figure and where it stood for each RF switch at the switches' length under the length rule.
+
+    devices maps names to devices, on_vds names to (|VDS|, where) as on_state_vds keeps them. A
+    switch shorter than the switches' length is left out, since no figure can exempt it.
+    """
+    found = {}
+    for name, device in devices.items():
+        if not rating.is_switch(device):
+            continue
+        value, where = on_vds.get(name, (None, ""))
+        verdict = rating.length_verdict(device, value)
+        if verdict in ("exempt", "over", "never on"):
+            found[name] = (verdict, value, where)
+    return found
+
+
+def exempt_summary(exemptions):
+    """Number of exempt switches and the largest on-state |VDS| among them (0 where none is exempt)."""
+    values = [value for verdict, value, _ in exemptions.values() if verdict == "exempt"]
+    return len(values), max(values, default=0.0)
 
 
 def save_nodes(session, nodes, width=400):
