@@ -83,7 +83,9 @@ STROBES = [(16, 0, trim.RESET_TRIM, 20), (0, 0, trim.RESET_TRIM, 20), (0, 0, 7, 
 # Chain states (attenuation, delay) at the absolute maximum input, trim at
 # reset. Each runs 60 cycles of 2 GHz from its operating point; stress and
 # node extremes are taken over the last 20.
-CHAIN_STATES = [(0, 16), (0, 0), (31, 16), (31, 0)]
+# A cell's switches take their largest on-state VDS in its own bit alone,
+# with the cells ahead of it bypassed, so each single-bit state is run too.
+CHAIN_STATES = [(0, 16), (0, 0), (31, 16), (31, 0), (16, 0), (8, 0), (4, 0), (2, 0), (1, 0)]
 CHAIN_CYCLES = 60
 KEPT_CYCLES = 20
 STEP_PS = 5
