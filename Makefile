@@ -120,7 +120,10 @@ crossings: venv all
 # come from ngspice at each corner (the extracted core's 32 states, the slices
 # on and over a grid of off levels, the kit's capacitors and the trim string);
 # it rewrites spice/dl.spice, then runs chain_sp at tt on transistors and prints
-# the two side by side, state by state and node by node.
+# the two side by side, state by state and node by node. The input coil pair
+# is read from spice/chain.spice and counted ahead of the core. The planted
+# fault dl_drv_well_on_vdd patches the generated file, so its patch is
+# rebuilt here on the new line and checked with git apply --check.
 line-design: venv all
 	PATH=$(CURDIR)/.venv/bin:$$PATH $(PYTHON) benches/line_design.py --write --chain
 

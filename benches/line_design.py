@@ -19,7 +19,7 @@ from scipy import optimize
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from aligner import chain, ladder, model  # noqa: E402
+from aligner import chain, fault_patch, ladder, model  # noqa: E402
 from aligner.errors import MeasurementError  # noqa: E402
 from aligner.session import Session  # noqa: E402
 
@@ -259,6 +259,25 @@ def read_line():
     return ladder.Line(lcoil, kcoil, fixed, ordered, cside=cside, bottom_on_line=bool(bottom_on_line))
 
 
+def read_input_coil(inductance=None):
+    """The input coil pair's values as aligner_core places it, its defaults from the coil model.
+
+    With inductance given (L(1+k), henry), the pair is scaled to it at the same Q and winding
+    capacitance a henry, for a screening run that does not write the line.
+    """
+    coil = model.subckt(model.read_spice(ROOT / "spice" / "coil_pair.spice"), "coil_pair")
+    top = model.subckt(model.read_spice(ROOT / "spice" / "chain.spice"), "aligner_core")
+    placed = [element for element in top.elements if element.name == chain.INPUT_COIL]
+    if len(placed) != 1 or placed[0].model != "coil_pair":
+        raise MeasurementError(f"aligner_core holds no coil_pair {chain.INPUT_COIL}")
+    params = {**coil.params, **placed[0].params}
+    values = {name: model.value(params[name], {}) for name in ("lcoil", "kcoil", "rcoil", "cside")}
+    if inductance is not None:
+        scale = inductance / (values["lcoil"] * (1 + values["kcoil"]))
+        values.update(lcoil=values["lcoil"] * scale, rcoil=values["rcoil"] * scale, cside=values["cside"] * scale)
+    return values
+
+
 # ===========================================================================
 # evaluation
 # ===========================================================================
@@ -276,9 +295,9 @@ def narrow(parts):
         parts.narrowed = ladder.Parts(
             f[keep], {leaf: y[keep] for leaf, y in parts.slice_on.items()},
             {leaf: y[:, keep] for leaf, y in parts.slice_off.items()}, parts.off_levels, parts.mim,
-            parts.cparasitic, parts.bias[keep], {state: m[keep] for state, m in parts.attenuator.items()},
+            parts.cparasitic, parts.bias[keep], {state: parts.entry(state)[keep] for state in parts.attenuator},
             parts.wire)
-        parts.narrowed.stack = np.array([parts.narrowed.attenuator[state] for state in range(STATES)])
+        parts.narrowed.stack = np.array([parts.narrowed.entry(state) for state in range(STATES)])
     return parts.narrowed
 
 
@@ -327,13 +346,15 @@ def evaluate(line, production, corner_condition, tap):
     # match: every code at reference, every state at codes 0 and 16
     f = parts.frequency
     band = (f >= 1e9 * (1 - 1e-9)) & (f <= 3e9 * (1 + 1e-9))
-    s11, s22 = -np.inf, -np.inf
+    worst = [(-np.inf, None), (-np.inf, None)]
     keys = [(code, 0) for code in range(17)] + [(code, a) for code in (0, 16) for a in range(1, STATES)]
     for code, atten in keys:
         s = ladder.chain_s(parts, line, code, atten, level)
-        s11 = max(s11, float(ladder.db(s[band, 0, 0]).max()))
-        s22 = max(s22, float(ladder.db(s[band, 1, 1]).max()))
-    r.s11, r.s22 = s11, s22
+        for port in (0, 1):
+            trace = ladder.db(s[band, port, port])
+            if trace.max() > worst[port][0]:
+                worst[port] = (float(trace.max()), (code, atten, float(f[band][np.argmax(trace)])))
+    (r.s11, r.s11_at), (r.s22, r.s22_at) = worst
     k = ladder.index_of(f, ladder.F0)
     r.loss = float(-ladder.db(ladder.chain_s(parts, line, 16, 0, level)[k, 1, 0]))
     line_alone = ladder.to_s(line.abcd(parts, 16, level))
@@ -357,6 +378,8 @@ def report(label, r, out=print):
     out(f"{label}: trim position {r.tap:.2f}, off level {r.level * 1e3:.1f} mV, least range {r.range:.2f} ps, "
         f"steps {r.step_min:.2f} to {r.step_max:.2f} ps (largest/mean {r.step_ratio:.2f}), "
         f"S11 {r.s11:.2f} dB, S22 {r.s22:.2f} dB, chain loss {r.loss:.2f} dB, line loss {r.line_loss:.2f} dB")
+    for name, (code, atten, frequency) in (("S11", r.s11_at), ("S22", r.s22_at)):
+        out(f"  worst {name} at code {code}, attenuation state {atten}, {frequency / 1e9:.2f} GHz")
     out("  reference delays (ps): " + " ".join(f"{x:.2f}" for x in r.delays[0]))
     out("  node  C code 0 (fF)  Z (ohm)   C code 16 (fF)  Z (ohm)")
     for node, ((c0, z0), (c16, z16)) in r.nodes.items():
@@ -498,7 +521,7 @@ def match_codes(parts, line, level, atten=0):
     f = parts.frequency
     port = ladder.coupling(f)
     wire = ladder.shunt(1j * parts.omega * parts.wire)
-    s = ladder.to_s(port @ parts.attenuator[atten] @ wire @ line.abcd_codes(parts, level) @ port)
+    s = ladder.to_s(port @ parts.entry(atten) @ wire @ line.abcd_codes(parts, level) @ port)
     return ladder.db(s[..., 0, 0]).max(axis=1), ladder.db(s[..., 1, 1]).max(axis=1)
 
 
@@ -741,10 +764,13 @@ def chain_agreement(line, conditions, corner="tt", out=print):
         raise MeasurementError(f"chain_sp at {corner} left no log, see {OUT / f'chain_sp_{corner}.log'}")
     text = log.read_text()
     chosen = re.search(r"chosen code (\d+)", text)
+    match = {name: re.search(rf"^worst {name} (\S+) dB in delay code (\d+), attenuation state (\d+)", text, re.M)
+             for name in ("S11", "S22")}
+    loss = re.search(r"^il_db = (\S+)", text, re.M)
     rows = re.findall(r"^\s+state\s+(\d+)\s+range\s+(\S+)\s+largest\s+(\S+) at", text, re.M)
     nodes = re.findall(r"^\s+(L\d|OUT)\s+code\s+0:\s+(\S+) fF.*code 16:\s+(\S+) fF", text, re.M)
-    if not chosen or len(rows) != STATES or len(nodes) != len(ladder.NODES):
-        raise MeasurementError(f"{log} holds no trim code, state table or node table")
+    if not chosen or len(rows) != STATES or len(nodes) != len(ladder.NODES) or not all(match.values()) or not loss:
+        raise MeasurementError(f"{log} holds no trim code, state table, node table, match or loss")
     production, at_corner = conditions[corner]
     tap = int(chosen.group(1))
     level = at_corner.tap_level(tap)
@@ -760,6 +786,12 @@ def chain_agreement(line, conditions, corner="tt", out=print):
         out(f"  state {state:2d}  range {chain_range:6.2f} / {ranges[state]:6.2f}"
             f"  largest {chain_step:5.2f} / {largest[state]:5.2f}")
     out(f"  largest difference: range {worst_range:.2f} ps, step {worst_step:.2f} ps")
+    ours = evaluate(line, production, at_corner, tap)
+    for name, worst, where in (("S11", ours.s11, ours.s11_at), ("S22", ours.s22, ours.s22_at)):
+        found = match[name]
+        out(f"  worst {name} {float(found.group(1)):.2f} / {worst:.2f} dB, at code {found.group(2)} state "
+            f"{found.group(3)} / code {where[0]} state {where[1]}")
+    out(f"  loss at code 16, 2 GHz {float(loss.group(1)):.2f} / {ours.loss:.2f} dB")
     out("  node capacitance a side at codes 0 and 16 (fF), chain_sp / ABCD")
     for (label, c0, c16), node in zip(nodes, ladder.NODES):
         ours = [line.capacitance(at_corner.parts, node, code, level) * 1e15 for code in (0, 16)]
@@ -794,9 +826,18 @@ def main():
     parser.add_argument("--write", action="store_true", help="write the chosen line to spice/dl.spice")
     parser.add_argument("--shift", type=float, default=0.0, help="offset of every trim tap's off level, V")
     parser.add_argument("--chain", action="store_true", help="run chain_sp at tt and print its agreement")
+    parser.add_argument("--cin", type=float, help="input coil pair scaled to this L(1+k) in nH, no --write")
     args = parser.parse_args()
+    if args.cin is not None and args.write:
+        parser.error("--cin screens another input coil pair and cannot be written; change it in spice/chain.spice")
     corners = args.corners.split(",")
+    cin = read_input_coil(None if args.cin is None else args.cin * 1e-9)
+    print(f"input coil pair: L(1+k) {cin['lcoil'] * (1 + cin['kcoil']) * 1e9:.3f} nH, k {cin['kcoil']:g}, "
+          f"{cin['rcoil']:.3f} ohm a coil, winding {cin['cside'] * 1e15:.2f} fF a side", flush=True)
     conditions = load_conditions(corners, args.reuse)
+    for pair in conditions.values():
+        for condition in pair:
+            condition.parts.set_front(ladder.coil_pair(condition.parts.frequency, **cin))
     for corner in corners:
         for condition in conditions[corner]:
             s = condition.string
@@ -819,6 +860,9 @@ def main():
         print("  fixed MIM sides (um): " + ", ".join(f"{node} {side * 1e6:.2f}" for node, side in line.fixed.items()))
         if args.write:
             write_line(line, ROOT / "spice" / "dl.spice", "make line-design")
+            # the planted driver-well fault patches the generated line, so it follows it
+            fault_patch.rebuild(ROOT)
+            print(f"rebuilt {fault_patch.PATCH} on the new line")
     for corner in corners:
         production, at_corner = conditions[corner]
         tap, ranges = discrete_trim(line, production)

@@ -9,7 +9,8 @@
 // ===========================================================================
 
 // The N coil runs from BN to AN, against the P coil, so the differential
-// mode sees lcoil (1 + kcoil) a side.
+// mode sees lcoil (1 + kcoil) a side. The input coil pair ahead of the
+// attenuator is this cell with its own coil values and cfix = 0.
 module dl_cell(ap, an, bp, bn);
   inout ap, an, bp, bn;
   electrical ap, an, bp, bn, xp, xn;

@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* chain.spice  aligner top: attenuator, delay line, trim, drivers
+* chain.spice  aligner top: input coil, attenuator, delay line, trim, drivers
 * ---------------------------------------------------------------------------
 
 * ===========================================================================
@@ -36,7 +36,14 @@ xlst2  TS2  T2  T2B  VDRV VDDL VSS ls
 xtrim VREF VCMD VCMA VTRIM T0 T0B T1 T1B T2 T2B VDRV VSS trim_top
 
 * RF path
-xat   INP INN MIDP MIDN AT0 AT1 AT2 AT3 AT4 VCMA VDRV VDDL VSS at_core
+* Input coil pair, outside the drawn core: the core's input capacitance is the
+* far half node of an LC section with the pins. L(1+k) 1.2 nH (lcoil 0.75 nH,
+* k 0.6), Q 10 at 2 GHz on L(1+k) and 40 fF a side of winding capacitance for
+* each 2.6 nH. Beyond 1.2 nH the S11 at ss_hot is held by the core's real part
+* at 1 GHz: 1.4 nH with the line regraded gained 0.09 dB there and lost 0.1 ps
+* of step and 0.13 ps of range.
+xcin  INP INN CINP CINN VSS coil_pair lcoil=0.75n kcoil=0.6 rcoil=1.508 cside=18.46f
+xat   CINP CINN MIDP MIDN AT0 AT1 AT2 AT3 AT4 VCMA VDRV VDDL VSS at_core
 xdl   MIDP MIDN OUTP OUTN U0 U1 U2 U3 U4 U5 U6 U7 U8 U9 U10 U11 U12 U13 U14 U15
 + VCMD VTRIM VSS dl
 

@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* coil_pair.spice  coupled coil pair of one delay cell
+* coil_pair.spice  coupled coil pair of the line and the input
 * ---------------------------------------------------------------------------
 
 * The kit has no inductor model, so the pair is modelled here. Each line
@@ -8,9 +8,11 @@
 * gives Q = 10 at 2 GHz on that inductance (2 pi 2 GHz 2.6 nH / 10).
 * L(1 + k) was raised from 2.0 nH so that L0, which carries the attenuator's
 * output and the DC block's bottom plate, stays inside the 40 to 60 ohm window.
+* The defaults are the line's coil. The input coil pair gives its own values
+* on its instance, so they sit on the .subckt line, where an instance can
+* override them.
 
-.subckt coil_pair AP AN BP BN VSS
-.param lcoil=1.625n kcoil=0.6 rcoil=3.267 cside=40f
+.subckt coil_pair AP AN BP BN VSS lcoil=1.625n kcoil=0.6 rcoil=3.267 cside=40f
 
 * ---- coils -----------------------------------------------------------------
 LP    AP  XP  {lcoil}

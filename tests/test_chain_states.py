@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from aligner import MeasurementError, atten, rf
+from aligner import MeasurementError, atten, chain, rf
 from aligner.worst import code_steps
 
 
@@ -105,3 +105,34 @@ def test_chain_states_bad_input_fails():
         atten.state_figures(garbled)
     with pytest.raises(MeasurementError, match="two states"):
         atten.state_figures(networks[:1])
+
+
+class ScriptedSession:
+    """Answers each command with the next of a list of outputs."""
+
+    def __init__(self, outputs):
+        self.outputs = list(outputs)
+        self.commands = []
+
+    def command(self, text):
+        self.commands.append(text)
+        return self.outputs.pop(0)
+
+
+CONVERGED = ["Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed"]
+FALLBACK = ["Warning: source stepping failed", "Note: Transient op started",
+            "Note: Transient op finished successfully"]
+
+
+def test_operating_point_from_a_transient_op_is_run_again():
+    session = ScriptedSession([FALLBACK, CONVERGED])
+    chain.settled(session, "sp lin 3 1.95e9 2.05e9", "state (3, 17, 2)")
+    assert session.commands == ["sp lin 3 1.95e9 2.05e9"] * 2
+    session = ScriptedSession([CONVERGED, FALLBACK])
+    chain.settled(session, "op", "state (0, 0, 0)")
+    assert session.commands == ["op"]
+
+
+def test_two_transient_operating_points_fail():
+    with pytest.raises(MeasurementError, match="transient op twice"):
+        chain.settled(ScriptedSession([FALLBACK, FALLBACK]), "op", "state (3, 17, 2)")

@@ -124,3 +124,43 @@ def test_first_node_sees_block_and_attenuator_in_series():
     assert line.capacitance(parts, "out", 0, 0.7) == pytest.approx(line.cside / 2 + line.wire, rel=1e-9)
     with pytest.raises(MeasurementError):
         line.capacitance(parts, "l0", 0, 0.7, atten=3)
+
+
+def test_input_coil_pair_half_circuit():
+    # L(1+k) 1.2 nH and 1.508 ohm: Q 10 at 2 GHz; 18.46 fF winding, half at each end
+    frequency = np.array([2e9])
+    w = 2 * np.pi * 2e9
+    m = ladder.coil_pair(frequency, 0.75e-9, 0.6, 1.508, 18.46e-15)[0]
+    z = 1.508 + 1j * w * 1.2e-9
+    assert m[0, 1] == pytest.approx(z, rel=1e-9)
+    assert abs(m[0, 1].imag / m[0, 1].real) == pytest.approx(10.0, rel=1e-3)
+    assert m[0, 0] == pytest.approx(1 + z * 1j * w * 9.23e-15, rel=1e-9)
+    assert m[1, 1] == pytest.approx(m[0, 0], rel=1e-12)
+
+
+def test_input_coil_sits_between_source_and_attenuator():
+    frequency = np.array([1.95e9, 2e9, 2.05e9])
+    parts = flat_parts(frequency)
+    w = 2 * np.pi * frequency
+    parts.attenuator = {0: ladder.shunt(1j * w * 0.5e-12)}
+    coil = ladder.series(1j * w * 1.2e-9)
+    parts.set_front(coil)
+    assert np.allclose(parts.entry(0), coil @ parts.attenuator[0])
+    assert not np.allclose(parts.entry(0), parts.attenuator[0] @ coil)
+    # looking back from the attenuator's output: its 0.5 pF beside Z0 in series with the coil
+    expected = 1j * w * 0.5e-12 + 1 / (ladder.Z0 + 1j * w * 1.2e-9)
+    assert np.allclose(ladder.attenuator_output(parts, 0), expected)
+    with pytest.raises(MeasurementError):
+        parts.entry(4)
+
+
+def test_input_coil_absorbs_a_capacitive_load():
+    # 0.5 pF a side between 50 ohm ports at 2 GHz: |S11| = wCZ0 / |2 + j wCZ0|, -16.18 dB; with
+    # 1.2 nH ahead of it the section is sqrt(L/C) = 49 ohm, and the reflection falls to -26.42 dB
+    frequency = np.array([2e9])
+    w = 2 * np.pi * frequency
+    load = ladder.shunt(1j * w * 0.5e-12)
+    bare = ladder.db(ladder.to_s(load)[0, 0, 0])
+    coiled = ladder.db(ladder.to_s(ladder.coil_pair(frequency, 0.75e-9, 0.6, 0.0, 0.0) @ load)[0, 0, 0])
+    assert bare == pytest.approx(-16.18, abs=0.02)
+    assert coiled == pytest.approx(-26.42, abs=0.02)

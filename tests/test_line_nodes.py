@@ -36,6 +36,40 @@ def test_line_with_a_gap_fails():
         toy_line("broken_line.spice")
 
 
+def input_line(top, outside=("xcin",)):
+    return chain.Line(chain.read_subcircuits([CASES / "toy_input_line.spice"]), top, TOP_NODES, outside=outside)
+
+
+def test_input_coil_is_kept_apart_from_the_line():
+    line = input_line("toy_core")
+    assert line.nodes == [("M", "xdut.mp", "xdut.mn"), ("N1", "xdut.xtr.n1p", "xdut.xtr.n1n"),
+                          ("OUT", "outp", "outn")]
+    assert [path for path, _, _ in line.coils] == ["xdut.xtr.xone", "xdut.xtr.xtwo"]
+    assert line.outside == [("xdut.xcin", ["l.xdut.xcin.la", "l.xdut.xcin.lb"], "k.xdut.xcin.kab")]
+    probes = chain.line_probes(line).splitlines()
+    assert len(probes) == 4 and not any("xcin" in probe or " inp" in probe for probe in probes)
+
+
+def test_input_coil_not_named_breaks_the_line():
+    with pytest.raises(MeasurementError, match="one line"):
+        input_line("toy_core", outside=())
+
+
+def test_stray_coil_pair_beside_the_input_coil_fails():
+    with pytest.raises(MeasurementError, match="one line|off the line"):
+        input_line("toy_stray")
+
+
+def test_input_coil_on_a_line_node_fails():
+    with pytest.raises(MeasurementError, match="touches a line node"):
+        input_line("toy_touching")
+
+
+def test_named_input_coil_that_is_absent_fails():
+    with pytest.raises(MeasurementError, match="no coil pair at xdut.xin"):
+        input_line("toy_core", outside=("xcin", "xin"))
+
+
 def test_missing_netlist_fails():
     with pytest.raises(OSError):
         chain.read_subcircuits([CASES / "absent.spice"])

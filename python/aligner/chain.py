@@ -27,6 +27,8 @@ SWEEP = "sp lin 41 1e9 3e9"
 GROUP_DELAY_SWEEP = "sp lin 3 1.95e9 2.05e9"
 PORTS = ("INP", "OUTP", "INN", "OUTN")
 TOP = "xdut"
+# the input coil pair's instance in aligner_core, which is no cell of the line
+INPUT_COIL = "xcin"
 PRODUCTION = {"temp": 27.0, "vdd": 3.3, "vddl": 1.2}
 
 
@@ -140,9 +142,24 @@ def core_deck(corner, ports=True, extra=""):
     return "\n".join(lines)
 
 
+def settled(session, analysis, state):
+    """Run an analysis whose operating point Newton's method found.
+
+    When gmin and source stepping both fail, ngspice takes a transient operating point without an
+    error, and that point can hold the trim string on another solution (V_CMD 1.39 V in place of
+    2.11 V at tt, code 3 in state 17, 2.2 ps of delay lost). The analysis is then run once more
+    from that point, which has converged each time it was seen; a second fallback fails.
+    """
+    for _ in range(2):
+        output = session.command(analysis)
+        if not any("transient op started" in line.lower() for line in output):
+            return
+    raise MeasurementError(f"{state}: the operating point came from a transient op twice")
+
+
 def four_port(session, corner, analysis, state, name=None):
     """Four-port sweep of a loaded circuit, returned as the differential two-port."""
-    session.run(analysis)
+    settled(session, analysis, state)
     frequency = session.vector("frequency").real
     s = np.zeros((len(frequency), 4, 4), complex)
     for i in range(4):
@@ -233,6 +250,10 @@ class Core:
         node probes driven at once. The bench's coupling capacitors are raised to 1 uF, so that the
         ports load the end nodes as plain 50 ohm without reactance of their own. Everything is
         restored afterwards. Returns {state: {label: farad}} and the inductances in line order.
+
+        The input coil pair keeps its value. It joins the input port to the attenuator and touches
+        no line node, so L0 sees the attenuator's output with the source behind the coil, as in
+        operation and as the design script's cascade has it.
         """
         if not states:
             raise MeasurementError("no state to measure the line nodes in")
@@ -281,7 +302,7 @@ class Core:
 
     def node(self, name):
         """DC voltage of a node from an operating point."""
-        self.session.run("op")
+        settled(self.session, "op", f"state {self.state}")
         value = float(self.session.vector(name).real[0])
         self.session.command("destroy all")
         return value
@@ -352,11 +373,21 @@ class Line:
     The line is found as the chain of subcircuits that hold inductors (the coil pairs), each with its
     ports in the order A+, A-, B+, B-. nodes holds (label, positive, negative); coils holds, for
     each coil pair, the names of its inductors and of their coupling.
+
+    Coil pairs placed in the top model by an instance named in outside (the input coil pair) are
+    no cells of the line: they are kept in outside, in the form of coils, and may not touch a line
+    node. Each of them must be found, and any other coil pair off the line still fails.
     """
 
-    def __init__(self, subcircuits, top_model, top_nodes, top=TOP):
+    def __init__(self, subcircuits, top_model, top_nodes, top=TOP, outside=()):
         found = []
         self._walk(subcircuits, top_model, [top], dict(zip(subcircuits[top_model].ports, top_nodes)), found)
+        apart = {".".join([top, name.lower()]) for name in outside}
+        self.outside = [entry for entry in found if ".".join(entry[0]) in apart]
+        missing = apart - {".".join(entry[0]) for entry in self.outside}
+        if missing:
+            raise MeasurementError(f"no coil pair at {', '.join(sorted(missing))} in {top_model}")
+        found = [entry for entry in found if ".".join(entry[0]) not in apart]
         if len(found) < 2:
             raise MeasurementError(f"found {len(found)} coil pairs in {top_model}, not a line")
         by_start = {}
@@ -380,6 +411,17 @@ class Line:
         self.nodes.append((self._label(pair[0]), *pair))
         if by_start:
             raise MeasurementError(f"coil pairs off the line: {', '.join('.'.join(e[0]) for e in by_start.values())}")
+
+        on_line = {node for _, positive, negative in self.nodes for node in (positive, negative)}
+        kept = []
+        for path, ends, inductors, couplings in self.outside:
+            if set(ends) & on_line:
+                raise MeasurementError(f"coil pair {'.'.join(path)} is kept off the line but touches a line node")
+            if len(inductors) != 2 or len(couplings) != 1:
+                raise MeasurementError(f"coil pair {'.'.join(path)} holds {len(inductors)} inductors and "
+                                       f"{len(couplings)} couplings, not two and one")
+            kept.append((".".join(path), inductors, couplings[0]))
+        self.outside = kept
 
     @staticmethod
     def _label(node):
@@ -414,7 +456,7 @@ class Line:
 def core_line(corner):
     """The delay line of the core testbench, read from the netlists that the deck includes."""
     return Line(read_subcircuits([corner.netlist] + [str(ROOT / name) for name in LEVELS]), "aligner_core",
-                core_nodes())
+                core_nodes(), outside=(INPUT_COIL,))
 
 
 def line_probes(line):

@@ -124,7 +124,8 @@ class Parts:
     (V_CMD - V_TRIM in volts) from the measured grid, interpolated between its points.
     """
 
-    def __init__(self, frequency, slice_on, slice_off, off_levels, mim, cparasitic, bias, attenuator, wire):
+    def __init__(self, frequency, slice_on, slice_off, off_levels, mim, cparasitic, bias, attenuator, wire,
+                 front=None):
         self.frequency = np.asarray(frequency, float)
         self.slice_on = slice_on              # leaf -> Y(f)
         self.slice_off = slice_off            # leaf -> Y(level, f)
@@ -134,6 +135,7 @@ class Parts:
         self.bias = bias                      # Y(f) of one 5 kohm bias resistor
         self.attenuator = attenuator          # state -> ABCD (f, 2, 2), half circuit
         self.wire = wire                      # F a side between attenuator and DC block
+        self.front = front                    # ABCD (f, 2, 2) of the input coil pair, or None
         for name, value in (("attenuator", attenuator), ("slice_on", slice_on), ("slice_off", slice_off)):
             if not value:
                 raise MeasurementError(f"parts: no {name} measured")
@@ -143,6 +145,18 @@ class Parts:
     @property
     def omega(self):
         return 2 * np.pi * self.frequency
+
+    def set_front(self, abcd):
+        """The input coil pair ahead of the attenuator; a cached narrow copy is dropped with it."""
+        self.front = abcd
+        self.narrowed = None
+
+    def entry(self, atten):
+        """Input coil pair and attenuator in one state, half circuit."""
+        if atten not in self.attenuator:
+            raise MeasurementError(f"no attenuator sweep for state {atten}")
+        m = self.attenuator[atten]
+        return m if self.front is None else self.front @ m
 
     def off(self, leaf, level):
         grid = self.off_levels
@@ -223,8 +237,8 @@ class Line:
     def open_admittance(self, parts, node, code, off_level, atten=0):
         """Admittance a side of a node with both of its coils open, as the chain bench measures it.
 
-        L0 also carries the DC block in series with the attenuator's output (input port on Z0, the
-        state given) and OUT the output port's Z0.
+        L0 also carries the DC block in series with the attenuator's output (input port on Z0 behind
+        the input coil pair, the state given) and OUT the output port's Z0.
         """
         w = parts.omega
         y = self.node_admittance(parts, node, code, off_level)
@@ -283,6 +297,14 @@ class Line:
         return self.cascade_with(parts, lambda node: self.node_admittance(parts, node, code, off_level))
 
 
+def coil_pair(frequency, lcoil, kcoil, rcoil, cside):
+    """Half circuit of a coupled coil pair as spice/coil_pair.spice draws it: L(1+k) and one coil's
+    series resistance, and half of the winding capacitance a side at each end."""
+    w = 2 * np.pi * np.asarray(frequency, float)
+    end = shunt(1j * w * cside / 2)
+    return cascade(end, series(1j * w * lcoil * (1 + kcoil) + rcoil), end)
+
+
 def coupling(frequency, farad=50e-12):
     return series(1 / (1j * 2 * np.pi * np.asarray(frequency) * farad))
 
@@ -290,17 +312,14 @@ def coupling(frequency, farad=50e-12):
 def chain_s(parts, line, code, atten, off_level):
     """S-parameters of the chain between the bench's 50 ohm ports, half circuit."""
     f = parts.frequency
-    if atten not in parts.attenuator:
-        raise MeasurementError(f"no attenuator sweep for state {atten}")
-    total = cascade(coupling(f), parts.attenuator[atten], shunt(1j * parts.omega * parts.wire),
+    total = cascade(coupling(f), parts.entry(atten), shunt(1j * parts.omega * parts.wire),
                     line.abcd(parts, code, off_level), coupling(f))
     return to_s(total)
 
 
 def attenuator_output(parts, atten=0):
-    """Admittance a side looking back into the attenuator from its output, input on Z0."""
-    if atten not in parts.attenuator:
-        raise MeasurementError(f"no attenuator sweep for state {atten}")
-    m = parts.attenuator[atten]
+    """Admittance a side looking back into the attenuator from its output, with Z0 behind the input
+    coil pair."""
+    m = parts.entry(atten)
     a, b, c, d = m[..., 0, 0], m[..., 0, 1], m[..., 1, 0], m[..., 1, 1]
     return (a + c * Z0) / (b + d * Z0)

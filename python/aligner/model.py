@@ -29,6 +29,7 @@ OFF_PATH = {"ls", "trim_top"}
 
 # Varactor leaves; a unit is a number of them on one S/D node
 VARACTORS = ("dl_var", "dl_var4")
+COIL_FIELDS = ("lcoil", "kcoil", "rcoil", "cside")
 
 # ---- attenuator leaf cells, as drawn ----------------------------------------
 # Switches are (gate, a, b), resistors and MIMs (a, b), in the leaf's own net
@@ -320,6 +321,7 @@ class Model:
         self.units = []        # (name, nodes, control, count of each varactor leaf)
         self.wiring = []       # (a, b, farad)
         self.coil = {}
+        self.input_coils = []  # (name, nodes, coil values)
 
         self.netlist = read_spice(corner.netlist)
         top = subckt(read_spice(ROOT / "spice" / "chain.spice"), "aligner_core")
@@ -332,6 +334,8 @@ class Model:
                                                element)])
             elif element.model == "dl":
                 self.line([(top, None), (subckt(read_spice(ROOT / "spice" / "dl.spice"), "dl"), element)])
+            elif element.model == "coil_pair":
+                self.input_coil(element, nodes)
             else:
                 self.passive(element, nodes, {}, self.levels["vcma"])
 
@@ -367,6 +371,17 @@ class Model:
         return self.fixtures.two_port(("rppd", w, l, bends, level), lambda x, y, p: [
             f"x{p}r {x} {y} 0 rppd w={w:.6e} l={l:.6e} b={bends:g}"], level)
 
+    # ---- input coil pair ----------------------------------------------------
+
+    def input_coil(self, element, nodes):
+        """A coil pair of aligner_core itself, its instance's values over the coil model's defaults.
+        The model takes it as a line cell with no fixed capacitance."""
+        coil = subckt(read_spice(ROOT / "spice" / "coil_pair.spice"), "coil_pair")
+        params = {**coil.params, **element.params}
+        if len(nodes) != 5 or nodes[4] != "0":
+            raise MeasurementError(f"{element.name}: a coil pair has four line ends and VSS, not {nodes}")
+        self.input_coils.append((element.name, nodes[:4], {name: value(params[name], {}) for name in COIL_FIELDS}))
+
     # ---- delay line ---------------------------------------------------------
 
     def line(self, levels):
@@ -374,7 +389,7 @@ class Model:
         cell_lib = read_spice(ROOT / "spice" / "dl_cell.spice")
         coil_lib = read_spice(ROOT / "spice" / "coil_pair.spice")
         coil = subckt(coil_lib, "coil_pair")
-        self.coil = {name: value(coil.params[name], {}) for name in ("lcoil", "kcoil", "rcoil", "cside")}
+        self.coil = {name: value(coil.params[name], {}) for name in COIL_FIELDS}
 
         def node(net):
             if net in dl.ports:
@@ -599,6 +614,11 @@ class Model:
                     params.append(f"{role}={found:.6e}")
             lines.append(f"n{name} {' '.join(nodes)} {cell_control} {AT_MODELS[module]} " + " ".join(params))
 
+        lines += ["", "* input coil pair"]
+        for name, nodes, coil in self.input_coils:
+            lines.append(f"n{name} {' '.join(nodes)} dlcell "
+                         + " ".join(f"{field}={number:.6e}" for field, number in coil.items()) + " cfix=0")
+
         lines += ["", "* attenuator wiring"]
         lines += [f"cw{k} {a} {b} {farad:.6e}" for k, (a, b, farad) in enumerate(self.wiring)]
 
@@ -643,6 +663,9 @@ class Model:
                     out.append(f"{name} {role}: ron {found['ron']:.2f} ohm, coff {found['coff'] * 1e15:.2f} fF, "
                                f"terminals on {found['ca_on'] * 1e15:.2f}/{found['cb_on'] * 1e15:.2f} fF, "
                                f"off {found['ca_off'] * 1e15:.2f}/{found['cb_off'] * 1e15:.2f} fF")
+        for name, nodes, coil in self.input_coils:
+            out.append(f"input coil pair {name}: L(1+k) {coil['lcoil'] * (1 + coil['kcoil']) * 1e9:.3f} nH, "
+                       f"{coil['rcoil']:.3f} ohm a coil, winding {coil['cside'] * 1e15:.2f} fF a side")
         out.append(f"attenuator wiring: {len(self.wiring)} capacitors, "
                    f"{sum(farad for _, _, farad in self.wiring) * 1e15:.1f} fF in all")
         return out
@@ -720,7 +743,7 @@ def require_built():
 def held_levels(core, trim_code, atten):
     """Common modes and trim level of the transistor chain at the session's condition, units off."""
     core.set_codes(0, atten, trim_code)
-    core.session.run("op")
+    chain.settled(core.session, "op", f"state {core.state}")
     levels = {name: float(core.session.vector(f"xdut.{name}").real[0]) for name in ("vcmd", "vtrim", "vcma")}
     core.session.command("destroy all")
     return levels
