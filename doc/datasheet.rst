@@ -24,21 +24,26 @@ A SystemVerilog decoder on sg13g2_stdcell registers the codes on an update
 strobe at 50 MHz and drives 24 level shifters (VDDL to the drive rail),
 which drive the attenuator's gate drivers, the units' drivers and the trim
 tap switches. A low-dropout regulator makes the drive rail VDRV from VDD:
-14/11 of VREF (3.19 V at most), or VDD less about 1 mV where VDD is lower,
+17/14 of VREF (3.04 V at most), or VDD less about 2 mV where VDD is lower,
 so no gate takes more than its 3.3 V rating at VDD up to 3.6 V.
 
 .. code-block:: text
 
-    VREF ─► [trim: rppd string, replica nmos, tap tree] ── V_CMA ≈ 1.0 V ──┐  ┌── V_CMD ≈ 2.1 V, V_TRIM
-    INP/INN ─► [at: 8, 4, 2 dB pi; 1, 0.5 dB shunt] ─► DC block 30 pF ─► [dl: 4 pi cells, coil pair
-    100 ohm        ▲ at_drv x 5                                          + 16 graded varactor units] ─► OUTP/OUTN
-                   │                                                     ▲ dl_drv x 16
+    VREF ─► [trim: rppd string, replica nmos, tap tree] ── V_CMA ≈ 1.0 V ──────┐  ┌── V_CMD ≈ 2.1 V, V_TRIM
+    INP/INN ─► [cin: coil pair] ─► [at: 8, 4, 2 dB pi; 1, 0.5 dB shunt] ─► DC block 30 pF ─► [dl: 4 pi cells, coil pair
+    100 ohm     1.2 nH                   ▲ at_drv x 5                          + 16 graded varactor units] ─► OUTP/OUTN
+                                         │                                     ▲ dl_drv x 16
              [ls x 24: VDDL to VDRV]  ◄──  [ctrl: decoder]  ◄── CLK UPD RST_N DCODE ACODE TCODE
                    ▲
-    VDD, VREF ─► [vdrv_reg: drive rail VDRV, 3.19 V at most]
+    VDD, VREF ─► [vdrv_reg: drive rail VDRV, 3.04 V at most]
 
-The coil pairs (1.625 nH a coil, k = 0.6, so L(1+k) = 2.6 nH a side, Q of 10
-at 2 GHz) lie outside the drawn core and are described by the macro's own coil model. The attenuator
+The line's coil pairs (1.625 nH a coil, k = 0.6, so L(1+k) = 2.6 nH a side,
+Q of 10 at 2 GHz) and the input coil pair cin (0.75 nH a coil, L(1+k) =
+1.2 nH a side, 1.508 ohm a coil for Q of 10 at 2 GHz, 18.5 fF of winding
+capacitance a side) lie outside the drawn core and are described by the
+macro's own coil model. cin turns the attenuator's input capacitance into
+the far half node of an LC section, so the input stays matched where the
+bypasses are widest. The attenuator
 core, with its drivers and level shifters, is drawn. Every other block is
 simulated from its schematic.
 
@@ -153,7 +158,7 @@ corners combine them as given in the table of section 4.
      - 50
      - MHz
 
-The drivers' gates take the drive rail, which the regulator holds at 3.19 V
+The drivers' gates take the drive rail, which the regulator holds at 3.04 V
 at most over VDD 3.0 to 3.6 V (design notes 1.36 and 1.37), under the
 3.3 V that the process specification (sections 2.4 and 2.5) rates for
 thick-oxide gates.

@@ -686,6 +686,19 @@ file of the benches and records now carries its port order in a comment
 line (1 INP, 2 OUTP, 3 INN, 4 OUTN), and the project's reader of that line
 (touchstone.port_order) fails on a file without one.
 
+ngspice starts every analysis afresh (an operating point repeated in the
+same state took 233 iterations both times), and its direct Newton solve
+failed after its 100 iterations in 523 of the 566 analyses at tt before gmin
+stepping took over. chain_sp now sets option noopiter, so every operating
+point goes straight to dynamic gmin stepping. At tt the bench took 322 s in
+place of 596 s (signoff sim of chain_sp, extracted core, on a machine shared
+with other runs), with every printed figure unchanged and the Touchstone
+files within 1e-8 dB. The KLU solver (it fails at once on a PSP noise node
+and refuses nodesets), nodesets on every node from a solved state (0.5 to
+0.8 s an operating point), gminfactor from 2 to 100 (the best at tt, 3, was
+slower at ss_hot), spice3 gmin stepping (failed in 3 to 11 of 17 operating
+points) and source stepping alone (about ten times slower) gained nothing.
+
 1.33 Line inside its impedance window, graded over every state
 --------------------------------------------------------------
 
@@ -1067,6 +1080,105 @@ SIGNOFF PASS of at.toml).
      - 2.67, 2.70 ns
      - 2.08, 2.12 ns
      - 1.37, 1.36 ns
+
+1.40 Input coil pair
+--------------------
+
+The chain's S11 at ss_hot was held at -9.33 dB by the core's input
+capacitance and its bypass resistance (1.31). A coupled coil pair (cin) now
+stands between INP/INN and the attenuator, outside the drawn core, so the
+core's input capacitance becomes the far half node of an LC section. It
+uses the line's coil model with its own values on the instance: lcoil
+0.75 nH, k 0.6 (L(1+k) 1.2 nH a side), 1.508 ohm a coil for Q 10 at 2 GHz
+and 18.46 fF a side of winding capacitance (40 fF for each 2.6 nH). The
+Verilog-A model carries it as a dl_cell with cfix 0, its values read from
+the same instance.
+
+The line reader keeps cin apart from the line cells. Coil pairs named as
+outside the line must be found and may not touch a line node, and any other
+pair off the line still fails. cin keeps its value while the node
+capacitance is read, so L0 sees the attenuator's output with the source
+behind cin, as the design script's cascade does.
+
+With the line of 1.33 held, cin raised the largest step over the states to
+6.52, 6.37, 6.35 and 7.02 ps at tt, ss_hot, ss_cold and ff_cold (design
+script's cascade), so cin and a regrade go together. Regraded with cin in
+the cascade on the core of 1.30 (make line-design), chain_sp gave S11
+-10.47 dB and a largest step of 5.76 ps at ss_hot, met for the first time,
+and S11 -11.73 dB and 5.65 ps at tt. S22 stayed at -8.89 dB at ss_hot (code
+16, state 16), set by the attenuator's output (1.42). The regraded line
+leans on cin: without it the chain reflects -7.5 dB at code 6 near 3 GHz.
+
+Other values of L(1+k) were screened on that line at ss_hot. Above 1.2 nH the
+S11 gained little and the step grew, and the ff_cold step passed 6 ps from
+1.4 nH up.
+
+.. list-table:: Input coil pair screened at ss_hot (design script's cascade, core of 1.30)
+   :header-rows: 1
+
+   * - L(1+k)
+     - S11
+     - Largest step
+     - Result
+   * - 0.8 nH, line held
+     - -9.79 dB
+     - 5.59 ps
+     - S11 row missed
+   * - 1.0 nH, line held
+     - -10.16 dB
+     - 5.77 ps
+     - little margin on S11
+   * - 1.4 nH, line regraded
+     - -10.56 dB
+     - 5.86 ps (5.83 ps at ff_cold)
+     - 0.09 dB of S11 for 0.1 ps more step
+   * - 1.6 and 2.0 nH, line held
+     - -10.65 and -10.81 dB
+     - 6.09 and 6.54 ps
+     - step row missed
+   * - 1.2 nH
+     - -10.47 dB
+     - 5.76 ps
+     - built
+
+The first chain_sp at tt in that regrade gave a largest step of 7.07 ps, at
+code 4 in state 17. At code 3 in that state gmin and source stepping both
+failed, and ngspice took a transient operating point without an error. The
+point held V_CMD at 1.39 V in place of 2.11 V and V_TRIM at 0.98 V in place
+of 1.29 V, so 2.2 ps of delay was lost. The chain benches now run such an
+analysis once more, and fail if the fallback happens twice. The rerun gave
+4.95 ps in state 17. line_design's fixtures and the soa bench still take
+their operating points without that guard.
+
+The planted fault dl_drv_well_on_vdd patches the generated line, so make
+line-design rebuilds its patch on the new line and checks it with git
+apply. With the fault applied, dl_drv at tt misses unit_off_level (0.40 %),
+and with dl_var4_short_slice applied the model bench at tt misses
+model_agreement (2.63 ps), each in a scratch copy.
+
+1.41 Length exemption granted switch by switch
+----------------------------------------------
+
+The soa testbench exempted every switch of the five cells from the 0.6 um
+length rule, on the claim that they conduct with no drain-source voltage.
+The pads' shunt arms held up to 1.82 V while on (1.38). The exemption is now
+granted device by device: a switch at L 0.45 um is exempt only where its own
+largest |VDS| while its VGS is above threshold, over the main transient and
+every chain state at the absolute maximum input, stays under 0.2 V. A switch
+at or over that figure, or with no figure, is beyond the length rule and
+counts in devices_over_rating. The bench lists each exempt switch with its
+figure and where it peaked, and prints switch_exempt_count and
+switch_exempt_vds_max_v. A shunt switch takes its largest VDS in its own bit
+alone, with the cells ahead of it bypassed, so the chain runs states 16, 8,
+4, 2 and 1 at delay code 0 beside the four states of 1.38.
+
+On the core of 1.30 (signoff sim of soa, the four states of 1.38) 122
+switches were denied at ss_hot and 18 at tt. At ss_hot they were the 8 dB
+cell's shunt arms (0.45 to 1.82 V) and R2 arm (0.77 V) in state 31, the 8 and
+4 dB cells' bypasses in state 0 (0.269 and 0.238 V) and one 4 dB shunt arm
+(0.45 V). At tt only the arms were denied, and the 8 dB bypass passed with
+0.188 V. The figure of 0.10 to 0.13 V given in 1.38 holds for the 2 dB cell's
+switch alone.
 
 2. Crossings outside the sign-off corners
 =========================================

@@ -12,12 +12,19 @@ and step hold over process and temperature.
 ## 1. Block diagram
 
 ```
- VREF ─► [trim: rppd string + replica nmos, tap tree] ── V_CMA ≈ 1.0 V ─┐  ┌── V_CMD ≈ 2.1 V, V_TRIM
- INP/INN ─► [at: 8, 4, 2 dB pi; 1, 0.5 dB shunt] ─► DC block 30 pF ─► [dl: 4 pi cells, coil pair
- 100 ohm        ▲ at_drv x 5                                          + 16 graded varactor units] ─► OUTP/OUTN
-                │                                                     ▲ dl_drv x 16
-          [ls x 24: VDDL to VDD]  ◄──  [ctrl: decoder]  ◄── CLK UPD RST_N DCODE ACODE TCODE
+ VREF ─► [trim: rppd string + replica nmos, tap tree] ── V_CMA ≈ 1.0 V ──────┐  ┌── V_CMD ≈ 2.1 V, V_TRIM
+ INP/INN ─► [cin: coil pair] ─► [at: 8, 4, 2 dB pi; 1, 0.5 dB shunt] ─► DC block 30 pF ─► [dl: 4 pi cells, coil pair
+ 100 ohm     1.2 nH                   ▲ at_drv x 5                          + 16 graded varactor units] ─► OUTP/OUTN
+                                      │                                     ▲ dl_drv x 16
+          [ls x 24: VDDL to VDRV]  ◄──  [ctrl: decoder]  ◄── CLK UPD RST_N DCODE ACODE TCODE
+                │
+ VDD, VREF ─► [vdrv_reg: drive rail VDRV, 17/14 of VREF, 3.04 V at most]
 ```
+
+An input coil pair (cin, L(1+k) = 1.2 nH a side, Q 10 at 2 GHz) ahead of
+the attenuator turns the core's input capacitance into the far half node of
+an LC section. It and the line's coils lie outside the drawn core and use
+the macro's own coil model.
 
 The delay line's 16 units are built from 5 um varactor slices (dl_var, and
 dl_var4 for four slices in one finger group), 137 in all, on the line's nodes
