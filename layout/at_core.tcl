@@ -6,31 +6,31 @@
 # Switched pi cells: series switch, series arm switch, shunt switch, arm
 # resistors, MIM side across each R1 half (0 for none). The 2 dB cell has no
 # arm switch: its R2 stands across the series switch.
-set pi8(s)   {260  26   0.45}
-set pi8(r)   {57   6    0.45}
-set pi8(h)   {18.1 2    0.45}
-set pi8(r1)  {4    0.865}
-set pi8(r2)  {10   1.025}
-set pi8(c1)  4.73
-set pi4(s)   {260  26   0.45}
-set pi4(r)   {87.2 8    0.45}
-set pi4(h)   {10   2    0.45}
-set pi4(r1)  {4    1.825}
-set pi4(r2)  {19.2 0.5}
-set pi4(c1)  9.34
-set pi2(s)   {112.3 13   0.45}
-set pi2(h)   {60   6    0.45}
-set pi2(r1)  {2    1.766}
-set pi2(r2)  {17.3 0.5}
-set pi2(c1)  7.63
+set pi8(s)   {338    26   0.45}
+set pi8(r)   {143.22 11   0.6}
+set pi8(h)   {69.9   6    0.6}
+set pi8(r1)  {4      1.045}
+set pi8(r2)  {7      0.665}
+set pi8(c1)  10.54
+set pi4(s)   {338    26   0.45}
+set pi4(r)   {213.01 17   0.6}
+set pi4(h)   {36.56  4    0.6}
+set pi4(r1)  {4      2.055}
+set pi4(r2)  {20     0.69}
+set pi4(c1)  9.54
+set pi2(s)   {136.76 13   0.45}
+set pi2(h)   {142.8  12   0.6}
+set pi2(r1)  {2      1.82}
+set pi2(r2)  {17.3   0.545}
+set pi2(c1)  9.46
 
 # Shunt-only cells: switch, arm resistor (w l), MIM across each arm half
-set sh1(h)   {61.7 6    0.45}
-set sh1(r1)  {2    1.305}
-set sh1(c1)  1.36
-set sh05(h)  {42   4    0.45}
-set sh05(r1) {2    3.13}
-set sh05(c1) 4.78
+set sh1(h)   {53.22  6    0.6}
+set sh1(r1)  {2      1.095}
+set sh1(c1)  7.76
+set sh05(h)  {30.16  4    0.6}
+set sh05(r1) {2      2.79}
+set sh05(c1) 7.78
 
 # Gate and line-bias resistors (w l)
 set rgate    {0.5  23.08}
@@ -512,6 +512,15 @@ proc lane_res {x ygate sy} {
 }
 
 # ---- cells ---------------------------------------------------------------------
+# Top of a shunt column's MIM bottom plate above the axis. A strap stack's
+# Via4 must not land on that plate, so stacks below it are left out.
+proc mim_top {cell} {
+    upvar #0 $cell size
+    lassign $size(h) total nf l
+    set wf [grid [expr {double($total) / $nf}]]
+    return [expr {$wf / 2.0 + 1.5 + $size(c1) + 1.2}]
+}
+
 proc pi_cell {x0 cell v0 vline bit} {
     global lane rgate line_width
     upvar #0 $cell size
@@ -563,6 +572,7 @@ proc pi_cell {x0 cell v0 vline bit} {
             foreach jog $jogs {
                 if {abs($jog - $y) < 1.0} {set clear 0}
             }
+            if {abs($y) < [mim_top $cell] + 1.1} {set clear 0}
             if {!$clear} continue
             to_line [list $xi $y] $yl
             to_line [list $xo $y] $yl
@@ -629,6 +639,7 @@ proc core {} {
         upvar #0 $cell size
         lassign $size(s) total nf l
         set v0 [expr {max($v0, [lindex $rgate 1] + 1.6 - $nf * ($l + 0.38))}]
+        set v0 [expr {max($v0, [mim_top $cell] + 1.4 - $nf * ($l + 0.38) / 2.0)}]
     }
     set v0 [grid $v0]
     lassign $pi8(s) total nf l
@@ -642,9 +653,11 @@ proc core {} {
         wire m5 0 [expr {$sy * $vline}] 3.0 [expr {$sy * $vline}] $line_width
     }
     set x [pi_cell [expr {$x + 1.0}] pi4 $v0 $vline 3]
-    set x [pi_cell [expr {$x + 1.0}] pi2 $v0 $vline 2]
+    # The shunt-only cells load the node ahead of the 2 dB cell, so the output
+    # sees their conductance through the 2 dB pad when it attenuates.
     set x [shunt_cell [expr {$x + 1.0}] sh1 $vline 1]
     set x [shunt_cell [expr {$x + 1.0}] sh05 $vline 0]
+    set x [pi_cell [expr {$x + 1.0}] pi2 $v0 $vline 2]
     lappend vcma [bias [expr {$x + 1.0}] $vline]
     set xright [expr {$x + 2.5}]
     foreach sy {1 -1} {

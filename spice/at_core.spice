@@ -21,11 +21,13 @@ XD1   H1 H1B SER1 SHU1 VDRV VSS                at_drv
 XD0   H0 H0B SER0 SHU0 VDRV VSS                at_drv
 
 * ---- cells, from the input ---------------------------------------------------
+* The shunt-only cells sit on N2, ahead of the 2 dB cell, which keeps their
+* conductance off the output in the attenuating states.
 X8    INP  INN  N1P  N1N  SER4 SHU4 VSS        at_pi8
 X4    N1P  N1N  N2P  N2N  SER3 SHU3 VSS        at_pi4
+X1    N2P  N2N  SHU1 VSS                       at_sh1
+X05   N2P  N2N  SHU0 VSS                       at_sh05
 X2    N2P  N2N  OUTP OUTN SER2 SHU2 VSS        at_pi2
-X1    OUTP OUTN SHU1 VSS                       at_sh1
-X05   OUTP OUTN SHU0 VSS                       at_sh05
 
 * ---- line bias, 5 kohm rppd from VCMA at both ends --------------------------
 XRBIP INP  VCMA VSS rppd w=0.5e-6 l=9.455e-6 m=1 b=0
