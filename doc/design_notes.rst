@@ -1180,6 +1180,194 @@ cell's shunt arms (0.45 to 1.82 V) and R2 arm (0.77 V) in state 31, the 8 and
 0.188 V. The figure of 0.10 to 0.13 V given in 1.38 holds for the 2 dB cell's
 switch alone.
 
+1.42 Attenuator re-sized for its match and the length rule
+----------------------------------------------------------
+
+With cin in front, the chain's S11 at ss_hot had no margin, and its S22
+missed (-8.89 dB at code 16, state 16), because the 8 dB pad's 18.1 um shunt
+switch (about 190 ohm at ss_hot) was larger than its R1 of 147 ohm. The
+pads were centred in attenuation, not in match. Each shunt arm now carries a
+small part of its resistance in its switch: the 8 and 4 dB shunt switches
+are 69.9 and 36.56 um at L 0.6 um (about 48 and 89 ohm at tt, a fifth of the
+arm), and R1 and R2 are the values of an 8.55 and a 4.51 dB pad with the
+switch's Ron at tt included (Design of Programmable Phase Shifters and
+Attenuators in 130nm CMOS Technology, section 3.2, eqs. 3.10 and 3.11).
+Every arm and shunt switch is at L 0.6 um, because their on-state VDS at the
+absolute maximum input reaches 0.2 V or more (1.41). With the input
+capacitance taken by cin, the 8 and 4 dB bypasses were widened from 260 to
+338 um.
+
+The 1 and 0.5 dB shunt cells now sit on N2, ahead of the 2 dB cell. In
+state 31 their conductance on the output node gave the core an output
+impedance of 56 - 12j ohm (differential, ff_cold, 2 GHz), and the chain's
+S22 reached -9.68 dB at code 0. No size of the cells on that node moved it
+by more than 0.16 dB, and a series resistance between that conductance and
+the output moved it by 3 dB, which the 2 dB pad now provides. The order is
+now pi8, pi4, sh1, sh05, pi2 from the input, and no node carries more than
+1.65 dB of shunt-only conductance (ff_cold, atten_sp). The plan's order
+(8, 4, 2, 1 and 0.5 dB) yields to the S22 row.
+
+Sizes were screened on each extracted core by resizing devices in the
+netlist with the drawn wiring held, over all 32 states at the four corners,
+and the chain was judged by the ABCD cascade of benches/line_design.py with
+cin and the line. Each size set was then drawn and extracted again. The
+sizes below were built.
+
+.. list-table:: Attenuator sizes (W/L in um, fingers)
+   :header-rows: 1
+
+   * - Cell
+     - Bypass
+     - Arm switch
+     - Shunt switch
+     - R1
+     - R2
+     - MIM side
+   * - 8 dB
+     - 338/0.45, 26
+     - 143.22/0.6, 11
+     - 69.9/0.6, 6
+     - 170 ohm
+     - 34.7 ohm
+     - 10.54 um
+   * - 4 dB
+     - 338/0.45, 26
+     - 213.01/0.6, 17
+     - 36.56/0.6, 4
+     - 302 ohm
+     - 12.5 ohm
+     - 9.54 um
+   * - 2 dB
+     - 136.76/0.45, 13
+     - none
+     - 142.8/0.6, 12
+     - 542 ohm
+     - 12.2 ohm
+     - 9.46 um
+   * - 1 dB
+     -
+     -
+     - 53.22/0.6, 6
+     - 354 ohm
+     -
+     - 7.76 um
+   * - 0.5 dB
+     -
+     -
+     - 30.16/0.6, 4
+     - 793 ohm
+     -
+     - 7.78 um
+
+The extracted core gives the figures below (atten_sp, signoff sim, one
+corner a run), with the chain from the cascade with cin and the line of
+1.40, before the line was graded again on this core.
+
+.. list-table:: Extracted core and chain cascade after the re-size
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - RMS step error, worst frequency
+     - 0.165 dB
+     - 0.194 dB
+     - 0.184 dB
+     - 0.183 dB
+   * - Phase variation, 2 GHz
+     - 4.59 deg
+     - 6.01 deg
+     - 6.80 deg
+     - 3.22 deg
+   * - Reference loss, 2 GHz
+     - 2.51 dB
+     - 3.17 dB
+     - 2.36 dB
+     - 2.06 dB
+   * - Capacitance a side
+     - 1106 fF
+     - 1144 fF
+     - 1119 fF
+     - 1073 fF
+   * - Chain S11 (cascade)
+     - -12.22 dB
+     - -11.21 dB
+     - -12.37 dB
+     - -12.54 dB
+   * - Chain S22 (cascade, code and state)
+     - -11.82 dB (16, 0)
+     - -10.79 dB (16, 0)
+     - -11.94 dB (9, 0)
+     - -10.87 dB (0, 31)
+   * - Chain loss, 2 GHz, code 16 (cascade)
+     - 4.09 dB
+     - 4.68 dB
+     - 3.91 dB
+     - 3.70 dB
+
+The core alone now reflects about -8 dB in its reference state, since it
+leans on cin at its input and on L0 at its output, and carries about
+1.1 pF a side against 0.75 pF before. The drawn core measures 30,350 um2
+and ends SIGNOFF PASS of at.toml.
+
+The phase variation rose from 3.6 to 4.2 deg to 3.2 to 6.8 deg. Smaller pad
+MIMs with a larger 1 dB MIM brought it under 4 deg except at ss_cold
+(5.1 deg), but took the cascade's largest delay step to 6.03 and 6.07 ps
+(ss_cold and ff_cold, states 18 and 19), so the delay row set the trade.
+The 2 dB cell keeps a tilt of about 0.3 dB from ff_cold to ss_hot, and the
+1 dB cell a slope of about 0.15 dB from 1 to 3 GHz.
+
+The attempts below failed or were superseded (extracted cores unless marked
+screen).
+
+.. list-table:: Attempts of the attenuator re-size
+   :header-rows: 1
+
+   * - Attempt
+     - Figure
+     - Cause
+   * - First cut drawn: shunt switches a fifth of the arm, 338 um bypasses,
+       larger MIMs, old order
+     - RMS 0.210, 0.248, 0.255, 0.149 dB; phase 7.5 to 9.9 deg; chain S22
+       -9.68 dB at ff_cold (code 0, state 31)
+     - fitted on the old extraction with devices resized (0.235 dB
+       predicted at ss_cold); state 31 set by the shunt-only cells
+   * - First cut with the shunts at 145 and 77 um, arms 144 and 220 um
+       (screen)
+     - steps tilted by -0.18 and -0.15 dB from ff_cold to ss_hot
+     - the shunts no longer cancel the arm's drift
+   * - The tilt taken by wider arms, 190 and 285 um (screen)
+     - 2 dB shunt at 290 um, 1.32 to 1.37 pF a side, S11 -9.02 dB at
+       ss_cold
+     - rejected
+   * - MIMs at 8 um (8 dB) and 7.63 um (2 dB), first cut
+     - phase 4.5 to 5.7 deg, RMS 0.36 to 0.43 dB
+     - the MIMs set the step's flatness against the bypass
+   * - R1 up 12 % and R2 down, first cut
+     - chain S22 -9.73 dB at ff_cold, state 31
+     - state 31 set by the shunt-only cells
+   * - Bypasses held at 260 um
+     - chain S11 -10.54 dB, S22 -9.99 dB at ss_hot
+     - bypass resistance (1.31)
+   * - Every size fitted in the old order, two rounds (screen)
+     - RMS 0.111 to 0.196 dB, chain S22 -9.64 dB at ff_cold
+     - no size moves state 31 (largest, 2 dB MIM +10 %: 0.16 dB)
+   * - Reordered core with the first cut's sizes, drawn
+     - RMS 0.238, 0.261, 0.286, 0.186 dB
+     - not yet re-centred
+   * - Arm switches at 12 and 18 fingers, drawn
+     - the planted fault layout_r2_open no longer failed LVS
+     - R2 reached the output without the patched link; 11 and 17 fingers
+       restore the fault
+   * - First redraw after re-centring
+     - RMS 0.154, 0.194, 0.176, 0.184 dB; phase 6.4, 8.0, 9.0, 4.8 deg
+     - superseded for phase
+   * - Pad MIMs at 0.85 and 0.7 of their side (screen)
+     - RMS 0.30 to 0.35 and 0.38 to 0.45 dB
+     - the pad steps lose their flatness
+
 2. Crossings outside the sign-off corners
 =========================================
 
