@@ -6,31 +6,31 @@
 # Switched pi cells: series switch, series arm switch, shunt switch, arm
 # resistors, MIM side across each R1 half (0 for none). The 2 dB cell has no
 # arm switch: its R2 stands across the series switch.
-set pi8(s)   {260  26   0.45}
-set pi8(r)   {57   6    0.45}
-set pi8(h)   {18.1 2    0.45}
-set pi8(r1)  {4    0.865}
-set pi8(r2)  {10   1.025}
-set pi8(c1)  4.73
-set pi4(s)   {260  26   0.45}
-set pi4(r)   {87.2 8    0.45}
-set pi4(h)   {10   2    0.45}
-set pi4(r1)  {4    1.825}
-set pi4(r2)  {19.2 0.5}
-set pi4(c1)  9.34
+set pi8(s)   {468  26   0.45}
+set pi8(r)   {100.32 8    0.6}
+set pi8(h)   {34.08 2    0.6}
+set pi8(r1)  {4    0.685}
+set pi8(r2)  {8.64 0.5}
+set pi8(c1)  12.25
+set pi4(s)   {403  26   0.45}
+set pi4(r)   {152.53 14   0.6}
+set pi4(h)   {18   2    0.6}
+set pi4(r1)  {4    1.35}
+set pi4(r2)  {39.74 0.5}
+set pi4(c1)  12.42
 set pi2(s)   {112.3 13   0.45}
-set pi2(h)   {60   6    0.45}
-set pi2(r1)  {2    1.766}
-set pi2(r2)  {17.3 0.5}
-set pi2(c1)  7.63
+set pi2(h)   {46.8 4    0.6}
+set pi2(r1)  {2    2.02}
+set pi2(r2)  {17.3 0.865}
+set pi2(c1)  8.86
 
 # Shunt-only cells: switch, arm resistor (w l), MIM across each arm half
-set sh1(h)   {61.7 6    0.45}
-set sh1(r1)  {2    1.305}
-set sh1(c1)  1.36
+set sh1(h)   {88   8    0.6}
+set sh1(r1)  {2    1.205}
+set sh1(c1)  5.36
 set sh05(h)  {42   4    0.45}
-set sh05(r1) {2    3.13}
-set sh05(c1) 4.78
+set sh05(r1) {2    3.04}
+set sh05(c1) 6.49
 
 # Gate and line-bias resistors (w l)
 set rgate    {0.5  23.08}
@@ -512,6 +512,15 @@ proc lane_res {x ygate sy} {
 }
 
 # ---- cells ---------------------------------------------------------------------
+# Top of a shunt column's MIM bottom plate above the axis. A strap stack's
+# Via4 must not land on that plate, so stacks below it are left out.
+proc mim_top {cell} {
+    upvar #0 $cell size
+    lassign $size(h) total nf l
+    set wf [grid [expr {double($total) / $nf}]]
+    return [expr {$wf / 2.0 + 1.5 + $size(c1) + 1.2}]
+}
+
 proc pi_cell {x0 cell v0 vline bit} {
     global lane rgate line_width
     upvar #0 $cell size
@@ -563,6 +572,7 @@ proc pi_cell {x0 cell v0 vline bit} {
             foreach jog $jogs {
                 if {abs($jog - $y) < 1.0} {set clear 0}
             }
+            if {abs($y) < [mim_top $cell] + 1.1} {set clear 0}
             if {!$clear} continue
             to_line [list $xi $y] $yl
             to_line [list $xo $y] $yl
@@ -618,7 +628,8 @@ proc tag {name layer x y} {
 proc core {} {
     global pi8 pi4 pi2 rgate line_width rail_vss rail_vdrv slice_width buses
 
-    # series blocks clear of the shunt columns and their gate resistors
+    # series blocks clear of the shunt columns and their gate resistors; the
+    # line keeps the 0.6 um wide-metal space (M5.f) from a MIM bottom plate
     set v0 0
     foreach cell {pi8 pi4 pi2 sh1 sh05} {
         upvar #0 $cell size
@@ -629,6 +640,7 @@ proc core {} {
         upvar #0 $cell size
         lassign $size(s) total nf l
         set v0 [expr {max($v0, [lindex $rgate 1] + 1.6 - $nf * ($l + 0.38))}]
+        set v0 [expr {max($v0, [mim_top $cell] + 1.8 - $nf * ($l + 0.38) / 2.0)}]
     }
     set v0 [grid $v0]
     lassign $pi8(s) total nf l

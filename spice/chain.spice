@@ -37,12 +37,11 @@ xtrim VREF VCMD VCMA VTRIM T0 T0B T1 T1B T2 T2B VDRV VSS trim_top
 
 * RF path
 * Input coil pair, outside the drawn core: the core's input capacitance is the
-* far half node of an LC section with the pins. L(1+k) 1.2 nH (lcoil 0.75 nH,
+* far half node of an LC section with the pins. L(1+k) 1.6 nH (lcoil 1.0 nH,
 * k 0.6), Q 10 at 2 GHz on L(1+k) and 40 fF a side of winding capacitance for
-* each 2.6 nH. Beyond 1.2 nH the S11 at ss_hot is held by the core's real part
-* at 1 GHz: 1.4 nH with the line regraded gained 0.09 dB there and lost 0.1 ps
-* of step and 0.13 ps of range.
-xcin  INP INN CINP CINN VSS coil_pair lcoil=0.75n kcoil=0.6 rcoil=1.508 cside=18.46f
+* each 2.6 nH. The 1.6 nH takes up the wider 8 and 4 dB bypasses: with 1.2 nH
+* the chain S11 at ss_cold, code 6, was -9.4 dB at 3 GHz on the extracted core.
+xcin  INP INN CINP CINN VSS coil_pair lcoil=1.0n kcoil=0.6 rcoil=2.011 cside=24.61f
 xat   CINP CINN MIDP MIDN AT0 AT1 AT2 AT3 AT4 VCMA VDRV VDDL VSS at_core
 xdl   MIDP MIDN OUTP OUTN U0 U1 U2 U3 U4 U5 U6 U7 U8 U9 U10 U11 U12 U13 U14 U15
 + VCMD VTRIM VSS dl

@@ -19,14 +19,14 @@ C {iopin.sym} -300 -250 0 0 {name=p11 lab=SHU}
 C {lab_pin.sym} -300 -250 0 0 {name=l12 sig_type=std_logic lab=SHU}
 C {iopin.sym} -300 -280 0 0 {name=p13 lab=VSS}
 C {lab_pin.sym} -300 -280 0 0 {name=l14 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MRP l=0.45u w=87.2u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X ad=16.57p as=19.84p pd=90.24u ps=112.6u
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MRP l=0.6u w=152.53u ng=14 m=1 model=sg13_hv_nmos spiceprefix=X ad=28.98p as=33.12p pd=157.8u ps=180.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 20 -30 0 0 {name=l15 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 20 30 0 0 {name=l16 sig_type=std_logic lab=MP}
 C {lab_pin.sym} -20 0 0 0 {name=l17 sig_type=std_logic lab=GRP}
 C {lab_pin.sym} 20 0 0 0 {name=l18 sig_type=std_logic lab=VSS}
-T {R2 arm switch 87.2 um: its Ron follows the bypass over the Ron spread, drawn wiring included} -40 50 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=MRN l=0.45u w=87.2u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X ad=16.57p as=19.84p pd=90.24u ps=112.6u
+T {R2 arm switch 152.53 um, L 0.6 um for its on-state VDS: Ron 21.9 ohm at tt, its rise to ss_hot following the bypass} -40 50 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=MRN l=0.6u w=152.53u ng=14 m=1 model=sg13_hv_nmos spiceprefix=X ad=28.98p as=33.12p pd=157.8u ps=180.4u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 220 -30 0 0 {name=l19 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 220 30 0 0 {name=l20 sig_type=std_logic lab=MN}
@@ -41,22 +41,22 @@ C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RGRN w=0.5e-6 l=23.08e-6 model=rppd body=
 C {lab_pin.sym} 600 -30 0 0 {name=l25 sig_type=std_logic lab=SHU}
 C {lab_pin.sym} 600 30 0 0 {name=l26 sig_type=std_logic lab=GRN}
 T {gate bootstrap 12 kohm, above 10 kohm at ff_cold} 560 50 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=R2P w=19.2e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=R2P w=39.74e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l27 sig_type=std_logic lab=MP}
 C {lab_pin.sym} 800 30 0 0 {name=l28 sig_type=std_logic lab=OUTP}
-T {R2 10.4 ohm, with the arm Ron centred from ff_cold to ss_hot on the drawn wiring (Design of Programmable Phase Shifters and Attenuators in 130nm CMOS Technology, section 3.2, eq. 3.11)} 760 50 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=R2N w=19.2e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {R2 5.0 ohm: R2 plus the arm Ron at tt is 27.0 ohm, centred on the extracted core (Design of Programmable Phase Shifters and Attenuators in 130nm CMOS Technology, section 3.2, eq. 3.11)} 760 50 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=R2N w=39.74e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -30 0 0 {name=l29 sig_type=std_logic lab=MN}
 C {lab_pin.sym} 1000 30 0 0 {name=l30 sig_type=std_logic lab=OUTN}
 T {R2 of line N} 960 50 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MSP l=0.45u w=260u ng=26 m=1 model=sg13_hv_nmos spiceprefix=X ad=49.4p as=52.4p pd=269.9u ps=290.5u
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MSP l=0.45u w=403u ng=26 m=1 model=sg13_hv_nmos spiceprefix=X ad=76.57p as=82.46p pd=412.9u ps=444.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1220 -30 0 0 {name=l31 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 1220 30 0 0 {name=l32 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1180 0 0 0 {name=l33 sig_type=std_logic lab=GSP}
 C {lab_pin.sym} 1220 0 0 0 {name=l34 sig_type=std_logic lab=VSS}
-T {series bypass 260 um: Ron 7.8 ohm at tt} 1160 50 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 0 0 0 {name=MSN l=0.45u w=260u ng=26 m=1 model=sg13_hv_nmos spiceprefix=X ad=49.4p as=52.4p pd=269.9u ps=290.5u
+T {series bypass 403 um at L 0.45 um: Ron 5.8 ohm at tt, on-state VDS about 0.17 V at 13 dBm and ss_hot, under the 0.2 V of the length exemption; the input coil takes its capacitance} 1160 50 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 0 0 0 {name=MSN l=0.45u w=403u ng=26 m=1 model=sg13_hv_nmos spiceprefix=X ad=76.57p as=82.46p pd=412.9u ps=444.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1420 -30 0 0 {name=l35 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 1420 30 0 0 {name=l36 sig_type=std_logic lab=OUTN}
@@ -71,18 +71,18 @@ C {sg13g2_pr/rppd.sym} 1800 0 0 0 {name=RGSN w=0.5e-6 l=23.08e-6 model=rppd body
 C {lab_pin.sym} 1800 -30 0 0 {name=l41 sig_type=std_logic lab=SER}
 C {lab_pin.sym} 1800 30 0 0 {name=l42 sig_type=std_logic lab=GSN}
 T {gate bootstrap 12 kohm, above 10 kohm at ff_cold} 1760 50 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 2000 0 0 0 {name=R1AP w=4e-6 l=1.825e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 0 0 0 {name=R1AP w=4e-6 l=1.35e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 -30 0 0 {name=l43 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 2000 30 0 0 {name=l44 sig_type=std_logic lab=XA}
-T {half of R1 271.8 ohm, with the shunt Ron (Design of Programmable Phase Shifters and Attenuators in 130nm CMOS Technology, section 3.2, eq. 3.10)} 1960 50 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 0 0 0 {name=MHA l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
+T {R1 half 105.1 ohm: both halves and the shunt Ron at tt make R1 396 ohm, centred on the extracted core from ff_cold to ss_hot (Design of Programmable Phase Shifters and Attenuators in 130nm CMOS Technology, section 3.2, eq. 3.10)} 1960 50 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 0 0 0 {name=MHA l=0.6u w=18u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X ad=3.42p as=6.84p pd=18.76u ps=37.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 2220 -30 0 0 {name=l45 sig_type=std_logic lab=XA}
 C {lab_pin.sym} 2220 30 0 0 {name=l46 sig_type=std_logic lab=YA}
 C {lab_pin.sym} 2180 0 0 0 {name=l47 sig_type=std_logic lab=GHA}
 C {lab_pin.sym} 2220 0 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {shunt 10 um at the virtual ground, no RF swing} 2160 50 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 2400 0 0 0 {name=R1AN w=4e-6 l=1.825e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {shunt 18 um, L 0.6 um for its on-state VDS: Ron 186 ohm at tt} 2160 50 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 2400 0 0 0 {name=R1AN w=4e-6 l=1.35e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 -30 0 0 {name=l49 sig_type=std_logic lab=YA}
 C {lab_pin.sym} 2400 30 0 0 {name=l50 sig_type=std_logic lab=INN}
 T {other half of R1} 2360 50 0 0 0.25 0.25 {}
@@ -90,18 +90,18 @@ C {sg13g2_pr/rppd.sym} 2600 0 0 0 {name=RGHA w=0.5e-6 l=23.08e-6 model=rppd body
 C {lab_pin.sym} 2600 -30 0 0 {name=l51 sig_type=std_logic lab=SHU}
 C {lab_pin.sym} 2600 30 0 0 {name=l52 sig_type=std_logic lab=GHA}
 T {gate bootstrap 12 kohm, above 10 kohm at ff_cold} 2560 50 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 2800 0 0 0 {name=R1BP w=4e-6 l=1.825e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2800 0 0 0 {name=R1BP w=4e-6 l=1.35e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 -30 0 0 {name=l53 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 2800 30 0 0 {name=l54 sig_type=std_logic lab=XB}
-T {half of R1 271.8 ohm, as R1AP} 2760 50 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 0 0 0 {name=MHB l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X ad=1.9p as=3.4p pd=10.76u ps=21.36u
+T {R1 half 105.1 ohm, as R1AP} 2760 50 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 0 0 0 {name=MHB l=0.6u w=18u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X ad=3.42p as=6.84p pd=18.76u ps=37.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 3020 -30 0 0 {name=l55 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 3020 30 0 0 {name=l56 sig_type=std_logic lab=YB}
 C {lab_pin.sym} 2980 0 0 0 {name=l57 sig_type=std_logic lab=GHB}
 C {lab_pin.sym} 3020 0 0 0 {name=l58 sig_type=std_logic lab=VSS}
 T {shunt at the virtual ground, as MHA} 2960 50 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 3200 0 0 0 {name=R1BN w=4e-6 l=1.825e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3200 0 0 0 {name=R1BN w=4e-6 l=1.35e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3200 -30 0 0 {name=l59 sig_type=std_logic lab=YB}
 C {lab_pin.sym} 3200 30 0 0 {name=l60 sig_type=std_logic lab=OUTN}
 T {other half of R1} 3160 50 0 0 0.25 0.25 {}
@@ -109,19 +109,19 @@ C {sg13g2_pr/rppd.sym} 3400 0 0 0 {name=RGHB w=0.5e-6 l=23.08e-6 model=rppd body
 C {lab_pin.sym} 3400 -30 0 0 {name=l61 sig_type=std_logic lab=SHU}
 C {lab_pin.sym} 3400 30 0 0 {name=l62 sig_type=std_logic lab=GHB}
 T {gate bootstrap 12 kohm, above 10 kohm at ff_cold} 3360 50 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 4400 0 0 0 {name=CR1AP model=cap_cmim w=9.34e-6 l=9.34e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4400 0 0 0 {name=CR1AP model=cap_cmim w=12.42e-6 l=12.42e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4400 -30 0 0 {name=lCR1APa sig_type=std_logic lab=INP}
 C {lab_pin.sym} 4400 30 0 0 {name=lCR1APb sig_type=std_logic lab=XA}
-T {132 fF across an R1 half, top plate on the line: step and phase of the attenuating state flat to 3 GHz} 4360 50 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 4600 0 0 0 {name=CR1AN model=cap_cmim w=9.34e-6 l=9.34e-6 m=1 spiceprefix=X}
+T {about 231 fF across an R1 half, top plate on the line: step and phase of the attenuating state flat to 3 GHz} 4360 50 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 4600 0 0 0 {name=CR1AN model=cap_cmim w=12.42e-6 l=12.42e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4600 -30 0 0 {name=lCR1ANa sig_type=std_logic lab=INN}
 C {lab_pin.sym} 4600 30 0 0 {name=lCR1ANb sig_type=std_logic lab=YA}
 T {as CR1AP, top plate on line N} 4560 50 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 4800 0 0 0 {name=CR1BP model=cap_cmim w=9.34e-6 l=9.34e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4800 0 0 0 {name=CR1BP model=cap_cmim w=12.42e-6 l=12.42e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4800 -30 0 0 {name=lCR1BPa sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 4800 30 0 0 {name=lCR1BPb sig_type=std_logic lab=XB}
 T {as CR1AP} 4760 50 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 5000 0 0 0 {name=CR1BN model=cap_cmim w=9.34e-6 l=9.34e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5000 0 0 0 {name=CR1BN model=cap_cmim w=12.42e-6 l=12.42e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 5000 -30 0 0 {name=lCR1BNa sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 5000 30 0 0 {name=lCR1BNb sig_type=std_logic lab=YB}
 T {as CR1AN} 4960 50 0 0 0.25 0.25 {}
