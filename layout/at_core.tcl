@@ -6,31 +6,31 @@
 # Switched pi cells: series switch, series arm switch, shunt switch, arm
 # resistors, MIM side across each R1 half (0 for none). The 2 dB cell has no
 # arm switch: its R2 stands across the series switch.
-set pi8(s)   {338    26   0.45}
-set pi8(r)   {143.22 11   0.6}
-set pi8(h)   {69.9   6    0.6}
-set pi8(r1)  {4      1.045}
-set pi8(r2)  {7      0.665}
-set pi8(c1)  10.54
-set pi4(s)   {338    26   0.45}
-set pi4(r)   {213.01 17   0.6}
-set pi4(h)   {36.56  4    0.6}
-set pi4(r1)  {4      2.055}
-set pi4(r2)  {20     0.69}
-set pi4(c1)  9.54
-set pi2(s)   {136.76 13   0.45}
-set pi2(h)   {142.8  12   0.6}
-set pi2(r1)  {2      1.82}
-set pi2(r2)  {17.3   0.545}
-set pi2(c1)  9.46
+set pi8(s)   {468  26   0.45}
+set pi8(r)   {100.32 8    0.6}
+set pi8(h)   {34.08 2    0.6}
+set pi8(r1)  {4    0.685}
+set pi8(r2)  {8.64 0.5}
+set pi8(c1)  12.25
+set pi4(s)   {403  26   0.45}
+set pi4(r)   {152.53 14   0.6}
+set pi4(h)   {18   2    0.6}
+set pi4(r1)  {4    1.35}
+set pi4(r2)  {39.74 0.5}
+set pi4(c1)  12.42
+set pi2(s)   {112.3 13   0.45}
+set pi2(h)   {46.8 4    0.6}
+set pi2(r1)  {2    2.02}
+set pi2(r2)  {17.3 0.865}
+set pi2(c1)  8.86
 
 # Shunt-only cells: switch, arm resistor (w l), MIM across each arm half
-set sh1(h)   {53.22  6    0.6}
-set sh1(r1)  {2      1.095}
-set sh1(c1)  7.76
-set sh05(h)  {30.16  4    0.6}
-set sh05(r1) {2      2.79}
-set sh05(c1) 7.78
+set sh1(h)   {88   8    0.6}
+set sh1(r1)  {2    1.205}
+set sh1(c1)  5.36
+set sh05(h)  {42   4    0.45}
+set sh05(r1) {2    3.04}
+set sh05(c1) 6.49
 
 # Gate and line-bias resistors (w l)
 set rgate    {0.5  23.08}
@@ -628,7 +628,8 @@ proc tag {name layer x y} {
 proc core {} {
     global pi8 pi4 pi2 rgate line_width rail_vss rail_vdrv slice_width buses
 
-    # series blocks clear of the shunt columns and their gate resistors
+    # series blocks clear of the shunt columns and their gate resistors; the
+    # line keeps the 0.6 um wide-metal space (M5.f) from a MIM bottom plate
     set v0 0
     foreach cell {pi8 pi4 pi2 sh1 sh05} {
         upvar #0 $cell size
@@ -639,7 +640,7 @@ proc core {} {
         upvar #0 $cell size
         lassign $size(s) total nf l
         set v0 [expr {max($v0, [lindex $rgate 1] + 1.6 - $nf * ($l + 0.38))}]
-        set v0 [expr {max($v0, [mim_top $cell] + 1.4 - $nf * ($l + 0.38) / 2.0)}]
+        set v0 [expr {max($v0, [mim_top $cell] + 1.8 - $nf * ($l + 0.38) / 2.0)}]
     }
     set v0 [grid $v0]
     lassign $pi8(s) total nf l
@@ -653,11 +654,9 @@ proc core {} {
         wire m5 0 [expr {$sy * $vline}] 3.0 [expr {$sy * $vline}] $line_width
     }
     set x [pi_cell [expr {$x + 1.0}] pi4 $v0 $vline 3]
-    # The shunt-only cells load the node ahead of the 2 dB cell, so the output
-    # sees their conductance through the 2 dB pad when it attenuates.
+    set x [pi_cell [expr {$x + 1.0}] pi2 $v0 $vline 2]
     set x [shunt_cell [expr {$x + 1.0}] sh1 $vline 1]
     set x [shunt_cell [expr {$x + 1.0}] sh05 $vline 0]
-    set x [pi_cell [expr {$x + 1.0}] pi2 $v0 $vline 2]
     lappend vcma [bias [expr {$x + 1.0}] $vline]
     set xright [expr {$x + 2.5}]
     foreach sy {1 -1} {
