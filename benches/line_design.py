@@ -36,7 +36,7 @@ PORT_C = 1e-9
 TRIM_CODES = 8
 
 # search space
-INDUCTANCES = (2.6e-9,)
+INDUCTANCES = (2.8e-9,)
 MARGINS = (0.10,)
 L0_SLICES = (0,)
 LEVEL_TT = 0.76

@@ -1183,87 +1183,83 @@ switch alone.
 1.42 Attenuator re-sized for its match and the length rule
 ----------------------------------------------------------
 
-With cin in front, the chain's S11 at ss_hot had no margin, and its S22
+With cin in front, the chain's S11 at ss_hot had no margin and its S22
 missed (-8.89 dB at code 16, state 16), because the 8 dB pad's 18.1 um shunt
-switch (about 190 ohm at ss_hot) was larger than its R1 of 147 ohm. The
-pads were centred in attenuation, not in match. Each shunt arm now carries a
-small part of its resistance in its switch: the 8 and 4 dB shunt switches
-are 69.9 and 36.56 um at L 0.6 um (about 48 and 89 ohm at tt, a fifth of the
-arm), and R1 and R2 are the values of an 8.55 and a 4.51 dB pad with the
-switch's Ron at tt included (Design of Programmable Phase Shifters and
-Attenuators in 130nm CMOS Technology, section 3.2, eqs. 3.10 and 3.11).
-Every arm and shunt switch is at L 0.6 um, because their on-state VDS at the
-absolute maximum input reaches 0.2 V or more (1.41). With the input
-capacitance taken by cin, the 8 and 4 dB bypasses were widened from 260 to
-338 um.
+switch (about 190 ohm at ss_hot) was larger than its R1 of 147 ohm: the
+pads were centred in attenuation, not in match. The length rule of 1.41 then
+denied the pads' shunt and arm switches, and the 8 and 4 dB bypasses at
+ss_hot. The attenuator was re-sized on three counts.
 
-The 1 and 0.5 dB shunt cells now sit on N2, ahead of the 2 dB cell. In
-state 31 their conductance on the output node gave the core an output
-impedance of 56 - 12j ohm (differential, ff_cold, 2 GHz), and the chain's
-S22 reached -9.68 dB at code 0. No size of the cells on that node moved it
-by more than 0.16 dB, and a series resistance between that conductance and
-the output moved it by 3 dB, which the 2 dB pad now provides. The order is
-now pi8, pi4, sh1, sh05, pi2 from the input, and no node carries more than
-1.65 dB of shunt-only conductance (ff_cold, atten_sp). The plan's order
-(8, 4, 2, 1 and 0.5 dB) yields to the S22 row.
+- Each pad's shunt switch is a small, fixed part of its arm, and R1 and R2
+  are those of an 8 and a 4 dB pad with the switch's Ron at tt included
+  (Design of Programmable Phase Shifters and Attenuators in 130nm CMOS
+  Technology, section 3.2, eqs. 3.10 and 3.11).
+- Every arm and shunt switch of the 8, 4, 2 and 1 dB cells is at L 0.6 um.
+  The 0.5 dB switch keeps L 0.45 um on its own figure.
+- The 8 and 4 dB bypasses are 468 and 403 um, so their on-state VDS at
+  13 dBm stays under 0.2 V at ss_hot. The added input capacitance is taken
+  by cin, now at L(1+k) 1.6 nH (lcoil 1.0 nH, 2.011 ohm a coil for Q 10 at
+  2 GHz, 24.61 fF a side).
 
 Sizes were screened on each extracted core by resizing devices in the
 netlist with the drawn wiring held, over all 32 states at the four corners,
 and the chain was judged by the ABCD cascade of benches/line_design.py with
 cin and the line. Each size set was then drawn and extracted again. The
-sizes below were built.
+table gives the sizes built (width in um and fingers, resistances at tt with
+the switch's Ron).
 
-.. list-table:: Attenuator sizes (W/L in um, fingers)
+.. list-table:: Attenuator sizes
    :header-rows: 1
 
    * - Cell
      - Bypass
      - Arm switch
      - Shunt switch
-     - R1
-     - R2
+     - R1 with Ron
+     - R2 with Ron
      - MIM side
    * - 8 dB
-     - 338/0.45, 26
-     - 143.22/0.6, 11
-     - 69.9/0.6, 6
-     - 170 ohm
-     - 34.7 ohm
-     - 10.54 um
+     - 468/26, L 0.45
+     - 100.32/8, L 0.6
+     - 34.08/2, L 0.6
+     - 222 ohm
+     - 56.5 ohm
+     - 12.25 um
    * - 4 dB
-     - 338/0.45, 26
-     - 213.01/0.6, 17
-     - 36.56/0.6, 4
-     - 302 ohm
-     - 12.5 ohm
-     - 9.54 um
+     - 403/26, L 0.45
+     - 152.53/14, L 0.6
+     - 18/2, L 0.6
+     - 396 ohm
+     - 27.0 ohm
+     - 12.42 um
    * - 2 dB
-     - 136.76/0.45, 13
+     - 112.3/13, L 0.45
      - none
-     - 142.8/0.6, 12
-     - 542 ohm
-     - 12.2 ohm
-     - 9.46 um
+     - 46.8/4, L 0.6
+     - 665 ohm
+     - 17.0 ohm across the bypass
+     - 8.86 um
    * - 1 dB
      -
      -
-     - 53.22/0.6, 6
-     - 354 ohm
+     - 88/8, L 0.6
+     - 420 ohm
      -
-     - 7.76 um
+     - 5.36 um
    * - 0.5 dB
      -
      -
-     - 30.16/0.6, 4
-     - 793 ohm
+     - 42/4, L 0.45
+     - 914 ohm
      -
-     - 7.78 um
+     - 6.49 um
 
-The extracted core gives the figures below (atten_sp, signoff sim, one
-corner a run), with the chain from the cascade with cin and the line of
-1.40, before the line was graded again on this core.
+The extracted core gives the figures below (signoff sim of atten_sp, one
+corner a run). The core alone reflects about -7.8 dB in its reference
+state, since it leans on cin at its input and on L0 at its output. The
+drawn core measures 34,358 um2 and ends SIGNOFF PASS of at.toml.
 
-.. list-table:: Extracted core and chain cascade after the re-size
+.. list-table:: Extracted core after the re-size (atten_sp)
    :header-rows: 1
 
    * - Figure
@@ -1272,52 +1268,40 @@ corner a run), with the chain from the cascade with cin and the line of
      - ss_cold
      - ff_cold
    * - RMS step error, worst frequency
-     - 0.165 dB
-     - 0.194 dB
-     - 0.184 dB
+     - 0.112 dB
+     - 0.153 dB
+     - 0.173 dB
      - 0.183 dB
    * - Phase variation, 2 GHz
-     - 4.59 deg
-     - 6.01 deg
-     - 6.80 deg
-     - 3.22 deg
+     - 4.13 deg
+     - 5.49 deg
+     - 5.85 deg
+     - 3.20 deg
    * - Reference loss, 2 GHz
-     - 2.51 dB
-     - 3.17 dB
-     - 2.36 dB
-     - 2.06 dB
+     - 2.35 dB
+     - 2.94 dB
+     - 2.22 dB
+     - 1.93 dB
    * - Capacitance a side
-     - 1106 fF
-     - 1144 fF
-     - 1119 fF
-     - 1073 fF
-   * - Chain S11 (cascade)
-     - -12.22 dB
-     - -11.21 dB
-     - -12.37 dB
-     - -12.54 dB
-   * - Chain S22 (cascade, code and state)
-     - -11.82 dB (16, 0)
-     - -10.79 dB (16, 0)
-     - -11.94 dB (9, 0)
-     - -10.87 dB (0, 31)
-   * - Chain loss, 2 GHz, code 16 (cascade)
-     - 4.09 dB
-     - 4.68 dB
-     - 3.91 dB
-     - 3.70 dB
+     - 1055 fF
+     - 1096 fF
+     - 1070 fF
+     - 1019 fF
+   * - Core S22, state 16
+     - -10.08 dB
+     - -8.85 dB
+     - -10.00 dB
+     - -10.81 dB
 
-The core alone now reflects about -8 dB in its reference state, since it
-leans on cin at its input and on L0 at its output, and carries about
-1.1 pF a side against 0.75 pF before. The drawn core measures 30,350 um2
-and ends SIGNOFF PASS of at.toml.
-
-The phase variation rose from 3.6 to 4.2 deg to 3.2 to 6.8 deg. Smaller pad
-MIMs with a larger 1 dB MIM brought it under 4 deg except at ss_cold
-(5.1 deg), but took the cascade's largest delay step to 6.03 and 6.07 ps
-(ss_cold and ff_cold, states 18 and 19), so the delay row set the trade.
-The 2 dB cell keeps a tilt of about 0.3 dB from ff_cold to ss_hot, and the
-1 dB cell a slope of about 0.15 dB from 1 to 3 GHz.
+The soa testbench at ss_hot (signoff sim, schematic with the extracted core)
+finds no device beyond a rating and exempts every one of the 134 switch
+fingers at L 0.45 um: the 8 dB bypass reads 0.169 V (state 4), the 4 dB
+bypass 0.175 V (state 2), the 2 dB bypass 0.196 V (state 2) and the 0.5 dB
+switch 0.121 V (state 1). The 2 dB bypass rose from 0.142 V because its R2
+went from 11.6 to 17.0 ohm, so it holds its exemption with little margin.
+The phase variation rose from 3.6 to 4.2 deg to 3.2 to 5.9 deg. Bringing it
+to about 4 deg at the ss corners was screened at 0.228 dB of step error and
+an S22 of -10.37 dB, and was not taken.
 
 The attempts below failed or were superseded (extracted cores unless marked
 screen).
@@ -1328,45 +1312,104 @@ screen).
    * - Attempt
      - Figure
      - Cause
-   * - First cut drawn: shunt switches a fifth of the arm, 338 um bypasses,
-       larger MIMs, old order
+   * - First cut: shunt switches a fifth of the arm (69.3 and 37.6 um),
+       338 um bypasses, larger MIMs
      - RMS 0.210, 0.248, 0.255, 0.149 dB; phase 7.5 to 9.9 deg; chain S22
-       -9.68 dB at ff_cold (code 0, state 31)
+       -9.68 dB at ff_cold (code 0, state 31); bypasses 0.238 and 0.207 V
+       at ss_hot (soa)
      - fitted on the old extraction with devices resized (0.235 dB
-       predicted at ss_cold); state 31 set by the shunt-only cells
-   * - First cut with the shunts at 145 and 77 um, arms 144 and 220 um
-       (screen)
+       predicted at ss_cold); state 31 set by the shunt-only cells on the
+       output node; bypass Ron
+   * - Shunts at 145 and 77 um, arms 144 and 220 um (screen)
      - steps tilted by -0.18 and -0.15 dB from ff_cold to ss_hot
      - the shunts no longer cancel the arm's drift
-   * - The tilt taken by wider arms, 190 and 285 um (screen)
-     - 2 dB shunt at 290 um, 1.32 to 1.37 pF a side, S11 -9.02 dB at
-       ss_cold
-     - rejected
    * - MIMs at 8 um (8 dB) and 7.63 um (2 dB), first cut
      - phase 4.5 to 5.7 deg, RMS 0.36 to 0.43 dB
      - the MIMs set the step's flatness against the bypass
-   * - R1 up 12 % and R2 down, first cut
-     - chain S22 -9.73 dB at ff_cold, state 31
-     - state 31 set by the shunt-only cells
    * - Bypasses held at 260 um
-     - chain S11 -10.54 dB, S22 -9.99 dB at ss_hot
+     - chain S11 -10.54 dB, S22 -9.99 dB at ss_hot (cascade)
      - bypass resistance (1.31)
-   * - Every size fitted in the old order, two rounds (screen)
-     - RMS 0.111 to 0.196 dB, chain S22 -9.64 dB at ff_cold
-     - no size moves state 31 (largest, 2 dB MIM +10 %: 0.16 dB)
-   * - Reordered core with the first cut's sizes, drawn
-     - RMS 0.238, 0.261, 0.286, 0.186 dB
-     - not yet re-centred
-   * - Arm switches at 12 and 18 fingers, drawn
+   * - 1 and 0.5 dB cells moved ahead of the 2 dB cell, 338 um bypasses,
+       re-centred and drawn
+     - RMS 0.165 to 0.194 dB, chain S22 -10.79 dB at ss_hot and -10.87 dB
+       at ff_cold (cascade); bypasses 0.237 and 0.207 V at ss_hot (soa,
+       104 devices denied)
+     - superseded by the wider bypasses, which keep the plan's cell order
+   * - Bypasses widened, nothing else changed
+     - RMS 0.263 dB at ss_hot, 1190 fF a side, chain S11 -8.6 to -9.1 dB
+       with cin at 1.2 nH (screen)
+     - the lower bypass Ron makes the 8 and 4 dB steps 0.1 to 0.2 dB too
+       large
+   * - Fit from the single-bit states only (screen)
+     - 0.365 dB predicted at ff_cold where all 32 states gave 0.169 dB
+     - bit errors do not add
+   * - Fit on the step error alone (screen)
+     - chain S22 -9.63 dB at ff_cold, state 31 (core output 28.8 ohm at
+       1 GHz)
+     - match not in the fit
+   * - Shunts of 25 and 15 um (screen)
+     - RMS 0.298 dB at ff_cold
+     - most of R1 in the switch's Ron
+   * - Drawn R1 half at l 0.405 um; line 0.4 um from a 15 um MIM plate
+     - DRC Rppd.a, Rppd.e, Sal.a; M5.f
+     - resistors widened to keep l at 0.5 um or more; the line clears the
+       MIM top by 1.8 um
+   * - Arm switches at 12 and 18 fingers (reordered core)
      - the planted fault layout_r2_open no longer failed LVS
-     - R2 reached the output without the patched link; 11 and 17 fingers
-       restore the fault
-   * - First redraw after re-centring
-     - RMS 0.154, 0.194, 0.176, 0.184 dB; phase 6.4, 8.0, 9.0, 4.8 deg
-     - superseded for phase
-   * - Pad MIMs at 0.85 and 0.7 of their side (screen)
-     - RMS 0.30 to 0.35 and 0.38 to 0.45 dB
-     - the pad steps lose their flatness
+     - R2 reached the output without the patched link; the built arms keep
+       LVS failing with the fault
+   * - Previous drawing of the built sizes
+     - chain S22 -10.28 dB at ff_cold, state 31 (cascade)
+     - 0.23 dB gained for 0.01 dB of RMS at ff_cold
+
+1.43 Line graded again on the final core, coils at 2.8 nH
+---------------------------------------------------------
+
+The line was graded again on the core of 1.42 with cin at 1.6 nH (make
+line-design). On the earlier re-sized core of 1.42's attempts, which put
+810 to 841 fF a side on L0, a grade at L(1+k) = 2.6 nH left L0 at 39.3 and
+39.5 ohm at ss_cold and ss_hot, under the 40 ohm of the line's window. The
+built core puts 669 to 726 fF on L0. The table compares two grades on it
+(design script's cascade after trim, worst over the four corners and the
+32 states).
+
+.. list-table:: Line grades on the final core (make line-design)
+   :header-rows: 1
+
+   * - Coils L(1+k)
+     - Least range
+     - Largest step
+     - S11
+     - S22
+     - Node window
+     - Trim codes tt, ss_hot, ss_cold, ff_cold
+   * - 2.6 nH
+     - 64.82 ps
+     - 5.76 ps
+     - -11.40 dB
+     - -10.41 dB
+     - 41.6 to 57.0 ohm
+     - 2, 0, 0, 4
+   * - 2.8 nH (built)
+     - 61.17 ps
+     - 5.46 ps
+     - -11.65 dB
+     - -11.05 dB
+     - 41.7 to 55.2 ohm
+     - 6, 4, 4, 7
+
+The 2.8 nH line is built (lcoil 1.75 nH, 3.519 ohm for Q 10 at 2 GHz,
+43.08 fF of winding capacitance, in the coil model and so in the Verilog-A
+model): it gives the chain's S22, the row this work set out to close,
+0.64 dB more margin and the step 0.3 ps more, for 3.7 ps less range at
+ss_hot. Against chain_sp at tt it agrees within 0.08 ps of range, 0.02 ps of
+step, 0.04 dB of S11 and S22 and 3 fF of node capacitance. The larger coil
+adds range, so the trim now settles at code 7, the end of its window, at
+ff_cold, and at code 6 at tt. The plan's centred window (1.34) yields here
+to the match and step rows; a part at ff_cold still has 67.5 ps of range
+at code 7, and no row sets a maximum. Margins of 0.125 on each node's
+window (fewer slices, less range) took the least range to 60.4 ps at 2.8 nH
+on the earlier core, and were not used.
 
 2. Crossings outside the sign-off corners
 =========================================
