@@ -31,15 +31,15 @@ so no gate takes more than its 3.3 V rating at VDD up to 3.6 V.
 
     VREF ─► [trim: rppd string, replica nmos, tap tree] ── V_CMA ≈ 1.0 V ──────┐  ┌── V_CMD ≈ 2.1 V, V_TRIM
     INP/INN ─► [cin: coil pair] ─► [at: 8, 4, 2 dB pi; 1, 0.5 dB shunt] ─► DC block 30 pF ─► [dl: 4 pi cells, coil pair
-    100 ohm     1.2 nH                   ▲ at_drv x 5                          + 16 graded varactor units] ─► OUTP/OUTN
+    100 ohm     1.6 nH                   ▲ at_drv x 5                          + 16 graded varactor units] ─► OUTP/OUTN
                                          │                                     ▲ dl_drv x 16
              [ls x 24: VDDL to VDRV]  ◄──  [ctrl: decoder]  ◄── CLK UPD RST_N DCODE ACODE TCODE
                    ▲
     VDD, VREF ─► [vdrv_reg: drive rail VDRV, 3.04 V at most]
 
-The line's coil pairs (1.625 nH a coil, k = 0.6, so L(1+k) = 2.6 nH a side,
-Q of 10 at 2 GHz) and the input coil pair cin (0.75 nH a coil, L(1+k) =
-1.2 nH a side, 1.508 ohm a coil for Q of 10 at 2 GHz, 18.5 fF of winding
+The line's coil pairs (1.75 nH a coil, k = 0.6, so L(1+k) = 2.8 nH a side,
+Q of 10 at 2 GHz) and the input coil pair cin (1.0 nH a coil, L(1+k) =
+1.6 nH a side, 2.011 ohm a coil for Q of 10 at 2 GHz, 24.6 fF of winding
 capacitance a side) lie outside the drawn core and are described by the
 macro's own coil model. cin turns the attenuator's input capacitance into
 the far half node of an LC section, so the input stays matched where the
@@ -904,15 +904,14 @@ installed and is not run.
 ==========
 
 The attenuator core, with its five gate drivers and their level shifters, is
-drawn by one Magic Tcl script (layout/at_core.tcl) in 25,219 um2. The P and N
+drawn by one Magic Tcl script (layout/at_core.tcl) in 34,358 um2. The P and N
 lines run on Metal5, mirrored about the differential axis. Each cell's
 switches and resistors sit along their line, each switch array has its own
 substrate tie ring, the compensation MIMs sit beside their shunt columns,
 and the level shifters and drivers form a row below. The core passes the
 kit's KLayout DRC and LVS against its schematic (signoff/at.toml, same CI
-run). In its extraction each line's input node and the nodes after the 8, 4
-and 2 dB cells carry about 35, 69, 56 and 31 fF of drawn wiring. The coil
-pairs, the delay line and the trim string are not drawn.
+run). The coil pairs (the input pair and the line's), the delay line's
+units and the trim string are not drawn.
 
 .. image:: at_core_layout.png
    :alt: Attenuator core layout

@@ -14,14 +14,14 @@ and step hold over process and temperature.
 ```
  VREF ─► [trim: rppd string + replica nmos, tap tree] ── V_CMA ≈ 1.0 V ──────┐  ┌── V_CMD ≈ 2.1 V, V_TRIM
  INP/INN ─► [cin: coil pair] ─► [at: 8, 4, 2 dB pi; 1, 0.5 dB shunt] ─► DC block 30 pF ─► [dl: 4 pi cells, coil pair
- 100 ohm     1.2 nH                   ▲ at_drv x 5                          + 16 graded varactor units] ─► OUTP/OUTN
+ 100 ohm     1.6 nH                   ▲ at_drv x 5                          + 16 graded varactor units] ─► OUTP/OUTN
                                       │                                     ▲ dl_drv x 16
           [ls x 24: VDDL to VDRV]  ◄──  [ctrl: decoder]  ◄── CLK UPD RST_N DCODE ACODE TCODE
                 │
  VDD, VREF ─► [vdrv_reg: drive rail VDRV, 17/14 of VREF, 3.04 V at most]
 ```
 
-An input coil pair (cin, L(1+k) = 1.2 nH a side, Q 10 at 2 GHz) ahead of
+An input coil pair (cin, L(1+k) = 1.6 nH a side, Q 10 at 2 GHz) ahead of
 the attenuator turns the core's input capacitance into the far half node of
 an LC section. It and the line's coils lie outside the drawn core and use
 the macro's own coil model.
@@ -30,7 +30,7 @@ The delay line's 16 units are built from 5 um varactor slices (dl_var, and
 dl_var4 for four slices in one finger group), 137 in all, on the line's nodes
 L1 to OUT. Each unit sits on one node or on both ends of its cell, and every
 node stays inside the 40 to 60 ohm window at every code on coils of
-L(1+k) = 2.6 nH. The grading and the fill order come from an ABCD cascade of
+L(1+k) = 2.8 nH. The grading and the fill order come from an ABCD cascade of
 the whole chain over all 32 attenuation states at the four corners
 (`make line-design`, benches/line_design.py), which writes spice/dl.spice.
 The attenuator, its five gate drivers and their level shifters form one drawn
@@ -149,9 +149,9 @@ CI.
 | drc, lvs, pex | pass | | |
 | planted layout fault caught by lvs | yes | | |
 
-The core measures 25,219 um2 (layout/at_core.tcl). In its extraction each
-line's input node and the nodes after the 8, 4 and 2 dB cells carry about 35,
-69, 56 and 31 fF of drawn wiring (design notes 1.18 and 1.31).
+The core measures 34,358 um2 (signoff run of at.toml). The 8 and 4 dB
+bypasses (468 and 403 um) and the pads' L 0.6 um arms take most of it
+(design notes 1.42).
 
 ## 4. Set-up
 
