@@ -49,7 +49,7 @@ BLOCKS = {
 NEEDED = {
     "chain_sp": ["delay_range_ps", "delay_step_max_ps", "s11_max_db", "s22_max_db", "il_db"],
     "atten_sp": ["rms_step_error_db", "il_ref_db", "c_side_ff", "phase_var_deg"],
-    "ls_flip": ["ls_flips", "ls_flips_3s", "flip_margin_sigma", "a_high_v", "a_low_v"],
+    "ls_flip": ["ls_flips", "ls_flips_3s", "flip_margin_sigma", "a_high_v", "a_low_v", "rail_v"],
     "dl_drv": ["off_clock_pct", "on_clock_mv"],
     "trim_dc": ["ratio_reset", "string_ua", "tap_step_min_mv", "tap_step_max_mv"],
 }
@@ -129,9 +129,10 @@ def judge_atten(values, corner):
 
 
 def judge_ls(values, corner):
-    vdd = corner["vdd"]
+    # the level shifter swings to the drive rail, which sits under VDD above 3.04 V
+    rail = values["rail_v"]
     flips = (values["ls_flips"] > 0 and "ls_rise_ns" in values
-             and values["a_high_v"] >= 0.9 * vdd and values["a_low_v"] <= 0.1 * vdd)
+             and values["a_high_v"] >= 0.9 * rail and values["a_low_v"] <= 0.1 * rail)
     flips_3s = values["ls_flips_3s"] > 0 and "ls_rise_3s_ns" in values
     shown = []
     if flips:

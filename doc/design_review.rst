@@ -250,10 +250,8 @@ nothing has been done on them yet.
        shunt switch at 10 um, every size re-fitted (design notes 1.30).
      - Delay rows over every state (chain_sp); project row
        chain_atten_rms_step_error at 2 GHz, code 16 (0.09 to 0.18 dB);
-       atten_sp prints the shunt-only dB. S11 is met at tt, ss_cold and
-       ff_cold and misses at ss_hot (-9.33 dB), where the core alone
-       reflects -9.75 dB through its bypass resistance (design notes 1.31,
-       pending).
+       atten_sp prints the shunt-only dB. S11 missed at ss_hot (-9.33 dB)
+       until the input coil pair and the re-sized core of DR28.
    * - DR18
      - Gates over their rating at VDD 3.6 V, and the unit driver's nmos at
        L 0.5 um.
@@ -300,3 +298,86 @@ nothing has been done on them yet.
      - Top plate kept on the attenuator side, the bottom-plate estimate
        moved to L0 and the comment corrected.
      - Read in the netlist. The line is not drawn, so no LVS covers it yet.
+
+5. Findings on the rail and ratings work
+========================================
+
+The drive rail, the level shifter, the regraded line, the matched 2 dB cell
+and the safe-area testbench were read as netlists and notes, CI was run on a
+fresh clone (34 of 38 items met at 942af3d), and an input coil pair was
+tried on a copy of the design. DR24 and DR28 belong to the chain's match and
+are acted on here. DR23, DR25, DR26 and DR27 belong to the next step of the
+work, which holds the control path inside its ratings in every transition,
+and nothing has been done on them yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR23
+     - At ss_cold, while the units walk from 16 to 0, every unit level
+       shifter's OUTB dips 0.42 V below VSS and its pmos takes 3.41 V, since
+       G1 lets go after a fixed delay while OUT, loaded by the unit driver's
+       gates, is still falling.
+     - high
+     - Open: a small thick-oxide inverter between each unit level shifter
+       and its driver, or a release that waits for OUT.
+     - Row devices_over_rating (soa) pending.
+   * - DR24
+     - The soa testbench exempted every attenuator switch from the 0.6 um
+       length rule, yet the pads' shunt switches hold 0.87 to 1.82 V while
+       on at 13 dBm and the R2 arm switches 0.5 to 0.8 V.
+     - high
+     - Closed. The exemption is granted switch by switch: a switch keeps
+       L 0.45 um only where its own on-state VDS at 13 dBm, over the main
+       transient and every chain state the bench runs (the single-bit
+       states among them), stays under 0.2 V. The pads' shunt and arm
+       switches and the 2 and 1 dB shunt switches are at L 0.6 um, and the
+       8 and 4 dB bypasses are 468 and 403 um (design notes 1.41, 1.42).
+     - soa prints each switch's figure and whether it is exempt; row
+       devices_over_rating (0 at ss_hot on the final core, signoff sim;
+       every corner in the sign-off run of CI).
+   * - DR25
+     - An attenuation update at the absolute maximum input breaks before it
+       makes: the bypass gates charge through 12 kohm in about 8 ns while
+       the arms let go in about 1 ns, so a cell's series path opens for 5 to
+       10 ns.
+     - high
+     - Open: each gate on fast and off slow, or ordered by the decoder.
+     - Not yet covered; the soa strobes run with the tone off.
+   * - DR26
+     - dl_mismatch's 0.97 ps sigma comes from 3 of 30 samples, each with one
+       unit that does not switch at one code, and the bench takes each
+       state's operating point unchecked.
+     - medium
+     - Open: a check of every unit's S/D level in every state.
+     - Stretch row delay_step_mismatch pending.
+   * - DR27
+     - With the rail up before VDDL and the decoder's reset, the level
+       shifters are not forced, so a cell can come up with its series path
+       open.
+     - medium
+     - Open: a preferred state by sizing, every series path closed.
+     - Not yet covered.
+   * - DR28
+     - Chain S11 -9.33 dB and S22 -8.94 dB at ss_hot: about 35 ohm of bypass
+       resistance a line and the core's input capacitance, and at code 16,
+       state 16 an output of about 87 - 26j ohm a side, where the 8 dB pad's
+       shunt switch was larger than its R1.
+     - high
+     - Closed. An input coil pair of L(1+k) 1.6 nH ahead of the attenuator,
+       the pads' shunt switches a small part of their arm with R1 and R2
+       re-centred, wider bypasses, and the line graded again on the final
+       core (design notes 1.40, 1.42, 1.43). The chain's
+       attenuation step error at code 16 rose to 0.319 dB at ff_cold and
+       stands pending.
+     - Rows s11, chain_s22 and the delay rows at every corner
+       (sign-off run of CI: S11 -12.70, -12.02, -11.65 and -12.52 dB, S22
+       -12.04, -11.04, -12.29 and -11.17 dB, largest step 5.12, 5.46, 5.39
+       and 5.27 ps at tt, ss_hot, ss_cold and ff_cold); the crossings of
+       section 2 of the design notes.
