@@ -204,7 +204,7 @@ does not yet stand on a passing safe-area run.
 
 The table gives every row of the specification at each sign-off corner,
 from the sign-off run of CI (`signoff run signoff/aligner.toml`) at commit
-bf1d71c. The delay and match rows are small-signal. The delay rows are the
+3f05f13. The delay and match rows are small-signal. The delay rows are the
 worst over all 32 attenuation states, and the match rows cover the states
 that the specification lists, with the trim code that the
 procedure of section 10 picks for the corner's process and holds at the
@@ -260,18 +260,18 @@ rows touch no drawn block. Figures in bold miss their limit.
      - View
    * - delay range, 2 GHz, code 16 minus code 0, least over the states
      - at least 60 ps
-     - 63.96
-     - 61.78
-     - 65.99
-     - 69.81
+     - 63.31
+     - 61.17
+     - 67.45
+     - 67.57
      - chain_sp
      - extracted
    * - largest adjacent delay step, 2 GHz, over the states
      - at most 6 ps
-     - 5.56
-     - **6.06**
-     - 5.59
-     - 5.78
+     - 5.12
+     - 5.46
+     - 5.39
+     - 5.27
      - chain_sp
      - extracted
    * - delay steps not rising, over the states
@@ -284,18 +284,18 @@ rows touch no drawn block. Figures in bold miss their limit.
      - extracted
    * - S11, 1 to 3 GHz, listed states
      - at most -10 dB
-     - -10.61
-     - **-9.33**
-     - -10.53
-     - -10.78
+     - -12.70
+     - -12.02
+     - -11.65
+     - -12.52
      - chain_sp
      - extracted
    * - chain insertion loss, 2 GHz, code 16
      - at most 6 dB
-     - 4.03
-     - 4.95
-     - 3.98
-     - 3.52
+     - 4.11
+     - 4.61
+     - 3.91
+     - 3.77
      - chain_sp
      - extracted
    * - chain input P1dB, 2 GHz, code 16
@@ -308,10 +308,10 @@ rows touch no drawn block. Figures in bold miss their limit.
      - extracted
    * - attenuator RMS step error, 32 states, 1 to 3 GHz
      - at most 0.25 dB
-     - 0.175
-     - 0.222
-     - 0.223
-     - 0.149
+     - 0.112
+     - 0.153
+     - 0.173
+     - 0.183
      - atten_sp
      - extracted
    * - static power
@@ -324,15 +324,15 @@ rows touch no drawn block. Figures in bold miss their limit.
      - extracted
    * - main function: delay shift for one 0 to 16 update
      - at least 60 ps
-     - 65.24
-     - 66.25
-     - 68.25
-     - 67.27
+     - 66.66
+     - 67.57
+     - 68.63
+     - 67.86
      - main
      - extracted
    * - main function walk: largest step of 16 updates
      - at most 6 ps
-     - 5.12
+     - 5.62
      -
      -
      -
@@ -340,23 +340,23 @@ rows touch no drawn block. Figures in bold miss their limit.
      - extracted
    * - model against transistors, 2 GHz group delay
      - at most 1.5 ps
-     - 0.381
-     - 0.442
-     - 0.363
-     - 0.367
+     - 0.436
+     - 0.412
+     - 0.350
+     - 0.450
      - model
      - model and extracted
    * - attenuator phase variation, 2 GHz (stretch)
      - at most 4 deg
-     - 3.70
-     - 3.57
-     - **4.22**
-     - 3.63
+     - **4.13**
+     - **5.49**
+     - **5.85**
+     - 3.20
      - atten_sp
      - extracted
    * - delay step mismatch sigma, before trim (stretch)
      - at most 0.8 ps
-     - 0.024
+     - 0.030
      -
      -
      -
@@ -364,34 +364,34 @@ rows touch no drawn block. Figures in bold miss their limit.
      - extracted
    * - chain S22, 1 to 3 GHz, listed states
      - at most -10 dB
-     - -11.40
-     - **-8.94**
-     - -11.16
-     - -10.35
+     - -12.04
+     - -11.04
+     - -12.29
+     - -11.17
      - chain_sp
      - extracted
    * - chain attenuation RMS step error, 2 GHz, code 16
      - at most 0.25 dB
-     - 0.093
-     - 0.179
-     - 0.158
-     - 0.098
+     - 0.197
+     - 0.224
+     - 0.131
+     - **0.319**
      - chain_sp
      - extracted
    * - least line node impedance, codes 0 and 16
      - at least 40 ohm
-     - 41.4
+     - 42.0
      - 41.8
-     - 40.8
-     - 41.0
+     - 41.7
+     - 42.1
      - chain_sp
      - extracted
    * - largest line node impedance, codes 0 and 16
      - at most 60 ohm
-     - 55.4
-     - 54.4
-     - 55.3
-     - 57.0
+     - 53.8
+     - 52.9
+     - 54.2
+     - 55.2
      - chain_sp
      - extracted
    * - unit off level one clock after turn-off
@@ -974,26 +974,21 @@ prints, with its reason. The design notes give the attempts made on each.
    * - Item
      - Best figure
      - Where it stands
-   * - S11, 1 to 3 GHz (specification row)
-     - -9.33 dB at ss_hot (code 0, state 8)
-     - the attenuator's bypass resistance at ss_hot; attempts in design notes
-       1.16 and 1.31; also missed at the crossing ss_hot_bcs
-   * - largest delay step over the 32 states (specification row)
-     - 6.06 ps at ss_hot (code 3, state 16)
-     - echo of the attenuator's output match with the line; grading attempts
-       in design notes 1.33
-   * - chain S22 (the macro's own row)
-     - -8.94 dB at ss_hot (code 16, state 16)
-     - same cause as S11 (design notes 1.31)
+   * - chain attenuation RMS step error, 2 GHz, code 16 (the macro's own row)
+     - 0.319 dB at ff_cold (0.131 to 0.224 dB elsewhere)
+     - the input coil pair matches the attenuator's reference state and not
+       its attenuating states (design notes 1.42); also missed at the
+       crossings ss_hot_bcs and ff_hot_low
    * - attenuator phase variation (stretch row)
-     - 4.22 deg at ss_cold
-     - missed at one corner
+     - 5.85 deg at ss_cold (4.13 and 5.49 deg at tt and ss_hot)
+     - traded against the step error and the chain's S22 in the re-sized
+       core (design notes 1.42)
    * - delay range at large signal
      - 57.3 ps at 6 dBm, 51.4 ps at 12 dBm (one tone, earlier design)
      - stated in section 8, not rerun on this design (design notes 1.28 and
        1.34)
    * - devices beyond their rating (the macro's own row)
-     - 50 at ss_cold, 0 at ff_cold (soa, signoff sim)
+     - 50 at ss_cold, 0 at tt, ss_hot and ff_cold (soa, CI run)
      - unit level shifter outputs dip 0.42 V below VSS in the unit walk at
        ss_cold (design notes 1.38); the RF path holds every limit at
        13 dBm

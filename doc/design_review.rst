@@ -356,7 +356,8 @@ and nothing has been done on them yet.
        state's operating point unchecked.
      - medium
      - Open: a check of every unit's S/D level in every state.
-     - Stretch row delay_step_mismatch pending.
+     - Stretch row delay_step_mismatch, 0.030 ps in the CI run at 3f05f13
+       on the regraded line, still without the state check.
    * - DR27
      - With the rail up before VDDL and the decoder's reset, the level
        shifters are not forced, so a cell can come up with its series path

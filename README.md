@@ -41,39 +41,39 @@ block (at_core), and the chain is simulated with its extraction.
 The datasheet (doc/datasheet.rst) describes the macro in full. The table
 below holds every row of the specification and the project's own rows. Every
 figure comes from the sign-off run of .ci/run (`signoff run
-signoff/aligner.toml`) in a clean clone at commit bf1d71c, the last commit
-that changed a file CI reads. The View column says what was simulated:
-"extracted" rows run the attenuator core from its Magic extraction
-(capacitance only) and every other block from its schematic, "schematic"
-rows touch no drawn block, and the model row compares the Verilog-A model
-with the extracted chain. The trim code is searched at 27 C and 3.3 V for the
-corner's process and held at the corner's own temperature and supply. The
-delay rows are the worst over all 32 attenuation states.
+signoff/aligner.toml`) in a clean clone with an empty HOME at commit
+3f05f13, the last commit that changed a file CI reads. The View column says
+what was simulated: "extracted" rows run the attenuator core from its Magic
+extraction (capacitance only) and every other block from its schematic,
+"schematic" rows touch no drawn block, and the model row compares the
+Verilog-A model with the extracted chain. The trim code is searched at 27 C
+and 3.3 V for the corner's process and held at the corner's own temperature
+and supply. The delay rows are the worst over all 32 attenuation states.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench | View |
 |---|---|---|---|---|---|---|---|
-| delay range, 2 GHz, least over the states | at least 60 ps | 64.08 | 61.78 | 65.99 | 67.44 | chain_sp | extracted |
-| largest delay step, 2 GHz, over the states | at most 6 ps | 5.76 | **6.06** | 5.59 | 5.66 | chain_sp | extracted |
+| delay range, 2 GHz, least over the states | at least 60 ps | 63.31 | 61.17 | 67.45 | 67.57 | chain_sp | extracted |
+| largest delay step, 2 GHz, over the states | at most 6 ps | 5.12 | 5.46 | 5.39 | 5.27 | chain_sp | extracted |
 | steps not rising, over the states | 0 | 0 | 0 | 0 | 0 | chain_sp | extracted |
-| S11, 1 to 3 GHz, all listed states | at most -10 dB | -10.36 | **-9.33** | -10.53 | -10.74 | chain_sp | extracted |
-| chain loss, 2 GHz, code 16 | at most 6 dB | 4.26 | 4.95 | 3.98 | 3.80 | chain_sp | extracted |
+| S11, 1 to 3 GHz, all listed states | at most -10 dB | -12.70 | -12.02 | -11.65 | -12.52 | chain_sp | extracted |
+| chain loss, 2 GHz, code 16 | at most 6 dB | 4.11 | 4.61 | 3.91 | 3.77 | chain_sp | extracted |
 | chain input P1dB, 2 GHz | at least 12 dBm | 13 (top) | 13 (top) | 13 (top) | 13 (top) | chain_p1db | extracted |
-| attenuator RMS step error | at most 0.25 dB | 0.175 | 0.222 | 0.223 | 0.149 | atten_sp | extracted |
+| attenuator RMS step error | at most 0.25 dB | 0.112 | 0.153 | 0.173 | 0.183 | atten_sp | extracted |
 | static power | at most 200 uW | 53.3 | | | | chain_power | extracted |
-| main function, delay shift 0 to 16 | at least 60 ps | 65.85 | 66.45 | 67.81 | 65.98 | main | extracted |
-| main function walk, largest step | at most 6 ps | 5.12 | | | | main_walk | extracted |
-| model against transistors, 2 GHz delay | at most 1.5 ps | 0.381 | 0.442 | 0.363 | 0.367 | model | model, extracted |
+| main function, delay shift 0 to 16 | at least 60 ps | 66.66 | 67.57 | 68.63 | 67.86 | main | extracted |
+| main function walk, largest step | at most 6 ps | 5.62 | | | | main_walk | extracted |
+| model against transistors, 2 GHz delay | at most 1.5 ps | 0.436 | 0.412 | 0.350 | 0.450 | model | model, extracted |
 | decoder bench failures | 0 | 0 | | | | logic_bench | RTL, schematic ls |
 | decoder unknown outputs after reset | 0 | 0 | | | | logic_reset | RTL |
 | decoder route violations | 0 | 0 | | | | logic_flow | routed |
 | decoder setup / hold slack, slow | at least 0 ns | 10.82 / 0.66 | | | | logic_flow | routed |
 | decoder setup / hold slack, fast | at least 0 ns | 13.78 / 0.21 | | | | logic_flow | routed |
-| attenuator phase variation (stretch) | at most 4 deg | 3.70 | 3.57 | **4.22** | 3.63 | atten_sp | extracted |
-| delay step mismatch sigma (stretch) | at most 0.8 ps | **0.969** | | | | dl_mismatch | extracted |
-| chain S22, listed states | at most -10 dB | -10.70 | **-8.94** | -11.16 | -11.06 | chain_sp | extracted |
-| chain attenuation RMS step error, 2 GHz, code 16 | at most 0.25 dB | 0.094 | 0.179 | 0.158 | 0.086 | chain_sp | extracted |
-| line node impedance, least | at least 40 ohm | 41.8 | 41.8 | 40.8 | 41.7 | chain_sp | extracted |
-| line node impedance, largest | at most 60 ohm | 55.4 | 54.4 | 55.3 | 56.4 | chain_sp | extracted |
+| attenuator phase variation (stretch) | at most 4 deg | **4.13** | **5.49** | **5.85** | 3.20 | atten_sp | extracted |
+| delay step mismatch sigma (stretch) | at most 0.8 ps | 0.030 | | | | dl_mismatch | extracted |
+| chain S22, listed states | at most -10 dB | -12.04 | -11.04 | -12.29 | -11.17 | chain_sp | extracted |
+| chain attenuation RMS step error, 2 GHz, code 16 | at most 0.25 dB | 0.197 | 0.224 | 0.131 | **0.319** | chain_sp | extracted |
+| line node impedance, least | at least 40 ohm | 42.0 | 41.8 | 41.7 | 42.1 | chain_sp | extracted |
+| line node impedance, largest | at most 60 ohm | 53.8 | 52.9 | 54.2 | 55.2 | chain_sp | extracted |
 | unit off level one clock after turn-off | at least 99.6 % | 100.0 | 100.0 | 100.0 | 100.0 | dl_drv | schematic |
 | slice capacitance ratio at the reset tap | at least 2.25 | 2.63 | 2.41 | 2.77 | 2.86 | trim_dc | schematic |
 | update-to-valid time | at most 25 us | 19.5 | 21.0 | 20.9 | 18.0 | trim_step | schematic |
@@ -85,40 +85,38 @@ delay rows are the worst over all 32 attenuation states.
 | devices beyond their rating | 0 | 0 | 0 | **50** | 0 | soa | extracted |
 
 The last thirteen rows are the project's own. The drive rail rows come from
-signoff sim of the regulator alone at each corner (commit a187bca), and the
-chain, main, power and devices rows from the CI run at commit facfe9b,
-which drives the core's rail pin from the source of the last rail row and
-simulates the regulator's transistors in the macro's own testbenches
-(design notes 1.37). The rail is 3.04 V at most, so the gates take 0.26 V
-less drive at VDD 3.3 V than on VDD, and the chain's S11 at tt moved from
--10.61 to -10.36 dB. The regulator's own current raised the static power
-from 33.8 to 53.3 uW. The CI run took 2215 s (36 min 55 s) on 8 cores with an
-empty HOME, rc 0: aligner SIGNOFF OPEN with every miss pending, at SIGNOFF
-PASS. Figures in bold miss their limit
-and stand in signoff/pending with their reason: S11 and S22 at ss_hot follow
-from the attenuator's bypass resistance (design notes 1.31), and the largest
-step at ss_hot from the echo between the attenuator's output and the line
-(design notes 1.33). The trim search picks codes 3, 1, 1 and 5. The
-chain_p1db sweep ends at the absolute maximum input, 13 dBm (datasheet
-section 3.1), without 1 dB of compression at any corner, so the figure is
-the top of the sweep (signoff sim chain_p1db at the four corners, before
-the CI run noted below). The decoder's bench checks 51,256 vectors in Icarus and
-64 clocks of the decoder driving the level shifters through d_cosim, and the
-main benches check every thermometer output in each window. The four planted
-faults are caught in the same run: the unit driver's n-well on VDD fails the
-unit off-level row at all four corners, one short varactor slice moves the
-model's difference to 2.69 to 2.91 ps, the trim select left out of the
-decoder's reset leaves 3 unknown outputs, and an open R2 link fails the
-drawn core's LVS. The run took 2865 s on two cores (taskset to two of the
-machine's eight), with an empty HOME. A second run at 3792ea9, on all eight
-cores, gave the same figures in 971 s.
+signoff sim of the regulator alone at each corner (commit a187bca); every
+other row comes from the CI run named above, which took 3630 s on 8 cores (a `make crossings` run shared the cores for
+its first quarter hour),
+rc 0, with aligner SIGNOFF OPEN and every miss pending and at SIGNOFF PASS.
+The input coil pair and the re-sized attenuator (design notes 1.40 and
+1.42) brought the chain's S11, S22 and delay step inside their rows at
+every corner: S11 is -11.65 dB or better, S22 -11.04 dB or better and the
+largest step 5.46 ps or less. Figures in bold miss their limit and stand in
+signoff/pending with their reason. The chain's attenuation step error at
+2 GHz rose with the coil pair, whose match holds in the reference state and
+not in the attenuating states, and misses at ff_cold (design notes 1.42).
+The devices row misses at ss_cold, where the unit level shifters dip below
+VSS in the walk of the units (design notes 1.38). The trim search picks
+codes 6, 4, 4 and 7, so ff_cold settles at the end of its window (design
+notes 1.43). The chain_p1db sweep ends at the absolute maximum input,
+13 dBm (datasheet section 3.1), without 1 dB of compression at any corner,
+so the figure is the top of the sweep. The decoder's bench checks 51,256
+vectors in Icarus and 64 clocks of the decoder driving the level shifters
+through d_cosim, and the main benches check every thermometer output in each
+window. The three planted faults of the configuration are caught in the
+same run, and the open R2 link fails the drawn core's LVS. The soa testbench
+grants every switch at L 0.45 um its length exemption from its own on-state
+VDS at 13 dBm: the largest, the 2 dB bypass at ss_hot, reads 0.199 V against
+0.2 V. The CI run took longer than the 40 minutes at 942af3d because the soa
+testbench now runs nine chain states at each corner.
 
 The records too long for CI run on the model (`make model-records`): every
 one of the 544 states at each corner, and the trim yield over 30 mismatch
-samples at tt (30 of 30 without a miss, trim code 3 in every sample). The
-model's sweep of every state agrees with chain_sp, which now runs every
-state on transistors: the largest step over the states is 6.00 ps at ss_hot
-on the model and 6.06 ps on transistors. The delay at codes 0 and 16 against
+samples at tt. The records in signoff/records and doc/records were made on
+the design before the input coil pair and the re-sized attenuator, and
+have not been run again on this design (the trim yield was 30 of 30
+without a miss there). The delay at codes 0 and 16 against
 input power (`make power-sweep`) is in the datasheet, section 8, from the
 earlier design: with one tone the range fell under 60 ps from 6 dBm up, and
 the run has not been repeated on this design.
@@ -145,7 +143,7 @@ CI.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| RMS step error, core alone (at most 0.25 dB) | 0.175 dB | 0.222 dB | 0.149 dB |
+| RMS step error, core alone (at most 0.25 dB) | 0.112 dB | 0.153 dB | 0.183 dB |
 | drc, lvs, pex | pass | | |
 | planted layout fault caught by lvs | yes | | |
 
