@@ -1420,6 +1420,15 @@ at code 7, and no row sets a maximum. Margins of 0.125 on each node's
 window (fewer slices, less range) took the least range to 60.4 ps at 2.8 nH
 on the earlier core, and were not used.
 
+The search builds its candidate lines with k 0.6 and the 40 fF winding
+capacitance of ladder.Line's default, while the coil model now carries
+43.08 fF at 2.8 nH; the INDUCTANCES setting of the script and the coil
+model's lcoil are kept equal by hand. The grade therefore counts about
+1.5 fF a side less on each node than the coil model, which is the 2 to 3 fF
+by which the cascade and chain_sp differ at tt. The built line's figures
+are chain_sp's. Taking the coil's values from the coil model in the search
+changes the grade, so it waits for the next run of make line-design.
+
 2. Crossings outside the sign-off corners
 =========================================
 

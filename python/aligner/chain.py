@@ -147,8 +147,8 @@ def settled(session, analysis, state):
 
     When gmin and source stepping both fail, ngspice takes a transient operating point without an
     error, and that point can hold the trim string on another solution (V_CMD 1.39 V in place of
-    2.11 V at tt, code 3 in state 17, 2.2 ps of delay lost). The analysis is then run once more
-    from that point, which has converged each time it was seen; a second fallback fails.
+    2.11 V at tt, code 3 in state 17, 2.2 ps of delay lost). The analysis is then run once more,
+    which converged each time it was seen; a second fallback fails.
     """
     for _ in range(2):
         output = session.command(analysis)
