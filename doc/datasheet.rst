@@ -50,8 +50,14 @@ simulated from its schematic.
 2. Pins
 =======
 
-The macro has the pins below. Both RF port pairs carry their own common mode
-and must be AC-coupled outside.
+The macro has the pins below. Both RF port pairs carry their own common mode,
+V_CMA at INP and INN and V_CMD at OUTP and OUTN, each line through a 5 kohm
+bias resistor of the macro, and must be AC-coupled outside. Every figure, and
+the trim procedure, hold with each RF pin coupled through 50 pF to a 50 ohm
+port. With a larger coupling (10 nF a pin) the least delay range over the
+attenuation states was seen under 60 ps at 105 C, and start-up and update
+settling lengthen, because the pins' common modes charge the coupling through
+the macro's bias resistors.
 
 .. list-table:: Pins
    :header-rows: 1
@@ -195,23 +201,30 @@ ss_hot, where the attenuator's input swings to -0.26 V at 13 dBm.
      - -40 to 105
      - C
 
-Note that the drivers exceed their gate rating at VDD above 3.3 V and
-during every strobe at any supply (design notes 1.38), so the VDD figure
-does not yet stand on a passing safe-area run.
+Note that at ss_cold the unit level shifters leave their rating while the
+units walk from code 16 to 0 (50 devices, soa in the CI run of section 4;
+design notes 1.38), so the VDD figure does not yet stand on a passing
+safe-area run at every corner. At tt, ss_hot and ff_cold no device leaves
+its rating.
 
 4. Electrical characteristics
 =============================
 
-The table gives every row of the specification at each sign-off corner,
-from the sign-off run of CI (`signoff run signoff/aligner.toml`) at commit
+The table gives every row of the specification at each sign-off corner, from
+the sign-off run of CI (`signoff run signoff/aligner.toml`) at commit
 3f05f13. The delay and match rows are small-signal. The delay rows are the
 worst over all 32 attenuation states, and the match rows cover the states
-that the specification lists, with the trim code that the
-procedure of section 10 picks for the corner's process and holds at the
-corner's temperature and supply. The view column says what was simulated.
-"Extracted" rows run the attenuator core from its Magic extraction
-(capacitance only) and every other block from its schematic. "Schematic"
-rows touch no drawn block. Figures in bold miss their limit.
+that the specification lists, with the trim code that the procedure of
+section 10 picks for the corner's process and holds at the corner's
+temperature and supply. The view column says what was simulated. "Extracted"
+rows run the attenuator core from its Magic extraction (capacitance only) and
+every other block from its schematic. "Schematic" rows touch no drawn block.
+Figures in bold miss their limit. Every figure, and the trim procedure, hold
+with each RF pin coupled through 50 pF to a 50 ohm port. With a larger
+coupling (10 nF a pin) the least delay range over the attenuation states was
+seen under 60 ps at 105 C, and start-up and update settling lengthen, because
+the pins' common modes charge the coupling through the macro's bias
+resistors.
 
 .. list-table:: Sign-off corners
    :header-rows: 1
@@ -316,7 +329,7 @@ rows touch no drawn block. Figures in bold miss their limit.
      - extracted
    * - static power
      - at most 200 uW
-     - 33.8
+     - 53.3
      -
      -
      -
@@ -410,28 +423,76 @@ rows touch no drawn block. Figures in bold miss their limit.
      - 2.86
      - trim_dc
      - schematic
-   * - update-to-valid time
+   * - update-to-valid time, trim string alone with modelled update charge
      - at most 25 us
-     - 19.5
-     - 21.0
+     - 19.4
      - 20.9
-     - 18.0
+     - 20.9
+     - 17.9
      - trim_step
      - schematic
+   * - drive rail, highest over VDD 3.0 to 3.6 V, regulator alone
+     - at most 3.3 V
+     - 3.042
+     - 3.043
+     - 3.040
+     - 3.041
+     - vdrv_dc
+     - schematic
+   * - drive rail below VDD at VDD 3.0 V, regulator alone
+     - at most 10 mV
+     - 1.73
+     - 2.16
+     - 1.23
+     - 1.49
+     - vdrv_dc
+     - schematic
+   * - drive rail loop phase margin, regulator alone
+     - at least 60 deg
+     - 76.2
+     - 77.2
+     - 75.2
+     - 76.3
+     - vdrv_loop
+     - schematic
+   * - drive rail start-up to 1 %, regulator alone
+     - at most 10 us
+     - 4.25
+     - 4.85
+     - 6.35
+     - 3.50
+     - vdrv_start
+     - schematic
+   * - drive rail against the core testbenches' source, regulator alone
+     - at most 20 mV
+     - 5.96
+     - 7.07
+     - 4.27
+     - 5.57
+     - vdrv_dc
+     - schematic
 
-The last seven rows are the macro's own. The chain_p1db sweep ends at the
-absolute maximum input of section 3.1, 13 dBm, and finds no 1 dB of
-compression there at any corner, so the top of the sweep is given (marked
-top); nothing above it is claimed. Static
-power, the walk and the mismatch run are stated at tt only. The mismatch
-sigma comes from 30 fixed-seed samples.
+The last twelve rows are the macro's own. The update-to-valid row and the
+five drive rail rows come from signoff sim at commit 6ed84fd, on the netlists
+of the CI run. The update-to-valid row is the trim string alone: on the whole
+macro the off level was seen to take longer than 25 us to settle after a full
+16 to 0 update, which fails the row (section 9). The drive rail rows are the
+regulator alone, with nothing but VREF's 1 kohm on its reference; in the
+macro the trim string loads the VREF pin and slows the rail's start-up
+(section 9.1). The chain_p1db sweep ends at the absolute maximum input of
+section 3.1, 13 dBm, and finds no 1 dB of compression there at any corner, so
+the top of the sweep is given (marked top); nothing above it is claimed.
+Static power, the walk and the mismatch run are stated at tt only. The
+mismatch sigma comes from 30 fixed-seed samples.
 
 5. Delay against code
 =====================
 
-The 2 GHz group delay rises with the delay code in 17 steps. The table gives
-it at each corner at reference attenuation (chain_sp, same run, extracted
-attenuator).
+The 2 GHz group delay rises over the 17 delay codes. The table gives it at
+each corner at reference attenuation, with the trim code that the procedure
+of section 10 picks (chain_sp, signoff sim at commit 6ed84fd on the netlists
+of the CI run of section 4, whose rows it repeats to the last digit;
+extracted attenuator).
 
 .. list-table:: Group delay at 2 GHz against delay code in ps (chain_sp, extracted)
    :header-rows: 1
@@ -442,102 +503,102 @@ attenuator).
      - ss_cold
      - ff_cold
    * - 0
-     - 211.24
-     - 216.40
-     - 211.84
-     - 204.12
+     - 260.67
+     - 266.15
+     - 260.04
+     - 254.22
    * - 1
-     - 213.61
-     - 218.25
-     - 214.24
-     - 207.03
+     - 265.65
+     - 271.23
+     - 265.25
+     - 259.24
    * - 2
-     - 218.57
-     - 223.41
-     - 219.41
-     - 212.18
+     - 270.49
+     - 276.25
+     - 270.41
+     - 264.10
    * - 3
-     - 223.74
-     - 228.94
-     - 224.75
-     - 217.41
+     - 275.50
+     - 281.36
+     - 275.76
+     - 269.19
    * - 4
-     - 226.39
-     - 231.07
-     - 227.44
-     - 220.57
+     - 280.43
+     - 286.42
+     - 281.01
+     - 274.17
    * - 5
-     - 231.75
-     - 236.62
-     - 233.04
-     - 226.12
+     - 285.54
+     - 291.76
+     - 286.37
+     - 279.23
    * - 6
-     - 236.82
-     - 241.84
-     - 238.33
-     - 231.41
+     - 290.34
+     - 296.66
+     - 291.45
+     - 284.07
    * - 7
-     - 239.69
-     - 244.25
-     - 241.27
-     - 234.74
+     - 293.67
+     - 299.82
+     - 295.06
+     - 287.67
    * - 8
-     - 244.93
-     - 249.71
-     - 246.73
-     - 240.14
+     - 297.26
+     - 303.01
+     - 298.85
+     - 291.70
    * - 9
-     - 249.77
-     - 254.87
-     - 251.77
-     - 245.05
+     - 300.79
+     - 306.13
+     - 302.59
+     - 295.68
    * - 10
-     - 253.58
-     - 258.21
-     - 255.71
-     - 249.35
+     - 304.29
+     - 309.58
+     - 306.40
+     - 299.32
    * - 11
-     - 257.40
-     - 261.58
-     - 259.67
-     - 253.64
+     - 307.65
+     - 312.58
+     - 309.98
+     - 303.10
    * - 12
-     - 260.73
-     - 264.50
-     - 263.10
-     - 257.41
+     - 311.23
+     - 315.96
+     - 313.83
+     - 306.95
    * - 13
-     - 264.94
-     - 268.35
-     - 267.50
-     - 262.05
+     - 314.43
+     - 318.81
+     - 317.25
+     - 310.55
    * - 14
-     - 269.64
-     - 272.68
-     - 272.42
-     - 267.20
+     - 319.06
+     - 322.85
+     - 321.86
+     - 315.80
    * - 15
-     - 274.43
-     - 277.82
-     - 277.26
-     - 271.96
+     - 323.19
+     - 327.00
+     - 326.36
+     - 320.02
    * - 16
-     - 279.10
-     - 282.55
-     - 281.83
-     - 276.78
+     - 327.96
+     - 331.34
+     - 331.16
+     - 325.29
    * - trim code
-     - 3
-     - 1
-     - 1
+     - 6
      - 4
+     - 4
+     - 7
 
 The delay also moves with the attenuation state, because the attenuator's
 output match changes with its state and echoes with the line. chain_sp
 measures every code in every state on transistors after the trim search,
 and the delay rows of section 4 are the worst over the 32 states. The
 table gives the least range and the largest step over the states with the
-state where each falls (same run).
+state where each falls, a step named by its upper code (same runs).
 
 .. list-table:: Delay rows over the 32 attenuation states (chain_sp, extracted)
    :header-rows: 1
@@ -548,25 +609,25 @@ state where each falls (same run).
      - ss_cold
      - ff_cold
    * - least range
-     - 63.96 ps, state 31
-     - 61.78 ps, state 15
-     - 65.99 ps, state 31
-     - 69.81 ps, state 31
+     - 63.31 ps, state 15
+     - 61.17 ps, state 15
+     - 67.45 ps, state 31
+     - 67.57 ps, state 31
    * - largest step
-     - 5.56 ps, code 16, state 24
-     - **6.06 ps**, code 3, state 16
-     - 5.59 ps, code 5, state 0
-     - 5.78 ps, code 10, state 31
+     - 5.12 ps, code 5, state 0
+     - 5.46 ps, code 3, state 16
+     - 5.39 ps, code 3, state 16
+     - 5.27 ps, code 16, state 0
    * - range at reference attenuation
-     - 67.86 ps
-     - 66.15 ps
-     - 69.99 ps
-     - 72.66 ps
+     - 67.29 ps
+     - 65.18 ps
+     - 71.12 ps
+     - 71.07 ps
    * - largest step at reference attenuation
-     - 5.36 ps
-     - 5.55 ps
-     - 5.59 ps
-     - 5.55 ps
+     - 5.12 ps
+     - 5.34 ps
+     - 5.35 ps
+     - 5.27 ps
 
 .. image:: model_delay.png
    :alt: Group delay at 2 GHz against delay code, model
@@ -578,9 +639,10 @@ The attenuator alone steps by 0.5 dB a state. Its RMS step error over the 32
 states, at the worst frequency from 1 to 3 GHz, is given in section 4, from
 the extracted core with its own ports. Through the whole chain the line's
 echo adds to it. The table gives the chain's RMS step error over the 32
-states and its phase variation across them (chain_sp, same run). The row at
-2 GHz and code 16 is the macro's own, at the specification's limit for the
-attenuator alone (0.25 dB).
+states and its phase variation across them (chain_sp, the runs of section
+5). The row at 2 GHz and code 16 is the macro's own, at the specification's
+limit for the attenuator alone (0.25 dB). The worst frequency is 3 GHz at
+every corner and both codes.
 
 .. list-table:: Attenuation through the chain (chain_sp, extracted)
    :header-rows: 1
@@ -591,25 +653,37 @@ attenuator alone (0.25 dB).
      - ss_cold
      - ff_cold
    * - RMS step error, 2 GHz, code 16
-     - 0.093 dB
-     - 0.179 dB
-     - 0.158 dB
-     - 0.098 dB
+     - 0.197 dB
+     - 0.224 dB
+     - 0.131 dB
+     - **0.319 dB**
    * - RMS step error, worst of 1 to 3 GHz, code 16
-     - 0.256 dB
-     - 0.323 dB
-     - 0.328 dB
-     - 0.178 dB
+     - 0.476 dB
+     - 0.441 dB
+     - 0.436 dB
+     - 0.627 dB
    * - RMS step error, 2 GHz, code 0
-     - 0.048 dB
-     - 0.120 dB
-     - 0.108 dB
-     - 0.183 dB
+     - 0.276 dB
+     - 0.257 dB
+     - 0.205 dB
+     - 0.444 dB
+   * - RMS step error, worst of 1 to 3 GHz, code 0
+     - 0.664 dB
+     - 0.587 dB
+     - 0.623 dB
+     - 0.835 dB
    * - phase variation across the states, 2 GHz, code 16
-     - 3.80 deg
-     - 3.86 deg
-     - 4.44 deg
-     - 3.52 deg
+     - 4.50 deg
+     - 5.06 deg
+     - 6.39 deg
+     - 4.02 deg
+
+Only the first row has a limit. The others are given against the 0.25 dB and
+4 deg that the specification sets for the attenuator alone, and the RMS rows
+at the worst frequency stand in the pending list as the chain's attenuation
+accuracy. Over all 17 codes the model gives the 2 GHz RMS step error at the
+worst code as 0.48, 0.38, 0.40 and 0.73 dB at tt, ss_hot, ss_cold and ff_cold
+(make model-records, section 13), above the figures at codes 0 and 16.
 
 .. image:: model_attenuation.png
    :alt: Attenuation at 2 GHz against state, model
@@ -619,11 +693,9 @@ attenuator alone (0.25 dB).
 
 The specification's S11 row covers every delay code at reference
 attenuation and every attenuation state at codes 0 and 16, from 1 to 3 GHz,
-and the macro's own S22 row the same states. S11 is worst at code 0, and S22
-at code 16 except at ff_cold (code 0). Both are met at tt, ss_cold and ff_cold and missed at ss_hot,
-where the attenuator's bypass switches put about 35 ohm in series with each
-line (design notes 1.31). The table gives both with the state where each
-falls (chain_sp, same run).
+and the macro's own S22 row the same states. Both are met at every corner.
+The table gives both with the state where each falls (chain_sp, the runs of
+section 5).
 
 .. list-table:: Match over the listed states (chain_sp, extracted)
    :header-rows: 1
@@ -634,18 +706,18 @@ falls (chain_sp, same run).
      - ss_cold
      - ff_cold
    * - S11
-     - -10.61 dB, state 0
-     - **-9.33 dB**, state 8
-     - -10.53 dB, state 0
-     - -10.78 dB, state 0
+     - -12.70 dB, code 6, state 0
+     - -12.02 dB, code 0, state 0
+     - -11.65 dB, code 6, state 0
+     - -12.52 dB, code 6, state 0
    * - S22
-     - -11.40 dB, state 16
-     - **-8.94 dB**, state 16
-     - -11.16 dB, state 16
-     - -10.35 dB, state 31
+     - -12.04 dB, code 16, state 0
+     - -11.04 dB, code 16, state 16
+     - -12.29 dB, code 16, state 0
+     - -11.17 dB, code 0, state 31
 
 The line's nodes stay inside the 40 to 60 ohm window at codes 0 and 16
-(40.8 to 57.0 ohm over the four corners, rows line_window_low and
+(41.7 to 55.2 ohm over the four corners, rows line_window_low and
 line_window_high).
 
 .. image:: model_s11.png
@@ -658,16 +730,11 @@ Off varactor units sit on the foot of their C-V curve, so a large swing
 drives them toward inversion and code 0 slows down, while code 16, whose
 units are all on, holds. The delay rows are small-signal, and the table gives
 the 2 GHz group delay at codes 0 and 16 against the power of the input tone,
-at tt with trim code 1 (main bench with the decoder acting, extracted
-attenuator, make power-sweep, doc/records/delay_vs_power.csv). The
-single-tone figure is the group delay from the phases of two runs, one tone
-at 1.95 GHz and one at 2.05 GHz. These runs were made on the earlier design,
-before the line was brought inside its window and the 2 dB cell was matched,
-and have not been repeated on this one. At tt the off level at the chosen
-tap now sits 25 mV further up the C-V foot (V_CMD - V_TRIM 823.8 mV at trim
-code 3, against 798.8 mV at trim code 1 before, chain_sp), so the fall of the
-range with power is not expected to be smaller, but no run of this design
-gives its figure.
+at tt with trim code 6 (main bench with the decoder acting, extracted
+attenuator, make power-sweep at commit 6ed84fd,
+doc/records/delay_vs_power.csv). The single-tone figure is the group delay
+from the phases of two runs, one tone at 1.95 GHz and one at 2.05 GHz. The
+two-tone figure has both tones in one run.
 
 .. list-table:: Group delay at 2 GHz against input power in ps (main, tt, extracted)
    :header-rows: 1
@@ -679,49 +746,48 @@ gives its figure.
      - Code 0, two tones
      - Code 16, two tones
    * - -10 dBm
-     - 179.4
-     - 247.4
-     - 68.0
-     - 180.7
-     - 248.0
+     - 262.1
+     - 328.4
+     - 66.3
+     - 262.2
+     - 328.9
    * - 0 dBm
-     - 183.7
-     - 247.4
-     - 63.6
-     - 184.0
-     - 248.0
+     - 267.7
+     - 328.4
+     - 60.6
+     - 269.0
+     - 328.9
    * - 6 dBm
-     - 190.1
-     - 247.4
-     - **57.3**
-     - 178.1
-     - 248.0
+     - 273.3
+     - 328.3
+     - **55.0**
+     - 273.3
+     - 329.0
    * - 9 dBm
-     - 193.2
-     - 247.4
-     - **54.2**
-     - 171.5
-     - 248.0
+     - 275.8
+     - 328.5
+     - **52.7**
+     - 275.0
+     - 329.2
    * - 12 dBm
-     - 196.1
-     - 247.5
-     - **51.4**
-     - 165.0
-     - 247.9
+     - 278.3
+     - 328.5
+     - **50.3**
+     - 276.4
+     - 329.3
    * - 15 dBm
-     - 199.1
-     - 247.7
-     - **48.7**
-     - 163.2
-     - 247.7
+     - 280.6
+     - 328.6
+     - **48.0**
+     - 279.4
+     - 330.0
 
-The range stays within 1 ps of its small-signal value up to -10 dBm and is
-63.6 ps at 0 dBm. From 6 dBm it falls under 60 ps, so the delay range of the
-specification holds for inputs up to about 0 dBm. The gain at code 0 falls by
-0.37 dB from -10 to 12 dBm. With both tones in one run, the code 0 figure
-falls instead, to 165.0 ps at 12 dBm a tone. That figure is read from the
-phase difference of the two tones within one run, and it is not the line's
-delay at large signal (design notes 1.28).
+The range is 66.3 ps at -10 dBm, 1.0 ps under the small-signal 67.29 ps of
+section 5, and 60.6 ps at 0 dBm. From 6 dBm it falls under 60 ps, so the
+delay range of the specification holds for inputs up to about 0 dBm. With one
+tone, code 16 holds within 0.3 ps from -10 to 15 dBm. The gain at code 0
+falls by 0.22 dB from -10 to 12 dBm. The two-tone figures follow the
+single-tone ones within 2 ps.
 
 .. image:: delay_vs_power.png
    :alt: Group delay at codes 0 and 16 against input power, transistors
@@ -737,11 +803,15 @@ charge that the units draw from the line common mode and V_TRIM over that
 time.
 
 The main bench strobes a full update from code 0 to 16 and back, with the
-decoder acting through level shifters at each corner (main, same run). The
-table gives the output common-mode excursion, the time for it to settle
-within 10 mV, and the dip of V_TRIM. The update-to-valid time is the time
-after a full update until the off-unit bias V_CMD - V_TRIM is back within
-1 mV of its final value (trim_step, update charge as current pulses).
+decoder acting through level shifters at each corner (main, signoff sim at
+commit 6ed84fd on the netlists of the CI run, whose main function row it
+repeats; extracted attenuator). The table gives the output common-mode
+excursion, the time for it to settle within 10 mV, and the dip of V_TRIM. The
+update-to-valid time is the time after a full update until the off-unit bias
+V_CMD - V_TRIM is back within 1 mV of its final value. Its row is measured on
+the trim string alone, with the update charge modelled as current pulses
+(trim_step: 16 pC on V_TRIM and 4 pC a line on V_CMD), and takes the later of
+the two updates.
 
 .. list-table:: Update timing after full strobes
    :header-rows: 1
@@ -752,56 +822,91 @@ after a full update until the off-unit bias V_CMD - V_TRIM is back within
      - ss_cold
      - ff_cold
    * - output common-mode excursion
-     - 32.7 mV
-     - 30.9 mV
-     - 31.0 mV
-     - 35.0 mV
+     - 34.0 mV
+     - 31.9 mV
+     - 32.3 mV
+     - 36.5 mV
    * - settling after 0 to 16
-     - 124.5 ns
-     - 127.5 ns
-     - 124.6 ns
-     - 123.1 ns
+     - 125.6 ns
+     - 128.5 ns
+     - 125.2 ns
+     - 124.1 ns
    * - settling after 16 to 0
-     - 61.9 ns
-     - 62.9 ns
-     - 45.5 ns
-     - 42.9 ns
+     - 64.0 ns
+     - 83.0 ns
+     - 66.0 ns
+     - 62.3 ns
    * - V_TRIM dip after 16 to 0
-     - 75.9 mV
-     - 79.6 mV
-     - 73.0 mV
-     - 74.1 mV
+     - 78.2 mV
+     - 83.0 mV
+     - 76.8 mV
+     - 75.4 mV
    * - lowest attenuator node
-     - 0.84 V
-     - 0.83 V
-     - 0.80 V
      - 0.86 V
-   * - update-to-valid time (at most 25 us)
-     - 19.5 us
-     - 21.0 us
+     - 0.85 V
+     - 0.81 V
+     - 0.87 V
+   * - update-to-valid time, trim string alone (at most 25 us)
+     - 19.4 us
      - 20.9 us
-     - 18.0 us
+     - 20.9 us
+     - 17.9 us
 
-A delay read sooner than the update-to-valid time after a 16 to 0 update
-reads code 0 high, because V_TRIM recovers through the string into its
-decoupling over microseconds (design notes 1.13). The walk through the 16
-single-code updates at tt gives steps of 1.99 to 5.12 ps (main_walk).
+The update-to-valid figures are trim_step's (signoff sim at commit 6ed84fd,
+schematic). On the string alone the off level is back within 1 mV 2.5 to 3.4
+us after a 16 to 0 update, and the row's figure is the 0 to 16 update, after
+which V_CMD recovers more slowly. On the whole macro at transistor level,
+with the decoder walking the units from 16 to 0, the off level was seen to
+take longer than 25 us to come within 1 mV of its final value at every
+sign-off corner, so the macro fails the update-to-valid row: the off level
+dips and recovers through the string into its decoupling. No bench of the
+whole macro times it yet, and the row stands in the pending list. A delay
+read before the off level has settled after a 16 to 0 update reads code 0
+high (design notes 1.13). The walk through the 16 single-code updates at tt
+gives steps of 3.14 to 5.62 ps (main_walk, signoff sim at commit 6ed84fd).
+
+9.1 Start-up
+------------
+
+The drive rail's start-up row (vdrv_start, 3.50 to 6.35 us to within 1 % of
+the final rail over the four corners, schematic) is the regulator alone, with
+VREF through 1 kohm and no other load on the reference. In the macro the trim
+string charges its decoupling from the VREF pin through the same 1 kohm, so
+the pin sags and the rail, at 17/14 of VREF, follows it: the rail takes
+longer to settle than the row gives. The off-unit bias V_CMD - V_TRIM was
+seen to settle after the rail, and no run of the whole macro from power-up
+gives its time yet (section 10).
 
 10. Trim procedure and yield
 ============================
 
 The trim code is chosen once for each part, at 27 C and VDD = 3.3 V, and is
-then held over temperature and supply. The procedure measures the 2 GHz
-group delay at delay codes 0 and 16 at reference attenuation for each of
-the 8 trim codes, and picks the code whose range lies nearest 68 ps without
-going under 60 ps. One check over all 17 codes at the chosen code then lists
-every step over 6 ps and every step that does not rise. The untrimmed range
-(trim code 4, the reset code) and every miss are printed. After a change of
-trim code, or a full update of the delay code, the part must wait for the
-update-to-valid time of section 9 before a delay is measured.
+then held over temperature and supply. The procedure measures the 2 GHz group
+delay at delay codes 0 and 16 at reference attenuation for each of the 8 trim
+codes, and picks the code whose range lies nearest 68 ps without going under
+60 ps. One check over all 17 codes at the chosen code then lists every step
+over 6 ps and every step that does not rise. The untrimmed range (trim code
+4, the reset code) and every miss are printed. Each delay is measured after
+the off level has settled from the last update. After a change of trim code
+alone, which moves the off level by one tap, the part waits for the
+update-to-valid time of section 9. A full update of the delay code, such as
+the step between codes 0 and 16 that each trim code needs, takes longer than
+25 us to settle on the whole macro (section 9), so the wait after it must be
+longer than the update-to-valid row, and no figure for it is given yet. After
+power-up the first measurement waits until the bias V_CMD - V_TRIM has
+settled, which is later than the drive rail (section 9.1); no run of the
+whole macro from power-up gives that time yet. A measurement on an unsettled
+off level reads the ranges wrong and can pick the wrong trim code.
+
+Every figure, and the trim procedure, hold with each RF pin coupled through
+50 pF to a 50 ohm port. With a larger coupling (10 nF a pin) the least delay
+range over the attenuation states was seen under 60 ps at 105 C, and
+start-up and update settling lengthen, because the pins' common modes charge
+the coupling through the macro's bias resistors.
 
 The yield was run on the model over 30 mismatch samples at tt (make
-trim-yield, seeds 1 to 30 of the sign-off tool, doc/records/trim_yield.csv).
+trim-yield at commit 6ed84fd, seeds 1 to 30 of the sign-off tool,
+doc/records/trim_yield.csv).
 In each sample every varactor unit is measured in a fixture of its own, so
 each slice draws its own mismatch, on and at the off level of each of the 8
 trim codes, with V_TRIM and V_CMD at the levels that the sample's transistor
@@ -817,25 +922,30 @@ chain gives. The procedure then runs on the model.
      - 30 of 30
      - 30 of 30
    * - trim code chosen
-     - 3 in every sample
-     - 3 in every sample
+     - 5 in 22 samples, 6 in 8
+     - 5 in 11 samples, 6 in 19
    * - untrimmed range (trim code 4)
-     - 65.20 to 66.06 ps (sigma 0.21 ps)
-     - 65.49 to 66.35 ps (sigma 0.22 ps)
+     - 69.83 to 71.35 ps (sigma 0.36 ps)
+     - 70.37 to 71.88 ps (sigma 0.36 ps)
    * - trimmed range
-     - 67.18 to 67.87 ps
-     - 67.47 to 68.17 ps
+     - 67.15 to 68.96 ps
+     - 67.06 to 69.00 ps
    * - largest step
-     - 5.26 to 5.32 ps
-     -
+     - 5.00 to 5.16 ps
+     - 5.09 to 5.26 ps
 
-The transistor column comes from the same runs, whose transistor chain
-draws its own mismatch, so the two columns are two parts of one population,
-not one part. The attenuator's devices, the line's fixed MIMs and coils and
-the unit drivers are nominal in the model, and process, temperature and
-supply do not vary in this yield. Across the sign-off corners the procedure
-picks trim codes 3, 1, 1 and 4 at tt, ss_hot, ss_cold and ff_cold (model
-bench).
+The transistor column comes from the same runs, whose transistor chain draws
+its own mismatch, so the two columns are two parts of one population, not one
+part. The attenuator's devices, the line's fixed MIMs and coils and the unit
+drivers are nominal in the model, and process, temperature and supply do not
+vary in this yield. The nominal part at tt picks code 6 (section 5), whose
+range of 67.29 ps lies 0.7 ps from the 68 ps target against 1.3 ps for code
+5, so a sample whose ranges lie about 0.3 ps under the nominal part's picks
+code 5. The model's untrimmed ranges lie 0.56 ps under the nominal transistor
+chain's 71.26 ps on average, the transistor chain's 0.07 ps. Across the
+sign-off corners the procedure picks trim codes 6, 4, 4 and 7 at tt, ss_hot,
+ss_cold and ff_cold (chain_sp, section 5), and at ff_cold code 7 is the end
+of the string.
 
 .. image:: trim_yield.png
    :alt: Trimmed range over 30 mismatch samples, model
@@ -847,7 +957,7 @@ The decoder (rtl/ctrl.sv) registers DCODE, ACODE and TCODE on a rising CLK
 edge with UPD high. Its outputs are registered: 16 thermometer bits in the
 fill order of the delay line, 5 attenuator bits, 3 trim bits and CODE_ERR.
 RST_N clears it asynchronously to delay code 0, attenuation state 31 and
-trim code 4. The table gives its rows, from the same sign-off run.
+trim code 4. The table gives its rows, from the CI run of section 4.
 
 .. list-table:: Decoder rows
    :header-rows: 1
@@ -931,7 +1041,7 @@ and compares the model chain with the transistor chain at all 17 codes at
 reference attenuation, at the trim code that the procedure picks. The table
 gives the worst difference of 2 GHz group delay (limit 1.5 ps).
 
-.. list-table:: Model against transistors (model bench, same run)
+.. list-table:: Model against transistors (model bench, CI run of section 4)
    :header-rows: 1
 
    * - Figure
@@ -940,27 +1050,34 @@ gives the worst difference of 2 GHz group delay (limit 1.5 ps).
      - ss_cold
      - ff_cold
    * - largest 2 GHz group-delay difference, 17 codes
-     - 0.381 ps
-     - 0.442 ps
-     - 0.363 ps
-     - 0.367 ps
+     - 0.436 ps
+     - 0.412 ps
+     - 0.350 ps
+     - 0.450 ps
    * - trim code
-     - 3
-     - 1
-     - 1
+     - 6
      - 4
+     - 4
+     - 7
 
-The model carries the records too long for CI (make model-records): the full
-1 to 3 GHz sweeps of all 544 states at each corner (doc/records/
-model_states.csv and model_sweeps.csv) and the trim yield of section 10.
-Within those runs the model was also compared with transistors over every
-code at attenuation states 0 and 31 and over every state at code 16: within
-0.36 to 0.44 ps of group delay in state 0 and 0.11 to 0.14 ps in state 31,
-and within 0.013 dB of the RMS attenuation step error and 0.01 deg of the
-phase variation (make model-records, four corners). A planted fault (one
-slice of a four-slice varactor group drawn at L 0.6 um on one line) takes
-the model's difference over the row's limit, so row model_agreement fails on
-it (fault run of the same CI).
+The model carries the records too long for CI (make model-records at commit
+6ed84fd): the full 1 to 3 GHz sweeps of all 544 states at each corner
+(doc/records/model_states.csv and model_sweeps.csv) and the trim yield of
+section 10. Within those runs the model was also compared with transistors
+over every code at attenuation states 0 and 31 and over every state at code
+16: within 0.35 to 0.45 ps of group delay in state 0 and 0.35 to 1.02 ps in
+state 31 (the most at ff_cold), within 0.06 dB of the RMS attenuation step
+error at the worst frequency and 0.50 deg of the phase variation (make
+model-records, four corners). Over all 544 states the model meets every delay
+row and the S11 row at every corner. Its S11 over the row's own states is
+within 0.25 dB of the transistors' at tt, ss_hot and ss_cold, and 1.6 dB
+worse at ff_cold (-10.91 against -12.52 dB; -10.69 dB over all 544 states).
+It gives the chain's 2 GHz RMS attenuation step error at the worst delay code
+as 0.48, 0.38, 0.40 and 0.73 dB at tt, ss_hot, ss_cold and ff_cold, over the
+0.25 dB of the attenuator alone. A planted fault (one slice of a four-slice
+varactor group drawn at L 0.6 um on one line) takes the model's difference
+over the row's limit, so row model_agreement fails on it (fault run of the
+same CI).
 
 14. Open items
 ==============
@@ -984,14 +1101,18 @@ prints, with its reason. The design notes give the attempts made on each.
      - traded against the step error and the chain's S22 in the re-sized
        core (design notes 1.42)
    * - delay range at large signal
-     - 57.3 ps at 6 dBm, 51.4 ps at 12 dBm (one tone, earlier design)
-     - stated in section 8, not rerun on this design (design notes 1.28 and
-       1.34)
+     - 55.0 ps at 6 dBm, 50.3 ps at 12 dBm (one tone, tt; 60.6 ps at 0 dBm)
+     - stated in section 8 (design notes 1.28 and 1.34)
    * - devices beyond their rating (the macro's own row)
      - 50 at ss_cold, 0 at tt, ss_hot and ff_cold (soa, CI run)
      - unit level shifter outputs dip 0.42 V below VSS in the unit walk at
        ss_cold (design notes 1.38); the RF path holds every limit at
        13 dBm
+   * - update-to-valid time on the whole macro (the macro's own row)
+     - over 25 us after a 16 to 0 update at every sign-off corner (17.9 to
+       20.9 us on the trim string alone)
+     - the row's bench is the string alone with modelled charge; no bench
+       of the whole macro times it yet (section 9)
    * - design targets
      - listed in the pending list
      - rows met, targets missed

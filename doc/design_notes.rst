@@ -198,6 +198,12 @@ datasheet gives 25 us. The main benches do not wait that long: they preset
 the string and read the delay in a window 400 ns after the strobe, so their
 code 0 figure after a 16 to 0 update reads high and is not used as a row.
 
+The row bounds the string alone. On the whole macro at transistor level,
+after a full 16 to 0 update with the decoder walking the units, the off
+level was seen more than 1 mV from its final value beyond 25 us at every
+sign-off corner, so the macro misses the row. No bench of the whole macro
+times it yet, and it stands in the pending list (update_valid_macro).
+
 1.14 Trim taps coarser than 2 ps of range
 -----------------------------------------
 
@@ -527,6 +533,13 @@ single-tone figure, and the delay range of the specification holds for
 inputs up to about 0 dBm. No remedy was tried. A stiffer hold of the off
 units' S/D, or an off level further down the foot, would cut the growth,
 at a cost in trim range.
+
+On the final design (make power-sweep at commit 6ed84fd, tt, trim code 6)
+the single-tone range is 66.3 ps at -10 dBm, 60.6 ps at 0 dBm, 55.0 ps at
+6 dBm and 50.3 ps at 12 dBm, 0.7 to 3.0 ps under the earlier design's,
+with the off level at 845 mV against 799 mV there. The two-tone code 0
+figure now rises with power as the single-tone one does, and the two stay
+within 2 ps of each other up to 15 dBm.
 
 1.29 Thermometer output lost in co-simulation
 ---------------------------------------------

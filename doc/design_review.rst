@@ -382,3 +382,10 @@ and nothing has been done on them yet.
        -12.04, -11.04, -12.29 and -11.17 dB, largest step 5.12, 5.46, 5.39
        and 5.27 ps at tt, ss_hot, ss_cold and ff_cold); the crossings of
        section 2 of the design notes.
+   * - DR29
+     - Datasheet sections 5 to 10 and 13 held the earlier design's figures,
+       and the update-to-valid and start-up rows, of the string and
+       regulator alone, read as the macro's.
+     - medium
+     - Documents corrected; the macro's update-to-valid time pending.
+     - Pending row update_valid_macro.

@@ -39,10 +39,11 @@ block (at_core), and the chain is simulated with its extraction.
 ## 2. Results
 
 The datasheet (doc/datasheet.rst) describes the macro in full. The table
-below holds every row of the specification and the project's own rows. Every
-figure comes from the sign-off run of .ci/run (`signoff run
+below holds every row of the specification and the project's own rows.
+Every figure comes from the sign-off run of .ci/run (`signoff run
 signoff/aligner.toml`) in a clean clone with an empty HOME at commit
-3f05f13, the last commit that changed a file CI reads. The View column says
+3f05f13, except the rows named below the table. No netlist, bench or limit
+has changed since. The View column says
 what was simulated: "extracted" rows run the attenuator core from its Magic
 extraction (capacitance only) and every other block from its schematic,
 "schematic" rows touch no drawn block, and the model row compares the
@@ -76,50 +77,60 @@ and supply. The delay rows are the worst over all 32 attenuation states.
 | line node impedance, largest | at most 60 ohm | 53.8 | 52.9 | 54.2 | 55.2 | chain_sp | extracted |
 | unit off level one clock after turn-off | at least 99.6 % | 100.0 | 100.0 | 100.0 | 100.0 | dl_drv | schematic |
 | slice capacitance ratio at the reset tap | at least 2.25 | 2.63 | 2.41 | 2.77 | 2.86 | trim_dc | schematic |
-| update-to-valid time | at most 25 us | 19.5 | 21.0 | 20.9 | 18.0 | trim_step | schematic |
-| drive rail, highest over VDD 3.0 to 3.6 V | at most 3.3 V | 3.042 | 3.043 | 3.040 | 3.041 | vdrv_dc | schematic |
-| drive rail below VDD at VDD 3.0 V | at most 10 mV | 1.73 | 2.16 | 1.23 | 1.49 | vdrv_dc | schematic |
-| drive rail loop phase margin | at least 60 deg | 76.2 | 77.2 | 75.2 | 76.3 | vdrv_loop | schematic |
-| drive rail start-up to 1 % | at most 10 us | 4.25 | 4.85 | 6.35 | 3.50 | vdrv_start | schematic |
-| drive rail against the core testbenches' source | at most 20 mV | 5.96 | 7.07 | 4.27 | 5.57 | vdrv_dc | schematic |
+| update-to-valid time, trim string alone with modelled update charge | at most 25 us | 19.4 | 20.9 | 20.9 | 17.9 | trim_step | schematic |
+| drive rail, highest over VDD 3.0 to 3.6 V, regulator alone | at most 3.3 V | 3.042 | 3.043 | 3.040 | 3.041 | vdrv_dc | schematic |
+| drive rail below VDD at VDD 3.0 V, regulator alone | at most 10 mV | 1.73 | 2.16 | 1.23 | 1.49 | vdrv_dc | schematic |
+| drive rail loop phase margin, regulator alone | at least 60 deg | 76.2 | 77.2 | 75.2 | 76.3 | vdrv_loop | schematic |
+| drive rail start-up to 1 %, regulator alone | at most 10 us | 4.25 | 4.85 | 6.35 | 3.50 | vdrv_start | schematic |
+| drive rail against the core testbenches' source, regulator alone | at most 20 mV | 5.96 | 7.07 | 4.27 | 5.57 | vdrv_dc | schematic |
 | devices beyond their rating | 0 | 0 | 0 | **50** | 0 | soa | extracted |
 
-The last thirteen rows are the project's own. The drive rail rows come from
-signoff sim of the regulator alone at each corner (commit a187bca); every
-other row comes from the CI run named above, which took 3630 s on 8 cores (a `make crossings` run shared the cores for
-its first quarter hour),
-rc 0, with aligner SIGNOFF OPEN and every miss pending and at SIGNOFF PASS.
-The input coil pair and the re-sized attenuator (design notes 1.40 and
-1.42) brought the chain's S11, S22 and delay step inside their rows at
-every corner: S11 is -11.65 dB or better, S22 -11.04 dB or better and the
-largest step 5.46 ps or less. Figures in bold miss their limit and stand in
-signoff/pending with their reason. The chain's attenuation step error at
-2 GHz rose with the coil pair, whose match holds in the reference state and
-not in the attenuating states, and misses at ff_cold (design notes 1.42).
-The devices row misses at ss_cold, where the unit level shifters dip below
-VSS in the walk of the units (design notes 1.38). The trim search picks
-codes 6, 4, 4 and 7, so ff_cold settles at the end of its window (design
-notes 1.43). The chain_p1db sweep ends at the absolute maximum input,
-13 dBm (datasheet section 3.1), without 1 dB of compression at any corner,
-so the figure is the top of the sweep. The decoder's bench checks 51,256
-vectors in Icarus and 64 clocks of the decoder driving the level shifters
-through d_cosim, and the main benches check every thermometer output in each
-window. The three planted faults of the configuration are caught in the
-same run, and the open R2 link fails the drawn core's LVS. The soa testbench
-grants every switch at L 0.45 um its length exemption from its own on-state
-VDS at 13 dBm: the largest, the 2 dB bypass at ss_hot, reads 0.199 V against
-0.2 V. The CI run took longer than the 40 minutes at 942af3d because the soa
-testbench now runs nine chain states at each corner.
+The last thirteen rows are the project's own. The update-to-valid row and the
+drive rail rows come from signoff sim at commit 6ed84fd, on the netlists of
+that CI run: the first is the trim string alone with the update charge
+modelled as current pulses, and the others the regulator alone. On the whole
+macro the off level was seen to take longer than 25 us to settle after a full
+16 to 0 update at every sign-off corner, which fails the update-to-valid row
+(pending), and the trim string's load on the VREF pin slows the rail's
+start-up (datasheet, sections 9 and 9.1). Every other row comes from the CI
+run named above, which took 3630 s on 8 cores (a `make crossings` run shared
+the cores for its first quarter hour), rc 0, with aligner SIGNOFF OPEN and
+every miss pending and at SIGNOFF PASS. The input coil pair and the re-sized
+attenuator (design notes 1.40 and 1.42) brought the chain's S11, S22 and
+delay step inside their rows at every corner: S11 is -11.65 dB or better, S22
+-11.04 dB or better and the largest step 5.46 ps or less. Figures in bold
+miss their limit and stand in signoff/pending with their reason. The chain's
+attenuation step error at 2 GHz rose with the coil pair, whose match holds in
+the reference state and not in the attenuating states, and misses at ff_cold
+(design notes 1.42). The devices row misses at ss_cold, where the unit level
+shifters dip below VSS in the walk of the units (design notes 1.38). The trim
+search picks codes 6, 4, 4 and 7, so ff_cold settles at the end of its window
+(design notes 1.43). The chain_p1db sweep ends at the absolute maximum input,
+13 dBm (datasheet section 3.1), without 1 dB of compression at any corner, so
+the figure is the top of the sweep. The decoder's bench checks 51,256 vectors
+in Icarus and 64 clocks of the decoder driving the level shifters through
+d_cosim, and the main benches check every thermometer output in each window.
+The three planted faults of the configuration are caught in the same run, and
+the open R2 link fails the drawn core's LVS. The soa testbench grants every
+switch at L 0.45 um its length exemption from its own on-state VDS at 13 dBm:
+the largest, the 2 dB bypass at ss_hot, reads 0.199 V against 0.2 V. The CI
+run took longer than the 40 minutes at 942af3d because the soa testbench now
+runs nine chain states at each corner. Every figure, and the trim procedure,
+hold with each RF pin coupled through 50 pF to a 50 ohm port. With a larger
+coupling (10 nF a pin) the least delay range over the attenuation states was
+seen under 60 ps at 105 C, and start-up and update settling lengthen, because
+the pins' common modes charge the coupling through the macro's bias
+resistors.
 
-The records too long for CI run on the model (`make model-records`): every
-one of the 544 states at each corner, and the trim yield over 30 mismatch
-samples at tt. The records in signoff/records and doc/records were made on
-the design before the input coil pair and the re-sized attenuator, and
-have not been run again on this design (the trim yield was 30 of 30
-without a miss there). The delay at codes 0 and 16 against
-input power (`make power-sweep`) is in the datasheet, section 8, from the
-earlier design: with one tone the range fell under 60 ps from 6 dBm up, and
-the run has not been repeated on this design.
+The records too long for CI run on the model (`make model-records`, at
+commit 6ed84fd, doc/records): every one of the 544 states at each corner,
+and the trim yield over 30 mismatch samples at tt, which has no miss in 30
+of 30 samples and picks trim code 5 in 22 and 6 in 8. Over all 17 codes the
+model gives the chain's 2 GHz attenuation step error at the worst code as
+0.38 to 0.73 dB (datasheet, section 6). The delay at codes 0 and 16 against
+input power (`make power-sweep` at commit 6ed84fd, tt) is in the datasheet,
+section 8: with one tone the range is 60.6 ps at 0 dBm and falls under
+60 ps from 6 dBm up (55.0 ps at 6 dBm, 50.3 ps at 12 dBm).
 
 ## 3. Drawn attenuator core
 
