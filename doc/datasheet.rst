@@ -474,11 +474,8 @@ resistors.
 
 The last twelve rows are the macro's own. The update-to-valid row and the
 five drive rail rows come from signoff sim at commit 6ed84fd, on the netlists
-of the CI run. The update-to-valid row is the trim string alone: on the whole
-macro the off level was seen to take longer than 25 us to settle after a full
-16 to 0 update, which fails the row (section 9). The drive rail rows are the
-regulator alone, with nothing but VREF's 1 kohm on its reference; in the
-macro the trim string loads the VREF pin and slows the rail's start-up
+of the CI run. The update-to-valid row is the trim string alone, which the
+whole macro misses (section 9), and the drive rail rows the regulator alone
 (section 9.1). The chain_p1db sweep ends at the absolute maximum input of
 section 3.1, 13 dBm, and finds no 1 dB of compression there at any corner, so
 the top of the sweep is given (marked top); nothing above it is claimed.

@@ -87,40 +87,36 @@ and supply. The delay rows are the worst over all 32 attenuation states.
 
 The last thirteen rows are the project's own. The update-to-valid row and the
 drive rail rows come from signoff sim at commit 6ed84fd, on the netlists of
-that CI run: the first is the trim string alone with the update charge
-modelled as current pulses, and the others the regulator alone. On the whole
-macro the off level was seen to take longer than 25 us to settle after a full
-16 to 0 update at every sign-off corner, which fails the update-to-valid row
-(pending), and the trim string's load on the VREF pin slows the rail's
-start-up (datasheet, sections 9 and 9.1). Every other row comes from the CI
-run named above, which took 3630 s on 8 cores (a `make crossings` run shared
-the cores for its first quarter hour), rc 0, with aligner SIGNOFF OPEN and
-every miss pending and at SIGNOFF PASS. The input coil pair and the re-sized
-attenuator (design notes 1.40 and 1.42) brought the chain's S11, S22 and
-delay step inside their rows at every corner: S11 is -11.65 dB or better, S22
--11.04 dB or better and the largest step 5.46 ps or less. Figures in bold
-miss their limit and stand in signoff/pending with their reason. The chain's
-attenuation step error at 2 GHz rose with the coil pair, whose match holds in
-the reference state and not in the attenuating states, and misses at ff_cold
-(design notes 1.42). The devices row misses at ss_cold, where the unit level
-shifters dip below VSS in the walk of the units (design notes 1.38). The trim
-search picks codes 6, 4, 4 and 7, so ff_cold settles at the end of its window
-(design notes 1.43). The chain_p1db sweep ends at the absolute maximum input,
-13 dBm (datasheet section 3.1), without 1 dB of compression at any corner, so
-the figure is the top of the sweep. The decoder's bench checks 51,256 vectors
-in Icarus and 64 clocks of the decoder driving the level shifters through
-d_cosim, and the main benches check every thermometer output in each window.
-The three planted faults of the configuration are caught in the same run, and
-the open R2 link fails the drawn core's LVS. The soa testbench grants every
-switch at L 0.45 um its length exemption from its own on-state VDS at 13 dBm:
-the largest, the 2 dB bypass at ss_hot, reads 0.199 V against 0.2 V. The CI
-run took longer than the 40 minutes at 942af3d because the soa testbench now
-runs nine chain states at each corner. Every figure, and the trim procedure,
-hold with each RF pin coupled through 50 pF to a 50 ohm port. With a larger
-coupling (10 nF a pin) the least delay range over the attenuation states was
-seen under 60 ps at 105 C, and start-up and update settling lengthen, because
-the pins' common modes charge the coupling through the macro's bias
-resistors.
+that CI run: the first is the trim string alone, which the whole macro misses
+(pending), and the others the regulator alone (datasheet, sections 9 and
+9.1). Every other row comes from the CI run named above, which took 3630 s on
+8 cores (a `make crossings` run shared the cores for its first quarter hour),
+rc 0, with aligner SIGNOFF OPEN and every miss pending and at SIGNOFF PASS.
+The input coil pair and the re-sized attenuator (design notes 1.40 and 1.42)
+brought the chain's S11, S22 and delay step inside their rows at every
+corner: S11 is -11.65 dB or better, S22 -11.04 dB or better and the largest
+step 5.46 ps or less. Figures in bold miss their limit and stand in
+signoff/pending with their reason. The chain's attenuation step error at 2
+GHz rose with the coil pair, whose match holds in the reference state and not
+in the attenuating states, and misses at ff_cold (design notes 1.42). The
+devices row misses at ss_cold, where the unit level shifters dip below VSS in
+the walk of the units (design notes 1.38). The trim search picks codes 6, 4,
+4 and 7, so ff_cold settles at the end of its window (design notes 1.43). The
+chain_p1db sweep ends at the absolute maximum input, 13 dBm (datasheet
+section 3.1), without 1 dB of compression at any corner, so the figure is the
+top of the sweep. The decoder's bench checks 51,256 vectors in Icarus and 64
+clocks of the decoder driving the level shifters through d_cosim, and the
+main benches check every thermometer output in each window. The three planted
+faults of the configuration are caught in the same run, and the open R2 link
+fails the drawn core's LVS. The soa testbench grants every switch at L 0.45
+um its length exemption from its own on-state VDS at 13 dBm: the largest, the
+2 dB bypass at ss_hot, reads 0.199 V against 0.2 V. The CI run took longer
+than the 40 minutes at 942af3d because the soa testbench now runs nine chain
+states at each corner. Every figure, and the trim procedure, hold with each
+RF pin coupled through 50 pF to a 50 ohm port. With a larger coupling (10 nF
+a pin) the least delay range over the attenuation states was seen under 60 ps
+at 105 C, and start-up and update settling lengthen, because the pins' common
+modes charge the coupling through the macro's bias resistors.
 
 The records too long for CI run on the model (`make model-records`, at
 commit 6ed84fd, doc/records): every one of the 544 states at each corner,
